@@ -1,0 +1,115 @@
+ladder_dc: R-2R ladder alone, endpoint INL and DNL over all codes
+* ------------------------------------------------------------------------------
+* ladder_dc.sp: R-2R ladder alone, INL and DNL
+* ------------------------------------------------------------------------------
+
+.param vdd = 3.3
+
+.include ../spice/nw_ladder.spice
+
+* --------------------------------------------------------------------- sources
+
+Vvdda     vdda      0         {vdd}
+Vrefh     refh_src  0         1.4
+Rrefh     refh_src  vrefh     1
+Vrefl     refl_src  0         0.4
+Rrefl     refl_src  vrefl     1
+
+* bit lines, code 0
+Vb8       b8        0         0
+Vb7       b7        0         0
+Vb6       b6        0         0
+Vb5       b5        0         0
+Vb4       b4        0         0
+Vb3       b3        0         0
+Vb2       b2        0         0
+Vb1       b1        0         0
+Vb0       b0        0         0
+Vbb8      bb8       0         {vdd}
+Vbb7      bb7       0         {vdd}
+Vbb6      bb6       0         {vdd}
+Vbb5      bb5       0         {vdd}
+Vbb4      bb4       0         {vdd}
+Vbb3      bb3       0         {vdd}
+Vbb2      bb2       0         {vdd}
+Vbb1      bb1       0         {vdd}
+Vbb0      bb0       0         {vdd}
+
+* ---------------------------------------------------------------------- ladder
+
+Xladder   vrefh vrefl 0 vdda
++ b8 b7 b6 b5 b4 b3 b2 b1 b0
++ bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
++ vdac nw_ladder
+
+* main driver input gate
+Cdriver   vdac      0         2p
+
+* ------------------------------------------------------------------ code sweep
+
+* Each code is set by alter on the bit sources and solved by op, all in one parse,
+* because reset would reload the kit for every code. Code 0 runs again at the end,
+* and its agreement with the first run shows that no state carried over.
+
+.control
+set num_threads=1
+save vdac
+
+let supply  = @vvdda[dc]
+let failed  = 0
+setplot const
+let vdac_code = vector(513)
+
+let step = 0
+while step < 513
+  let code = step % 512
+
+  let bit = 0
+  while bit < 9
+    let level = floor(code / 2^bit) % 2
+    let high  = level * supply
+    let low   = (1 - level) * supply
+    alter vb$&bit  dc = $&high
+    alter vbb$&bit dc = $&low
+    let bit = bit + 1
+  end
+
+  op
+  strcmp same $curplot const
+  if $same = 0
+    let failed = 1
+    break
+  end
+  let const.vdac_code[step] = v(vdac)
+  destroy $curplot
+  setplot const
+  let step = step + 1
+end
+
+* endpoint fit
+let lsb_ideal = 1.0 / 512
+let lsb  = (vdac_code[511] - vdac_code[0]) / 511
+let inl  = (vdac_code[0,511] - vdac_code[0]) / lsb - vector(512)
+let dnl  = (vdac_code[1,511] - vdac_code[0,510]) / lsb - 1
+
+let inl_lsb         = vecmax(abs(inl))
+let dnl_lsb         = vecmax(abs(dnl))
+let offset_mv       = (vdac_code[0] - 0.4) * 1e3
+let gain_err_lsb    = (vdac_code[511] - vdac_code[0]) / lsb_ideal - 511
+let code0_repeat_uv = (vdac_code[512] - vdac_code[0]) * 1e6
+
+* The figures are withheld when a code fails to solve or code 0 does not repeat to
+* within 1 uV, so the row fails rather than passing on stale values.
+if failed = 1
+  echo "error: operating point failed at code $&code"
+else
+  print code0_repeat_uv
+  if abs(code0_repeat_uv) > 1
+    echo "error: code 0 does not repeat"
+  else
+    print inl_lsb dnl_lsb offset_mv gain_err_lsb
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,65 @@
+noise: output noise at WE_A in track mode
+* ------------------------------------------------------------------------------
+* noise.sp: output noise at WE_A in track mode
+* ------------------------------------------------------------------------------
+
+.include nw_fixture.spice
+
+.param vddl = 1.2
+.param code = 256
+
+* ------------------------------------------------------------------------------
+* Supplies, references and a static code
+* ------------------------------------------------------------------------------
+
+VDDA  vdda 0 {vdd}
+VDDD  vddd 0 {vddl}
+VREFH refh 0 1.4
+VREFL refl 0 0.4 ac 1
+
+VD8 d8  0 {vddl*floor(code/256)}
+VD7 d7  0 {vddl*(floor(code/128) - 2*floor(code/256))}
+VD6 d6  0 {vddl*(floor(code/64)  - 2*floor(code/128))}
+VD5 d5  0 {vddl*(floor(code/32)  - 2*floor(code/64))}
+VD4 d4  0 {vddl*(floor(code/16)  - 2*floor(code/32))}
+VD3 d3  0 {vddl*(floor(code/8)   - 2*floor(code/16))}
+VD2 d2  0 {vddl*(floor(code/4)   - 2*floor(code/8))}
+VD1 d1  0 {vddl*(floor(code/2)   - 2*floor(code/4))}
+VD0 d0  0 {vddl*(code            - 2*floor(code/2))}
+VSA dsa 0 {vddl}
+VSB dsb 0 {vddl}
+
+XF vdda vddd 0 refh refl d8 d7 d6 d5 d4 d3 d2 d1 d0 dsa dsb we_a we_b dac_out
++ nw_fixture
+
+* starting guess at the code's level
+.param level = {0.4 + code/512}
+.nodeset v(dac_out)={level} v(we_a)={level} v(we_b)={level} v(xf.xdut.vdac)={level}
++ v(xf.xdut.hold_a)={level} v(xf.xdut.hold_b)={level}
+
+* electrode models
+Rela we_a ela 1k
+Cela ela  0   2n
+Relb we_b elb 1k
+Celb elb  0   2n
+
+* ------------------------------------------------------------------------------
+* Noise
+* ------------------------------------------------------------------------------
+
+* The sampled kT/C noise of the hold capacitor is not in this figure: the
+* switch is held closed, as in track mode.
+
+.control
+set num_threads=1
+op
+print v(we_a)
+noise v(we_a) vrefl dec 20 0.1 10 1
+setplot noise2
+let vn_uv = onoise_total*1e6
+echo "vn_uv = $&vn_uv"
+
+* each contributor, for the check that none is negative and that the
+* rppd units make noise
+print all > noise_contributors.txt
+.endc

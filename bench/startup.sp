@@ -1,0 +1,102 @@
+startup: held outputs after the supply ramp
+* ------------------------------------------------------------------------------
+* startup.sp: held outputs after the supply ramp
+* ------------------------------------------------------------------------------
+
+.include nw_fixture.spice
+
+.param vddl  = 1.2
+.param ramp  = 200u
+.param cline = 1p
+.param tend  = 1.6m
+.param tclk  = 30.5176u
+.param edge  = 5n
+
+* ------------------------------------------------------------------------------
+* Supplies from zero, references and clock from the bench
+* ------------------------------------------------------------------------------
+
+VDDA  vdda 0 pwl(0 0 {ramp} {vdd})
+VDDD  vddd 0 pwl(0 0 {ramp} {vddl})
+VREFH refh 0 1.4
+VREFL refl 0 0.4
+
+* rst_n is held low until VDDD has reached 1.08 V, and for two clock
+* periods at least, so that a clock edge finds it low.
+.param trelease = {max(ramp*min(1.08/vddl, 1), 2*tclk)}
+Vclk clk_src 0 pulse(0 {vddl} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
+Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+edge} {vddl})
+XBCLK clk_buf clk_src vddd 0 sg13g2_buf_1
+XBRST rst_buf rst_src vddd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Sequencer, co-simulated in Icarus
+* ------------------------------------------------------------------------------
+
+* One threshold: a band between in_low and in_high gives an unknown state,
+* and Icarus takes 0 to x and x to 1 as two rising edges.
+.model to_logic  adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1n fall_delay=1n
+.model to_analog dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=10n t_fall=10n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/startup_seq.vvp"]
+
+Ain  [clk_buf rst_buf] [clk rst_n] to_logic
+Aseq [clk rst_n] [q8 q7 q6 q5 q4 q3 q2 q1 q0 qa qb] sequencer
+Aout [q8 q7 q6 q5 q4 q3 q2 q1 q0 qa qb] [d8 d7 d6 d5 d4 d3 d2 d1 d0 dsa dsb] to_analog
+
+XF vdda vddd 0 refh refl d8 d7 d6 d5 d4 d3 d2 d1 d0 dsa dsb we_a we_b dac_out
++ nw_fixture
+
+* The hold capacitors start empty, as at power-up; without a starting
+* charge the open switches leave their nodes with no operating point.
+.ic v(xf.xdut.hold_a)=0 v(xf.xdut.hold_b)=0
+
+* electrode models and line capacitance
+Rela   we_a ela 1k
+Cela   ela  0   2n
+Clinea we_a 0   {cline}
+Relb   we_b elb 1k
+Celb   elb  0   2n
+Clineb we_b 0   {cline}
+
+* ------------------------------------------------------------------------------
+* Start-up time
+* ------------------------------------------------------------------------------
+
+.tran 0.5u {tend} 0 2u
+.csparam t_end  = {tend}
+.csparam vlogic = {vddl}
+
+.control
+set num_threads=1
+* An XSPICE device drops trtol to 1 for the whole circuit; no analog
+* crossing here times an event, so the usual 7 is kept.
+set xtrtol=7
+run
+let t_last = t_end - 50u
+let v_half = vlogic/2
+meas tran final_a avg v(we_a) from=$&t_last to=$&t_end
+meas tran final_b avg v(we_b) from=$&t_last to=$&t_end
+meas tran reset_at when v(rst_buf)=$&v_half rise=1
+let lsb = 1.0/512
+let err = abs(v(we_a) - final_a)
+let err_b = abs(v(we_b) - final_b)
+let n = length(err) - 1
+let startup_us = 0
+while n > 0
+  if err[n] > lsb/2 | err_b[n] > lsb/2
+    let startup_us = time[n]*1e6
+    break
+  end
+  let n = n - 1
+end
+let reset_us = reset_at*1e6
+echo "startup_us = $&startup_us"
+echo "reset_release_us = $&reset_us"
+echo "final_a_v = $&final_a"
+echo "final_b_v = $&final_b"
+
+* Settled is not enough: each output must sit at its own code.
+if abs(final_a - 0.4) > 0.02 | abs(final_b - (1.4 - lsb)) > 0.02
+  echo "Error: the outputs settled away from codes 0 and 511"
+end
+.endc

@@ -1,0 +1,91 @@
+* ------------------------------------------------------------------------------
+* nw_hold_drv.spice: class-AB Miller electrode driver, Cc beyond Riso
+* ------------------------------------------------------------------------------
+* Junction areas assume 0.5 um of diffusion on each side of every gate.
+
+.subckt nw_hold_drv VDDA VSS IBN INP INN OUT
+
+* ------------------------------------------------------------ bias mirrors
+XMB IBN    IBN   VDDA VDDA sg13_hv_pmos w=32u l=20u ng=4 ad=16p as=16p pd=65u ps=65u $ gm/ID 8 at L 20u: reference diode, 1 uA
+XMT tail   IBN   VDDA VDDA sg13_hv_pmos w=16u l=20u ng=2 ad=8p  as=8p  pd=33u ps=33u $ half of XMB: 0.5 uA tail
+XMK bias_n IBN   VDDA VDDA sg13_hv_pmos w=16u l=20u ng=2 ad=8p  as=8p  pd=33u ps=33u $ half of XMB: NMOS stack, 0.5 uA
+XMR ref_n  IBN   VDDA VDDA sg13_hv_pmos w=16u l=20u ng=2 ad=8p  as=8p  pd=33u ps=33u $ half of XMB: NMOS reference, 0.5 uA
+XNR ref_n  ref_n VSS  VSS  sg13_hv_nmos w=4u  l=10u ng=1 ad=2p  as=2p  pd=9u  ps=9u  $ gm/ID 10 at L 10u: NMOS reference
+XNK bias_p ref_n VSS  VSS  sg13_hv_nmos w=4u  l=10u ng=1 ad=2p  as=2p  pd=9u  ps=9u  $ 1:1 with XNR: PMOS stack, 0.5 uA
+
+* XMS feeds the class-AB pair with 8 % of the tail current. That current enters
+* stage1 and leaves through the seventh unit of XM4, which carries the same share
+* of the tail, so noise from IBN cancels at stage1. XMS is long to keep its own
+* noise small.
+XMS1 gate_p IBN src1 VDDA sg13_hv_pmos w=5u l=20u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ four in series, W/L 1/16: 39 nA
+XMS2 src1   IBN src2 VDDA sg13_hv_pmos w=5u l=20u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ series unit of XMS1
+XMS3 src2   IBN src3 VDDA sg13_hv_pmos w=5u l=20u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ series unit of XMS1
+XMS4 src3   IBN VDDA VDDA sg13_hv_pmos w=5u l=20u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ series unit of XMS1
+
+* ------------------------------------------------------------ input pair
+* Bulks on VDDA, not on the sources: the body effect raises VSG most at the
+* low end of the input range, where the pair would otherwise leave saturation.
+XM1 diode  INN src_n VDDA sg13_hv_pmos w=40u l=20u ng=4 ad=20p as=20p pd=81u ps=81u $ 800 um2 gate: flicker noise
+XM2 stage1 INP src_p VDDA sg13_hv_pmos w=40u l=20u ng=4 ad=20p as=20p pd=81u ps=81u $ matches XM1
+XR1 tail src_n VSS rppd w=0.5u l=1950u b=0 $ 1.0 MOhm: degeneration, gm1 about 0.6 uS
+XR2 tail src_p VSS rppd w=0.5u l=1950u b=0 $ matches XR1
+
+* ------------------------------------------------------------ mirror load
+* Six units on the diode side and seven on the output side. The source resistors
+* scale the other way (seven units under XM3, six under XM4), so both sides drop
+* the same voltage. The degeneration holds the mirror's gm near gm1, which keeps
+* its noise small against the input pair's.
+XM3A diode  diode sink_d VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ gm/ID 20 at L 20u: diode unit
+XM3B diode  diode sink_d VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM3C diode  diode sink_d VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM3D diode  diode sink_d VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM3E diode  diode sink_d VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM3F diode  diode sink_d VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM4A stage1 diode sink_o VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM4B stage1 diode sink_o VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM4C stage1 diode sink_o VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM4D stage1 diode sink_o VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM4E stage1 diode sink_o VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM4F stage1 diode sink_o VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XM4G stage1 diode sink_o VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
+XR3A sink_d deg_d1 VSS rppd w=0.5u l=290u b=0 $ 150 kOhm unit, seven in series
+XR3B deg_d1 deg_d2 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR3C deg_d2 deg_d3 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR3D deg_d3 deg_d4 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR3E deg_d4 deg_d5 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR3F deg_d5 deg_d6 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR3G deg_d6 VSS    VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR4A sink_o deg_o1 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR4B deg_o1 deg_o2 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR4C deg_o2 deg_o3 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR4D deg_o3 deg_o4 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR4E deg_o4 deg_o5 VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+XR4F deg_o5 VSS    VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
+
+* ------------------------------------------------------------ class-AB control
+* The translinear loops XN10 and XN11 against XM6 and XNF, and XP12 and XP13
+* against XM7 and XPF, set the output quiescent current. The floating pair moves
+* gate_p with stage1.
+XN11 bias_n bias_n mid_n  VSS  sg13_hv_nmos w=12.5u l=2u   ng=1 ad=6.25p as=6.25p pd=26u   ps=26u   $ 25x XNF: its density at 0.5 uA
+XN10 mid_n  mid_n  VSS    VSS  sg13_hv_nmos w=8.6u  l=1u   ng=1 ad=4.3p  as=4.3p  pd=18.2u ps=18.2u $ 1/47 of XM6: sets 35 uA quiescent
+XP12 mid_p  mid_p  VDDA   VDDA sg13_hv_pmos w=9u    l=0.5u ng=1 ad=4.5p  as=4.5p  pd=19u   ps=19u   $ 1/56 of XM7: sets 35 uA quiescent
+XP13 bias_p bias_p mid_p  VDDA sg13_hv_pmos w=15u   l=2u   ng=1 ad=7.5p  as=7.5p  pd=31u   ps=31u   $ 25x XPF: its density at 0.5 uA
+XNF  gate_p bias_n stage1 VSS  sg13_hv_nmos w=0.5u  l=2u   ng=1 ad=0.25p as=0.25p pd=2u    ps=2u    $ floating pair: 20 nA
+XPF  stage1 bias_p gate_p VDDA sg13_hv_pmos w=0.6u  l=2u   ng=1 ad=0.3p  as=0.3p  pd=2.2u  ps=2.2u  $ floating pair: 20 nA
+
+* ------------------------------------------------------------ output stage
+XM6 drive stage1 VSS  VSS  sg13_hv_nmos w=400u l=1u   ng=20 ad=200p as=200p pd=801u  ps=801u  $ gm/ID 23 at 35 uA: gm2 with XM7 about 1.5 mS
+XM7 drive gate_p VDDA VDDA sg13_hv_pmos w=500u l=0.5u ng=20 ad=250p as=250p pd=1001u ps=1001u $ gm/ID 21 at 35 uA: class-AB partner of XM6
+
+* ------------------------------------------------------------ isolation and compensation
+* Cc returns from OUT, beyond Riso, so the loop encloses Riso and the line
+* capacitance. XRZ puts a zero near 17 kHz that holds the margin at 30 nF.
+XRI drive OUT VSS rppd w=2u l=15u b=0 $ Riso, about 2 kOhm
+XCC OUT comp cap_cmim w=121u l=121u $ Cc, 22 pF: unity gain near 4.5 kHz
+XRZ comp stage1 VSS rppd w=0.5u l=800u b=0 $ about 410 kOhm: zero with Cc
+
+* ------------------------------------------------------------ wire estimates
+Cw_out   drive  VSS 100f $ wire estimate
+Cw_gate  gate_p VSS 30f  $ wire estimate
+
+.ends nw_hold_drv
