@@ -44,11 +44,31 @@ Cw_dac   DAC_OUT VSS 150f  $ main output to both hold switches
 Cw_ibn1  ibn_main VSS 50f
 Cw_ibn2  ibn_ha   VSS 80f
 Cw_ibn3  ibn_hb   VSS 80f
-Cw_hold  hold_a   VSS 30f
+Cw_hola  hold_a   VSS 30f
 Cw_holb  hold_b   VSS 30f
 Cw_sa    s_a      VSS 40f
 Cw_sab   sb_a     VSS 40f
 Cw_sb    s_b      VSS 40f
 Cw_sbb   sb_b     VSS 40f
+
+* shifter outputs to the ladder switches
+Cw_b8    b8      VSS 30f
+Cw_bb8   bb8     VSS 30f
+Cw_b7    b7      VSS 30f
+Cw_bb7   bb7     VSS 30f
+Cw_b6    b6      VSS 30f
+Cw_bb6   bb6     VSS 30f
+Cw_b5    b5      VSS 30f
+Cw_bb5   bb5     VSS 30f
+Cw_b4    b4      VSS 30f
+Cw_bb4   bb4     VSS 30f
+Cw_b3    b3      VSS 30f
+Cw_bb3   bb3     VSS 30f
+Cw_b2    b2      VSS 30f
+Cw_bb2   bb2     VSS 30f
+Cw_b1    b1      VSS 30f
+Cw_bb1   bb1     VSS 30f
+Cw_b0    b0      VSS 30f
+Cw_bb0   bb0     VSS 30f
 
 .ends nw_analog
