@@ -23,7 +23,7 @@ estimates, in the runs named.
      - High
      - Second-stage gm at least 1.3 mS at slow, 170 us of the 200 us to the
        hold loop, 60 degrees at 30 nF.
-     - settle at tt, slow and fast, both step signs: worst 122.6 us (tt, -16).
+     - settle at tt, slow and fast, both step signs: worst 122.3 us (tt, -16).
        hold_pm at 30 nF: 64.8 degrees worst (fast).
    * - R2
      - PMOS common-source second stage driven from the NMOS mirror is hard on,
@@ -81,7 +81,7 @@ estimates, in the runs named.
      - One parse a sample. The code is one swept source, and each point of
        the sweep starts from the last one's solution; code 0 is repeated at
        the end.
-     - dac_dc: about 27 s a sample at tt, code-0 repeat under 1 uV.
+     - dac_dc: 20 s to 76 s a sample at tt in the sign-off run, code-0 repeat under 1 uV. Five of the ten slow-corner samples need gmin stepping at many codes and take 2 to 12 minutes, over the plan's one CPU-minute.
    * - R11
      - Model blind to switch and driver errors that it must predict.
      - High
