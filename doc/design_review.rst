@@ -78,9 +78,10 @@ estimates, in the runs named.
    * - R10
      - dac_dc stepped with reset re-parses the kit at every code.
      - Medium
-     - One parse a sample. The code is one swept source, and each point of
-       the sweep starts from the last one's solution; code 0 is repeated at
-       the end.
+     - One parse a sample. The code is one swept source in a DC sweep, in
+       which each point starts from the last one's solution and falls back
+       to gmin stepping where Newton does not converge from it; code 0 is
+       repeated at the end.
      - dac_dc: 20 s to 76 s a sample at tt in the sign-off run, code-0 repeat under 1 uV. Five of the ten slow-corner samples need gmin stepping at many codes and take 2 to 12 minutes, over the plan's one CPU-minute.
    * - R11
      - Model blind to switch and driver errors that it must predict.
