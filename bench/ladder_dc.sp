@@ -16,15 +16,6 @@ Vrefl     refl_src  0         0.4
 Rrefl     refl_src  vrefl     1
 
 * bit lines, code 0
-Vb8       b8        0         0
-Vb7       b7        0         0
-Vb6       b6        0         0
-Vb5       b5        0         0
-Vb4       b4        0         0
-Vb3       b3        0         0
-Vb2       b2        0         0
-Vb1       b1        0         0
-Vb0       b0        0         0
 Vbb8      bb8       0         {vdd}
 Vbb7      bb7       0         {vdd}
 Vbb6      bb6       0         {vdd}
@@ -38,7 +29,6 @@ Vbb0      bb0       0         {vdd}
 * ---------------------------------------------------------------------- ladder
 
 Xladder   vrefh vrefl 0 vdda
-+ b8 b7 b6 b5 b4 b3 b2 b1 b0
 + bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
 + vdac nw_ladder
 
@@ -67,9 +57,7 @@ while step < 513
   let bit = 0
   while bit < 9
     let level = floor(code / 2^bit) % 2
-    let high  = level * supply
     let low   = (1 - level) * supply
-    alter vb$&bit  dc = $&high
     alter vbb$&bit dc = $&low
     let bit = bit + 1
   end

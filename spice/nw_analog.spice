@@ -29,8 +29,8 @@ XLSA VDDA VDDD VSS SMP_A s_a sb_a nw_lshift
 XLSB VDDA VDDD VSS SMP_B s_b sb_b nw_lshift
 
 * ladder and main driver
-XLADDER VREFH VREFL VSS VDDA b8 b7 b6 b5 b4 b3 b2 b1 b0
-+ bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 vdac nw_ladder
+XLADDER VREFH VREFL VSS VDDA bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 vdac
++ nw_ladder
 XMAIN VDDA VSS ibn_main vdac DAC_OUT DAC_OUT nw_main_drv
 
 * hold channels
@@ -51,24 +51,16 @@ Cw_sab   sb_a     VSS 40f
 Cw_sb    s_b      VSS 40f
 Cw_sbb   sb_b     VSS 40f
 
-* shifter outputs to the ladder switches
-Cw_b8    b8      VSS 30f
+* shifter outputs to the ladder switches; the true outputs of the code
+* shifters are left unloaded
 Cw_bb8   bb8     VSS 30f
-Cw_b7    b7      VSS 30f
 Cw_bb7   bb7     VSS 30f
-Cw_b6    b6      VSS 30f
 Cw_bb6   bb6     VSS 30f
-Cw_b5    b5      VSS 30f
 Cw_bb5   bb5     VSS 30f
-Cw_b4    b4      VSS 30f
 Cw_bb4   bb4     VSS 30f
-Cw_b3    b3      VSS 30f
 Cw_bb3   bb3     VSS 30f
-Cw_b2    b2      VSS 30f
 Cw_bb2   bb2     VSS 30f
-Cw_b1    b1      VSS 30f
 Cw_bb1   bb1     VSS 30f
-Cw_b0    b0      VSS 30f
 Cw_bb0   bb0     VSS 30f
 
 .ends nw_analog

@@ -3,7 +3,6 @@
 * ------------------------------------------------------------------------------
 
 .subckt nw_ladder VREFH VREFL VSS VDDA
-+ B8 B7 B6 B5 B4 B3 B2 B1 B0
 + BB8 BB7 BB6 BB5 BB4 BB3 BB2 BB1 BB0
 + VDAC
 
@@ -105,44 +104,5 @@ XMP0    leg0    BB0   VREFH VREFH sg13_hv_pmos w=20u l=1u ng=2  ad=10p as=10p pd
 
 * terminator, held on
 XMNterm legterm VDDA  VREFL VSS   sg13_hv_nmos w=4.7u l=2u ng=2  ad=2.35p as=2.35p pd=10.4u ps=10.4u $ bit 4 size
-
-* ----------------------------------------------------------- gate load dummies
-
-* Both switches of a bit hang on BB, so B gets a copy of them as its load and the
-* level shifter's two outputs see the same capacitance. Each copy has drain, source
-* and body on one rail.
-
-XMDN8   VSS     B8    VSS   VSS   sg13_hv_nmos w=75.2u l=2u ng=32 ad=37.6p as=37.6p pd=151.4u ps=151.4u $ as XMN8
-XMDP8   VREFH   B8    VREFH VREFH sg13_hv_pmos w=320u l=1u ng=32 ad=160p as=160p pd=641u ps=641u $ as XMP8
-XMDN7   VSS     B7    VSS   VSS   sg13_hv_nmos w=37.6u l=2u ng=16 ad=18.8p as=18.8p pd=76.2u ps=76.2u $ as XMN7
-XMDP7   VREFH   B7    VREFH VREFH sg13_hv_pmos w=160u l=1u ng=16 ad=80p as=80p pd=321u ps=321u $ as XMP7
-XMDN6   VSS     B6    VSS   VSS   sg13_hv_nmos w=18.8u l=2u ng=8  ad=9.4p as=9.4p pd=38.6u ps=38.6u $ as XMN6
-XMDP6   VREFH   B6    VREFH VREFH sg13_hv_pmos w=80u l=1u ng=8  ad=40p as=40p pd=161u ps=161u $ as XMP6
-XMDN5   VSS     B5    VSS   VSS   sg13_hv_nmos w=9.4u l=2u ng=4  ad=4.7p as=4.7p pd=19.8u ps=19.8u $ as XMN5
-XMDP5   VREFH   B5    VREFH VREFH sg13_hv_pmos w=40u l=1u ng=4  ad=20p as=20p pd=81u ps=81u $ as XMP5
-XMDN4   VSS     B4    VSS   VSS   sg13_hv_nmos w=4.7u l=2u ng=2  ad=2.35p as=2.35p pd=10.4u ps=10.4u $ as XMN4
-XMDP4   VREFH   B4    VREFH VREFH sg13_hv_pmos w=20u l=1u ng=2  ad=10p as=10p pd=41u ps=41u $ as XMP4
-XMDN3   VSS     B3    VSS   VSS   sg13_hv_nmos w=4.7u l=2u ng=2  ad=2.35p as=2.35p pd=10.4u ps=10.4u $ as XMN3
-XMDP3   VREFH   B3    VREFH VREFH sg13_hv_pmos w=20u l=1u ng=2  ad=10p as=10p pd=41u ps=41u $ as XMP3
-XMDN2   VSS     B2    VSS   VSS   sg13_hv_nmos w=4.7u l=2u ng=2  ad=2.35p as=2.35p pd=10.4u ps=10.4u $ as XMN2
-XMDP2   VREFH   B2    VREFH VREFH sg13_hv_pmos w=20u l=1u ng=2  ad=10p as=10p pd=41u ps=41u $ as XMP2
-XMDN1   VSS     B1    VSS   VSS   sg13_hv_nmos w=4.7u l=2u ng=2  ad=2.35p as=2.35p pd=10.4u ps=10.4u $ as XMN1
-XMDP1   VREFH   B1    VREFH VREFH sg13_hv_pmos w=20u l=1u ng=2  ad=10p as=10p pd=41u ps=41u $ as XMP1
-XMDN0   VSS     B0    VSS   VSS   sg13_hv_nmos w=4.7u l=2u ng=2  ad=2.35p as=2.35p pd=10.4u ps=10.4u $ as XMN0
-XMDP0   VREFH   B0    VREFH VREFH sg13_hv_pmos w=20u l=1u ng=2  ad=10p as=10p pd=41u ps=41u $ as XMP0
-
-* -------------------------------------------------------------- wire estimates
-
-Cw_vdac   VDAC    VSS  50f $ wire estimate, to the driver input
-Cw_vrefh  VREFH   VSS  30f $ wire estimate, switch row
-Cw_vrefl  VREFL   VSS  30f $ wire estimate, switch row
-Cw_tap7   tap7    VSS  20f $ wire estimate, interdigitated taps
-Cw_tap6   tap6    VSS  20f $ wire estimate, interdigitated taps
-Cw_tap5   tap5    VSS  20f $ wire estimate, interdigitated taps
-Cw_tap4   tap4    VSS  20f $ wire estimate, interdigitated taps
-Cw_tap3   tap3    VSS  20f $ wire estimate, interdigitated taps
-Cw_tap2   tap2    VSS  20f $ wire estimate, interdigitated taps
-Cw_tap1   tap1    VSS  20f $ wire estimate, interdigitated taps
-Cw_tap0   tap0    VSS  20f $ wire estimate, interdigitated taps
 
 .ends nw_ladder
