@@ -47,8 +47,11 @@ Celb elb  0   2n
 * Noise
 * ------------------------------------------------------------------------------
 
-* The sampled kT/C noise of the hold capacitor is not in this figure: the
-* switch is held closed, as in track mode.
+* The figure is in track mode, with the switch held closed. In operation
+* each hold capacitor takes a sample of HOLD once a frame, so what HOLD
+* carries above the 1024 Hz Nyquist frequency folds into the band; that
+* part is estimated from a second run over the full band at HOLD_A, which
+* includes the switch's own kT/C noise on the hold capacitor.
 
 .control
 set num_threads=1
@@ -62,4 +65,19 @@ echo "vn_uv = $&vn_uv"
 * each contributor, for the check that none is negative and that the
 * rppd units make noise
 print all > noise_contributors.txt
+
+* sampled operation, an estimate: noise above the Nyquist frequency
+* spread evenly over 0 Hz to 1024 Hz, the share in 0.1 Hz to 10 Hz added
+* in power to the track-mode figure
+set track = "$&onoise_total"
+noise v(xf.xdut.hold_a) vrefl dec 10 1024 1g 1
+setplot noise4
+let wide = onoise_total
+let folded = wide*sqrt((10 - 0.1)/1024)
+let vn_wide_uv    = wide*1e6
+let vn_folded_uv  = folded*1e6
+let vn_sampled_uv = sqrt($track^2 + folded^2)*1e6
+echo "vn_wide_uv = $&vn_wide_uv"
+echo "vn_folded_uv = $&vn_folded_uv"
+echo "vn_sampled_uv = $&vn_sampled_uv"
 .endc
