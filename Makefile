@@ -11,7 +11,7 @@ CONFIGS := signoff/newsweep.toml signoff/ladder.toml
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp
 
-.PHONY: all venv cosim gmid gmid-check unit system plots signoff test clean
+.PHONY: all venv cosim gmid gmid-check unit system plots signoff crossings test clean
 
 all: venv cosim
 
@@ -66,6 +66,14 @@ signoff: all
 	  echo "==== signoff run $$config"; \
 	  /usr/bin/time -f "$$config: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
 	done; exit $$status
+
+# The crossed corners, outside CI: the shortest bench of each block at five
+# crossings of process, supply, temperature and passives. Misses are printed
+# and recorded, not gated.
+crossings: all
+	-signoff run corners/crossings.toml
+	@mkdir -p doc/runs
+	cp build/signoff/crossings/spec/table.md doc/runs/crossings.md
 
 test: all unit gmid-check signoff
 	@echo "==== signoff/pending"
