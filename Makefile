@@ -11,9 +11,9 @@ CONFIGS := signoff/newsweep.toml signoff/ladder.toml
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp
 
-.PHONY: all venv cosim gmid gmid-check unit system plots signoff test clean
+.PHONY: all venv cosim layout layout-plot gmid gmid-check unit system plots signoff test clean
 
-all: venv cosim
+all: venv cosim layout
 
 # ---------------------------------------------------------------- tools
 
@@ -31,6 +31,20 @@ $(SIM)/%.vvp: bench/%.sv rtl/nw_seq.sv
 	iverilog -g2012 -o $@ $^
 
 cosim: $(COSIM)
+
+# ---------------------------------------------------------------- ladder layout
+
+# The GDS is redrawn on every call: the script takes seconds, and a planted fault
+# in it must reach the GDS whatever the files' times.
+LAYOUT := build/layout
+
+layout: venv
+	@mkdir -p $(LAYOUT)
+	$(PY) layout/nw_ladder.py $(LAYOUT)/nw_ladder.gds $(LAYOUT)/nw_ladder_wires.txt
+
+# The datasheet's picture of the layout.
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT)/nw_ladder.gds -rd png=doc/img/ladder_layout.png
 
 # ---------------------------------------------------------------- gm/ID table
 

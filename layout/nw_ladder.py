@@ -1,0 +1,600 @@
+# ------------------------------------------------------------------------------
+# nw_ladder.py: layout of the R-2R ladder and its switches
+# ------------------------------------------------------------------------------
+# Usage: nw_ladder.py OUT.gds WIRES.txt (KLayout draws the kit's PCells)
+#
+# The units stand in one row of 32 columns, dummies at both ends. Each leg's two
+# units sit at columns i and 31 - i, so a linear gradient cancels in every leg. The
+# series units fill the centre, the four long ones at 12, 13, 18 and 19. Legs whose
+# tap lies at the top of the row switch at the top bank, the others at the bottom
+# bank, each switch pair drawn above or below its leg's second unit.
+#
+# Layers: metal1 in the devices, metal2 vertical drops, metal3 under metal4 for the
+# horizontal tracks, metal4 under metal5 for the reference rails. All sizes are in
+# um; y runs away from the row's centre on each side, and the bottom side is the
+# top side mirrored.
+
+import json
+import os
+import subprocess
+import sys
+
+import gdstk
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+KLAYOUT = os.environ.get("KLAYOUT", "klayout")
+
+# ---------------------------------------------------------------- kit layers
+
+ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5 = 1, 5, 6, 8, 10, 30, 50, 67
+VIA1, VIA2, VIA3, VIA4 = 19, 29, 49, 66
+NWELL, THICKGATEOX = 31, 44
+LABEL = 25
+
+# ---------------------------------------------------------------- kit resistances
+
+# Typical sheet and cut resistances from the kit's Magic extraction rules, used for
+# the wire budget only.
+SHEET = {METAL1: 0.110, METAL2: 0.088, METAL3: 0.088, METAL4: 0.088, METAL5: 0.088}
+CUT = {VIA1: 9.0, VIA2: 9.0, VIA3: 9.0, VIA4: 9.0}
+
+# ---------------------------------------------------------------- floorplan
+
+PITCH = 5.0           # column pitch, 1.5 um between bars
+UNIT_W = 3.5
+UNIT_L = 270.0
+LONG_L = 280.8        # series units between tap3 and tap0
+PAD = 1.8             # metal1 head pad, three via1 rows beyond the contact bar
+TRACK_Y0 = 144.0      # first track, clear of the long units' pads
+TRACK_GAP = 0.6
+TAP_TRACK_W = 3.0
+
+# Column: (bottom net, top net). Dummies have both ends on VSS.
+COLUMNS = {
+    0: ("VSS", "VSS"),
+    1: ("VSS", "VSS"),
+    2: ("midterm", "legterm"),
+    3: ("mid0", "leg0"),
+    4: ("tap1", "mid1"),
+    5: ("mid2", "leg2"),
+    6: ("tap3", "mid3"),
+    7: ("mid4", "leg4"),
+    8: ("tap5", "mid5"),
+    9: ("mid6", "leg6"),
+    10: ("leg7", "mid7"),
+    11: ("mid8", "VDAC"),
+    12: ("tap3", "tap4"),     # series 3
+    13: ("tap3", "tap2"),     # series 2
+    14: ("tap7", "VDAC"),     # series 7
+    15: ("tap7", "tap6"),     # series 6
+    16: ("tap5", "tap6"),     # series 5
+    17: ("tap5", "tap4"),     # series 4
+    18: ("tap1", "tap2"),     # series 1
+    19: ("tap1", "tap0"),     # series 0
+    20: ("mid8", "leg8"),
+    21: ("tap7", "mid7"),
+    22: ("mid6", "tap6"),
+    23: ("leg5", "mid5"),
+    24: ("mid4", "tap4"),
+    25: ("leg3", "mid3"),
+    26: ("mid2", "tap2"),
+    27: ("leg1", "mid1"),
+    28: ("mid0", "tap0"),
+    29: ("midterm", "tap0"),
+    30: ("VSS", "VSS"),
+    31: ("VSS", "VSS"),
+}
+LONG_COLUMNS = {12, 13, 18, 19}
+SERIES = {7: 14, 6: 15, 5: 16, 4: 17, 3: 12, 2: 13, 1: 18, 0: 19}
+
+# Tracks from the row outward: nets sharing a track do not overlap. The mid straps
+# come first, so that the legs' drops are short and the series units' long.
+TRACKS = {
+    "top": [["mid7"], ["mid5"], ["mid3"], ["mid1"], ["VDAC", "tap6"], ["tap4"], ["tap2"], ["tap0"]],
+    "bottom": [["mid8"], ["mid6"], ["mid4"], ["mid2"], ["mid0"], ["midterm"], ["tap7", "tap3"], ["tap5"], ["tap1"]],
+}
+
+# Switch slots: (bit, leg net, gate net, NMOS fingers, PMOS fingers, slot left edge).
+# The terminator has no PMOS.
+SLOTS = {
+    "top": [
+        ("term", "legterm", "VDDA", 2, 0, 5.8),
+        (0, "leg0", "BB0", 2, 2, 13.6),
+        (2, "leg2", "BB2", 2, 2, 22.0),
+        (4, "leg4", "BB4", 2, 2, 32.0),
+        (6, "leg6", "BB6", 8, 8, 40.0),
+        (8, "leg8", "BB8", 32, 32, 70.0),
+    ],
+    "bottom": [
+        (7, "leg7", "BB7", 16, 16, 30.0),
+        (5, "leg5", "BB5", 4, 4, 108.0),
+        (3, "leg3", "BB3", 2, 2, 123.0),
+        (1, "leg1", "BB1", 2, 2, 133.0),
+    ],
+}
+
+# Switch unit: NMOS finger w=2.35u l=2u, PMOS finger w=10u l=1u.
+NMOS_FINGER_W, NMOS_L, NMOS_PITCH = 2.35, 2.0, 2.38
+PMOS_FINGER_W, PMOS_L, PMOS_PITCH = 10.0, 1.0, 1.38
+
+# Bank rows, in um from the bank's inner edge.
+B_PTAP = (0.0, 1.0)
+B_VREFL = (1.6, 3.6)
+B_NMOS = 4.8                                  # NMOS active bottom
+B_DRAIN = (B_NMOS + NMOS_FINGER_W + 0.3, B_NMOS + NMOS_FINGER_W + 1.5)
+B_PMOS = B_DRAIN[1] + 0.3                     # PMOS active bottom
+B_PSTRAP = B_PMOS + PMOS_FINGER_W + 0.5
+B_VREFH = (B_PSTRAP + 0.65, B_PSTRAP + 2.65)
+B_NTAP = (B_VREFH[0] + 0.4, B_VREFH[0] + 1.4)
+B_NWELL = (B_PMOS - 0.62 - 0.1, B_NTAP[1] + 0.72)
+B_TOP = B_NWELL[1] + 0.4
+B_PIN = B_TOP + 1.2
+RAIL_VREFL = (0.0, 7.0)                      # metal4, over ptap, VREFL bus and NMOS
+RAIL_VREFH = (B_PMOS + 0.5, B_TOP)           # metal4, over PMOS and VREFH bus
+
+RING_X = (-4.0, -3.0, 161.5, 162.5)           # substrate ring, left and right strips
+BANK_X = (RING_X[0], RING_X[3])
+VREFL_SIDE = (-22.0, -6.0)                    # metal4 and metal5, left side
+VREFH_SIDE = (164.5, 180.5)                   # metal4 and metal5, right side
+VDAC_PIN_X = -26.0
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    """The top cell and the PCells that it places."""
+
+    def __init__(self, build):
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.top = gdstk.Cell("nw_ladder")
+        self.library.add(self.top)
+        self.build = build
+        self.cells = {}
+
+    def rect(self, layer, x0, y0, x1, y1, datatype=0):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    def label(self, layer, text, x, y):
+        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=LABEL))
+
+    def pcell(self, name, parameters, cell_name):
+        """A kit PCell, drawn afresh by KLayout into the build folder, one at a time."""
+        if cell_name not in self.cells:
+            path = os.path.join(self.build, cell_name + ".gds")
+            if os.path.exists(path):
+                os.remove(path)
+            subprocess.run([KLAYOUT, "-zz", "-r", os.path.join(HERE, "pcell.py"), "-rd", f"name={name}",
+                            "-rd", f"parameters={json.dumps(parameters)}", "-rd", f"cell={cell_name}", "-rd", f"out={path}"],
+                           check=True)
+            cell = [c for c in gdstk.read_gds(path).cells if c.name == cell_name][0]
+            self.library.add(cell)
+            self.cells[cell_name] = cell
+        return self.cells[cell_name]
+
+    def place(self, cell, x, y, mirror=False):
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=mirror))
+
+    def vias(self, via, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06):
+        """Cuts filling a rectangle, at least margin inside it. Returns their count."""
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        pitch = size + space
+        columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
+        rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for a via {via} in {x0},{y0} {x1},{y1}")
+        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                cx, cy = snap(left + i * pitch), snap(bottom + j * pitch)
+                self.rect(via, cx, cy, cx + size, cy + size)
+        return columns * rows
+
+
+class Side:
+    """One side of the row: y grows away from the centre, and the bottom is mirrored."""
+
+    def __init__(self, drawing, name):
+        self.d = drawing
+        self.name = name
+        self.sign = 1 if name == "top" else -1
+
+    def y(self, value):
+        return self.sign * value
+
+    def rect(self, layer, x0, y0, x1, y1, datatype=0):
+        self.d.rect(layer, x0, self.y(y0), x1, self.y(y1), datatype)
+
+    def vias(self, via, x0, y0, x1, y1, **options):
+        return self.d.vias(via, x0, self.y(y0), x1, self.y(y1), **options)
+
+    def label(self, layer, text, x, y):
+        self.d.label(layer, text, x, self.y(y))
+
+    def place(self, cell, x, y):
+        self.d.place(cell, x, self.y(y), mirror=self.sign < 0)
+
+
+# ---------------------------------------------------------------- geometry helpers
+
+def column_x(column):
+    return column * PITCH
+
+
+def head(column):
+    """Outer edge of the metal1 head over the contact bar, on either side."""
+    length = LONG_L if column in LONG_COLUMNS else UNIT_L
+    return length / 2 + 0.43
+
+
+def pad_top(column):
+    return head(column) - 0.3 + PAD
+
+
+def track_layout(side):
+    """{net: (y0, y1)} of each track, and the outer edge of the track zone."""
+    spans, y, found = net_columns(side), TRACK_Y0, {}
+    for nets in TRACKS[side]:
+        width = max(track_width(net, spans[net]) for net in nets)
+        for net in nets:
+            found[net] = (y, y + width)
+        y += width + TRACK_GAP
+    return found, y
+
+
+def net_columns(side):
+    index = 1 if side == "top" else 0
+    spans = {}
+    for column, nets in COLUMNS.items():
+        spans.setdefault(nets[index], []).append(column)
+    return spans
+
+
+def track_width(net, columns):
+    """Tap tracks are 3 um; a mid track is widened with its length, so each leg's
+    mid strap has the squares of the MSB's."""
+    if not net.startswith("mid"):
+        return TAP_TRACK_W
+    shortest = (20 - 11) * PITCH + 3.46
+    return snap(2.0 * span_length(columns) / shortest)
+
+
+def span_length(columns):
+    return (max(columns) - min(columns)) * PITCH + 3.46
+
+
+# ---------------------------------------------------------------- resistor row
+
+def draw_units(d):
+    unit = d.pcell("rppd", {"w": f"{UNIT_W}u", "l": f"{UNIT_L}u", "b": "0"}, "nw_rppd_270")
+    long_unit = d.pcell("rppd", {"w": f"{UNIT_W}u", "l": f"{LONG_L}u", "b": "0"}, "nw_rppd_280p8")
+    for column in COLUMNS:
+        length = LONG_L if column in LONG_COLUMNS else UNIT_L
+        d.place(long_unit if column in LONG_COLUMNS else unit, column_x(column), -length / 2)
+
+
+def draw_heads(side, budget):
+    """Head pads; each live head gets via1 and a metal2 drop up to its track or bank."""
+    d, index = side.d, 1 if side.name == "top" else 0
+    tracks, zone_top = track_layout(side.name)
+    bank = zone_top + 1.5
+    direct = {slot[1]: slot for slot in SLOTS[side.name]}
+    vss = [column for column in sorted(COLUMNS) if COLUMNS[column][index] == "VSS"]
+
+    for column, nets in COLUMNS.items():
+        net, x = nets[index], column_x(column)
+        inner, outer = head(column) - 0.3, pad_top(column)
+        side.rect(METAL1, x + 0.02, inner, x + 3.48, outer)
+        if net == "VSS":
+            continue
+        side.rect(METAL2, x + 0.02, inner + 0.37, x + 3.48, outer)
+        head_cuts = side.vias(VIA1, x + 0.02, inner + 0.37, x + 3.48, outer)
+        middle = (inner + 0.37 + outer) / 2
+        if net in direct:
+            # straight drop onto the switch pair's drain strap
+            left, right = drain_span(direct[net])
+            x0, x1 = max(x + 0.02, left), min(x + 3.48, right)
+            if x1 - x0 < 1.0:
+                raise ValueError(f"{net}: column {column} misses its switch slot")
+            top = bank + B_DRAIN[1]
+            side.rect(METAL2, x0, inner + 0.37, x1, top)
+            budget.drops[(side.name, column)] = (CUT[VIA1] / head_cuts
+                                                 + SHEET[METAL2] * (bank + sum(B_DRAIN) / 2 - middle) / (x1 - x0))
+        else:
+            y0, y1 = tracks[net]
+            side.rect(METAL2, x + 0.02, inner + 0.37, x + 3.48, y1)
+            cuts = side.vias(VIA2, x + 0.02, y0, x + 3.48, y1)
+            budget.drops[(side.name, column)] = (CUT[VIA1] / head_cuts + CUT[VIA2] / cuts
+                                                 + SHEET[METAL2] * ((y0 + y1) / 2 - middle) / 3.46)
+
+    # dummies: metal1 bridges to the substrate ring
+    for run, ring in ((range(0, 16), (RING_X[0] + 0.08, RING_X[1] - 0.08)), (range(31, 15, -1), (RING_X[2] + 0.08, RING_X[3] - 0.08))):
+        reach = None
+        for column in run:
+            if column not in vss:
+                break
+            reach = column
+        if reach is None:
+            continue
+        x_far = column_x(reach) + (3.48 if reach < 16 else 0.02)
+        x_ring = ring[0] if reach < 16 else ring[1]
+        side.rect(METAL1, x_ring, head(reach) - 0.3, x_far, pad_top(reach))
+
+
+def draw_tracks(side, budget):
+    tracks, _ = track_layout(side.name)
+    for net, columns in net_columns(side.name).items():
+        if net not in tracks:
+            continue
+        y0, y1 = tracks[net]
+        x0, x1 = column_x(min(columns)) + 0.02, column_x(max(columns)) + 3.48
+        if net == "VDAC":
+            x0 = VDAC_PIN_X
+            side.label(METAL3, "VDAC", VDAC_PIN_X + 1.0, (y0 + y1) / 2)
+        side.rect(METAL3, x0, y0, x1, y1)
+        # metal4 doubles the track over the row, but not where VDAC passes under the VREFL rail
+        x0 = column_x(min(columns)) + 0.02
+        side.rect(METAL4, x0, y0, x1, y1)
+        side.vias(VIA3, x0, y0, x1, y1, space=0.5)
+        budget.tracks[net] = y1 - y0
+
+
+# ---------------------------------------------------------------- switch banks
+
+def nmos_width(fingers):
+    return fingers * NMOS_PITCH + 0.3
+
+
+def pmos_width(fingers):
+    return fingers * PMOS_PITCH + 0.3 if fingers else 0.0
+
+
+def drain_span(slot):
+    _, _, _, n_fingers, p_fingers, left = slot
+    device = left + 1.6
+    return device, device + max(nmos_width(n_fingers), pmos_width(p_fingers))
+
+
+def draw_bank(side, budget):
+    d = side.d
+    _, zone_top = track_layout(side.name)
+    base = zone_top + 1.5
+
+    def rect(layer, x0, y0, x1, y1):
+        side.rect(layer, x0, base + y0, x1, base + y1)
+
+    def vias(via, x0, y0, x1, y1, **options):
+        return side.vias(via, x0, base + y0, x1, base + y1, **options)
+
+    # substrate tie, VREFL bus, n-well, thick oxide
+    left, right = BANK_X
+    ptap = d.pcell("ptap1", {"w": f"{right - left:.3f}u", "l": "1u"}, "nw_ptap_bank")
+    side.place(ptap, left, base + B_PTAP[0])
+    rect(METAL1, left, B_VREFL[0], right, B_VREFL[1])
+    ntap = d.pcell("ntap1", {"w": f"{right - left - 2.0:.3f}u", "l": "1u"}, "nw_ntap_bank")
+    side.place(ntap, left + 1.0, base + B_NTAP[0])
+    rect(METAL1, left + 1.0, B_VREFH[0], right - 1.0, B_VREFH[1])
+    rect(NWELL, left + 0.2, B_NWELL[0], right - 0.2, B_NWELL[1])
+    rect(THICKGATEOX, left - 0.5, B_PTAP[0] - 0.3, right + 0.5, B_TOP)
+
+    gates = []
+    for slot in SLOTS[side.name]:
+        bit, net, gate, n_fingers, p_fingers, xs = slot
+        device = xs + 1.6
+        span = drain_span(slot)
+
+        # NMOS: sources down to VREFL, drains up to the drain strap
+        nmos = d.pcell("nmosHV", {"w": f"{n_fingers * NMOS_FINGER_W:.2f}u", "l": "2u", "ng": str(n_fingers)},
+                       f"nw_nmos_ng{n_fingers}")
+        side.place(nmos, device, base + B_NMOS)
+        for k in range(n_fingers + 1):
+            x = device + k * NMOS_PITCH
+            if k % 2 == 0:
+                rect(METAL1, x + 0.07, B_VREFL[1], x + 0.23, B_NMOS)
+            else:
+                rect(METAL1, x + 0.07, B_NMOS + NMOS_FINGER_W, x + 0.23, B_DRAIN[0])
+        strap = (B_NMOS - 0.9, B_NMOS - 0.5)
+        for k in range(n_fingers):
+            x = device + 0.34 + k * NMOS_PITCH
+            rect(GATPOLY, x, strap[0], x + NMOS_L, B_NMOS - 0.18)
+        rect(GATPOLY, xs + 0.25, strap[0], device + 0.34 + (n_fingers - 1) * NMOS_PITCH + NMOS_L, strap[1])
+        gate_contact(side, base, xs, strap)
+        gate_top = B_PIN
+
+        # PMOS: drains down to the drain strap, sources up to VREFH
+        if p_fingers:
+            pmos = d.pcell("pmosHV", {"w": f"{p_fingers * PMOS_FINGER_W:.2f}u", "l": "1u", "ng": str(p_fingers)},
+                           f"nw_pmos_ng{p_fingers}")
+            side.place(pmos, device, base + B_PMOS)
+            for k in range(p_fingers + 1):
+                x = device + k * PMOS_PITCH
+                if k % 2 == 0:
+                    rect(METAL1, x + 0.07, B_PMOS + PMOS_FINGER_W, x + 0.23, B_VREFH[0])
+                else:
+                    rect(METAL1, x + 0.07, B_DRAIN[1], x + 0.23, B_PMOS)
+            strap = (B_PSTRAP, B_PSTRAP + 0.4)
+            for k in range(p_fingers):
+                x = device + 0.34 + k * PMOS_PITCH
+                rect(GATPOLY, x, B_PMOS + PMOS_FINGER_W + 0.18, x + PMOS_L, strap[1])
+            rect(GATPOLY, xs + 0.25, strap[0], device + 0.34 + (p_fingers - 1) * PMOS_PITCH + PMOS_L, strap[1])
+            gate_contact(side, base, xs, strap)
+
+        # gate line out to the bank's edge
+        rect(METAL2, xs + 0.3, B_NMOS - 0.9, xs + 0.7, gate_top)
+        side.label(METAL2, gate, xs + 0.5, base + gate_top - 0.3)
+        gates.append((xs + 0.3, xs + 0.7))
+
+        # shared drain strap, metal1 under metal2
+        rect(METAL1, span[0], B_DRAIN[0], span[1], B_DRAIN[1])
+        rect(METAL2, span[0], B_DRAIN[0], span[1], B_DRAIN[1])
+        vias(VIA1, span[0], B_DRAIN[0], span[1], B_DRAIN[1])
+        budget.slots[bit] = (side.name, device, span[1])
+
+    # reference rails, tied to the buses clear of the drops and gate lines
+    for x0, x1, (y0, y1) in ((VREFL_SIDE[0], right, RAIL_VREFL), (left, VREFH_SIDE[1], RAIL_VREFH)):
+        rect(METAL4, x0, y0, x1, y1)
+        rect(METAL5, x0, y0, x1, y1)
+        vias(VIA4, x0, y0, x1, y1, space=2.0, margin=0.1)
+    rail_stacks(side, base, B_VREFL, drop_columns(side.name), budget, "VREFL")
+    rail_stacks(side, base, B_VREFH, gates, budget, "VREFH", start=left + 1.0, stop=right - 1.0)
+    return base
+
+
+def drop_columns(side):
+    index = 1 if side == "top" else 0
+    direct = {slot[1] for slot in SLOTS[side]}
+    return [(column_x(c) + 0.02, column_x(c) + 3.48) for c, nets in COLUMNS.items() if nets[index] in direct]
+
+
+def gate_contact(side, base, xs, strap):
+    """Poly contact at the strap's outer end, via1 above it."""
+    cy = (strap[0] + strap[1]) / 2
+    side.rect(CONT, xs + 0.42, base + cy - 0.08, xs + 0.58, base + cy + 0.08)
+    side.rect(METAL1, xs + 0.3, base + cy - 0.2, xs + 0.7, base + cy + 0.2)
+    side.rect(VIA1, xs + 0.405, base + cy - 0.095, xs + 0.595, base + cy + 0.095)
+
+
+def rail_stacks(side, base, bus, keep_out, budget, net, start=None, stop=None):
+    """Via1 to via3 stacks from a metal1 bus to its metal4 rail, every 3 um."""
+    left = BANK_X[0] if start is None else start
+    right = BANK_X[1] if stop is None else stop
+    width, x = 2.0, left + 0.5
+    while x + width <= right - 0.5:
+        if all(x + width + 0.4 <= a or x >= b + 0.4 for a, b in keep_out):
+            for via, metal in ((VIA1, METAL2), (VIA2, METAL3), (VIA3, None)):
+                side.vias(via, x, base + bus[0], x + width, base + bus[1])
+                if metal:
+                    side.rect(metal, x, base + bus[0], x + width, base + bus[1])
+            budget.stacks.setdefault((side.name, net), []).append(x + width / 2)
+        x += 3.0
+
+
+# ---------------------------------------------------------------- ring and rails
+
+def draw_ring(d, bases):
+    top, bottom = bases["top"], bases["bottom"]
+    height = top + bottom - 1.6
+    for x0, x1 in ((RING_X[0], RING_X[1]), (RING_X[2], RING_X[3])):
+        strip = d.pcell("ptap1", {"w": "1u", "l": f"{height:.3f}u"}, "nw_ptap_ring")
+        d.place(strip, x0, -bottom + 0.8)
+        d.rect(METAL1, x0 + 0.08, -bottom - B_PTAP[1] + 0.11, x1 - 0.08, top + B_PTAP[1] - 0.11)
+    d.label(METAL1, "VSS", RING_X[0] + 0.5, 0.0)
+
+    # side rails joining the banks; their via4 stop short of the banks' own
+    for (x0, x1), (y0, y1) in ((VREFL_SIDE, RAIL_VREFL), (VREFH_SIDE, RAIL_VREFH)):
+        d.rect(METAL4, x0, -bottom - y1, x1, top + y1)
+        d.rect(METAL5, x0, -bottom - y1, x1, top + y1)
+        d.vias(VIA4, x0, -bottom - y0 + 0.5, x1, top + y0 - 0.5, space=2.0, margin=0.1)
+    d.label(METAL4, "VREFL", (VREFL_SIDE[0] + VREFL_SIDE[1]) / 2, top + (RAIL_VREFL[0] + RAIL_VREFL[1]) / 2)
+    d.label(METAL4, "VREFH", (VREFH_SIDE[0] + VREFH_SIDE[1]) / 2, top + (RAIL_VREFH[0] + RAIL_VREFH[1]) / 2)
+
+
+# ---------------------------------------------------------------- wire budget
+
+class Budget:
+    """Wire and via resistance along each leg, series unit and rail, from the drawn
+    geometry at the kit's typical values. A tap's current is taken to enter a
+    track at its series unit, and a rail's at its port's label."""
+
+    def __init__(self):
+        self.drops = {}   # (side, column): head via1, metal2 drop, and via2 or drain strap
+        self.tracks = {}  # net: width
+        self.slots = {}   # bit: (side, device left, drain right)
+        self.stacks = {}  # (side, rail): x of each via stack
+        self.bases = {}
+
+    def track(self, net, a, b):
+        return SHEET[METAL3] / 2 * abs(column_x(a) - column_x(b)) / self.tracks[net]
+
+    def leg(self, bit):
+        """(tap side, mid, switch side) of a leg, in Ohm."""
+        tap_side = "top" if bit in (8, 6, 4, 2, 0, "term") else "bottom"
+        mid_side = "bottom" if tap_side == "top" else "top"
+        tap = "VDAC" if bit == 8 else "tap0" if bit == "term" else f"tap{bit}"
+        index = 1 if tap_side == "top" else 0
+        a = [c for c, nets in COLUMNS.items() if nets[index] == tap and c not in SERIES.values()]
+        b = [c for c, nets in COLUMNS.items() if nets[index] == f"leg{bit}"]
+        a = [c for c in a if COLUMNS[c][1 - index] == COLUMNS[b[0]][1 - index]][0]
+        b, mid = b[0], COLUMNS[b[0]][1 - index]
+        series = [c for c, nets in COLUMNS.items() if nets[index] == tap and c in SERIES.values()]
+        entry = min(series, key=lambda c: abs(c - a))
+        return (self.track(tap, entry, a) + self.drops[(tap_side, a)],
+                self.drops[(mid_side, a)] + self.track(mid, a, b) + self.drops[(mid_side, b)],
+                self.drops[(tap_side, b)])
+
+    def series(self, k):
+        """Both drops of series unit k and the track run to the next unit down."""
+        column = SERIES[k]
+        found = self.drops[("top", column)] + self.drops[("bottom", column)]
+        if k > 0:
+            below = SERIES[k - 1]
+            shared = [side for side, index in (("top", 1), ("bottom", 0)) if COLUMNS[column][index] == COLUMNS[below][index]]
+            found += self.track(COLUMNS[column][1 if shared[0] == "top" else 0], column, below)
+        return found
+
+    def rail(self, rail, bit):
+        """From the port's label to the source bus of a bit's switch."""
+        side, left, right = self.slots[bit]
+        width = (RAIL_VREFL[1] - RAIL_VREFL[0]) if rail == "VREFL" else (RAIL_VREFH[1] - RAIL_VREFH[0])
+        feed = sum(VREFL_SIDE) / 2 if rail == "VREFL" else sum(VREFH_SIDE) / 2
+        found = SHEET[METAL4] / 2 * abs((left + right) / 2 - feed) / width
+        if side == "bottom":
+            height = self.bases["top"] + self.bases["bottom"]
+            rail_side = VREFL_SIDE if rail == "VREFL" else VREFH_SIDE
+            found += SHEET[METAL4] / 2 * height / (rail_side[1] - rail_side[0])
+        near = [x for x in self.stacks[(side, rail)] if left - 2.0 <= x <= right + 2.0]
+        return found + 3 * CUT[VIA1] / 16 / max(len(near), 1)
+
+    def write(self, path):
+        bits = [8, 7, 6, 5, 4, 3, 2, 1, 0, "term"]
+        with open(path, "w") as out:
+            out.write("# Generated by layout/nw_ladder.py: wire and via resistance from the drawn geometry\n"
+                      "# at the kit's typical sheet and cut values, in Ohm. A leg's switch side ends on its\n"
+                      "# drain strap; a rail ends on the source bus, through the via stacks over the slot.\n"
+                      "# The units' own contact bars are in the rppd model.\n")
+            out.write(f"{'leg':>5} {'tap side':>9} {'mid':>7} {'switch':>7} {'total':>7}\n")
+            for bit in bits:
+                parts = self.leg(bit)
+                out.write(f"{bit:>5} {parts[0]:9.2f} {parts[1]:7.2f} {parts[2]:7.2f} {sum(parts):7.2f}\n")
+            out.write(f"{'series':>6} {'wire':>7}\n")
+            for k in range(7, -1, -1):
+                out.write(f"{k:>6} {self.series(k):7.2f}\n")
+            out.write(f"{'rail':>5} {'bit':>5} {'ohm':>7}\n")
+            for rail in ("VREFH", "VREFL"):
+                for bit in bits:
+                    if rail == "VREFH" and bit == "term":
+                        continue
+                    out.write(f"{rail:>5} {bit:>5} {self.rail(rail, bit):7.2f}\n")
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    out, wires = sys.argv[1], sys.argv[2]
+    build = os.path.join(os.path.dirname(os.path.abspath(out)), "pcells")
+    os.makedirs(build, exist_ok=True)
+    d, budget = Drawing(build), Budget()
+
+    draw_units(d)
+    bases = {}
+    for name in ("top", "bottom"):
+        side = Side(d, name)
+        draw_heads(side, budget)
+        draw_tracks(side, budget)
+        bases[name] = draw_bank(side, budget)
+    draw_ring(d, bases)
+    budget.bases = bases
+
+    d.library.write_gds(out)
+    budget.write(wires)
+
+
+if __name__ == "__main__":
+    main()
