@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements and the plan and who worked concrete failing cases
-through it. The twelve findings below were folded into the plan; no limit was
-eased. Each line names the test or run that shows the fix and what it shows
-today. Figures are from the schematic netlists, with junction areas and wire
-estimates, in the runs named.
+through it. The twelve findings R1 to R12 were folded into the plan, and R13
+comes from the second review of the plan; no limit was eased. Each line names
+the test or run that shows the fix and what it shows today. Figures are from
+the schematic netlists, with junction areas and wire estimates, in the runs
+named, except where a line names the extracted ladder.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +98,17 @@ estimates, in the runs named.
        within 40 Ohm.
      - MSB switch 95 Ohm to 106 Ohm, NMOS and PMOS within 8.2 Ohm at every
        corner. ladder_dc INL 0.027 LSB (tt) to 0.096 LSB (fast).
+   * - R13
+     - Extraction of capacitance only leaves a DC sweep blind to wire, via and
+       contact resistance; 100 Ohm more in the MSB leg shortens the 255 to 256
+       step by 0.64 LSB.
+     - Not rated
+     - nw_ladder is extracted with resistance (``parasitics = "rc"``); a
+       stand-in from the drawn geometry only if Magic's resistance extraction
+       fails on it.
+     - Magic's extraction with resistance runs on the drawn ladder (2,077 wire
+       resistors). ladder_dc on it: INL 0.038 LSB (tt), 0.049 (slow), 0.102
+       (fast), against 0.027, 0.048 and 0.096 on the schematic. The
+       layout_dummy fault is caught by LVS; ladder_dc on a planted copy gave
+       36 LSB of INL at tt. The main configuration does not carry the layout
+       yet.
