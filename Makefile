@@ -9,7 +9,7 @@ SIM    := build/sim
 
 CONFIGS := signoff/newsweep.toml signoff/ladder.toml
 
-COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp
+COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
 .PHONY: all venv cosim gmid gmid-check unit system plots signoff test clean
 

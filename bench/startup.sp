@@ -95,6 +95,42 @@ echo "reset_release_us = $&reset_us"
 echo "final_a_v = $&final_a"
 echo "final_b_v = $&final_b"
 
+* Held-level disturbance after the first refresh
+* Each hold capacitor is read 2 us after its strobe falls, once the switch
+* is open, and again 1 us before the strobe rises for the next refresh; read
+* at the edge itself, it takes in part of the next sample. A measure that
+* fails keeps the value set here, so every one is checked.
+let open_a = 0
+let open_b = 0
+let next_a = 0
+let next_b = 0
+meas tran open_a when v(dsa)=$&v_half fall=1
+meas tran next_a when v(dsa)=$&v_half rise=2
+meas tran open_b when v(dsb)=$&v_half fall=1
+meas tran next_b when v(dsb)=$&v_half rise=2
+if open_a = 0 | next_a = 0 | open_b = 0 | next_b = 0
+  echo "Error: a channel was not refreshed twice"
+end
+let read_a = open_a + 2u
+let read_b = open_b + 2u
+let before_a = next_a - 1u
+let before_b = next_b - 1u
+let held_a = 0
+let held_b = 0
+let later_a = 0
+let later_b = 0
+meas tran held_a find v(xf.xdut.hold_a) at=$&read_a
+meas tran later_a find v(xf.xdut.hold_a) at=$&before_a
+meas tran held_b find v(xf.xdut.hold_b) at=$&read_b
+meas tran later_b find v(xf.xdut.hold_b) at=$&before_b
+if held_a = 0 | later_a = 0 | held_b = 0 | later_b = 0
+  echo "Error: a held level was not read"
+end
+let disturb_a_lsb = abs(later_a - held_a)/lsb
+let disturb_b_lsb = abs(later_b - held_b)/lsb
+echo "disturb_a_lsb = $&disturb_a_lsb"
+echo "disturb_b_lsb = $&disturb_b_lsb"
+
 * Settled is not enough: each output must sit at its own code.
 if abs(final_a - 0.4) > 0.02 | abs(final_b - (1.4 - lsb)) > 0.02
   echo "Error: the outputs settled away from codes 0 and 511"
