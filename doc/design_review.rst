@@ -23,8 +23,9 @@ estimates, in the runs named.
      - High
      - Second-stage gm at least 1.3 mS at slow, 170 us of the 200 us to the
        hold loop, 60 degrees at 30 nF.
-     - settle at tt, slow and fast, both step signs: worst 122.3 us (tt, -16).
-       hold_pm at 30 nF: 64.8 degrees worst (fast).
+     - settle at tt, slow and fast, both step signs: worst 79.8 us (slow, +16).
+       hold_pm at 30 nF: 62.3 degrees worst (fast). Per-bench runs after the
+       hold driver change for start-up margin.
    * - R2
      - PMOS common-source second stage driven from the NMOS mirror is hard on,
        so the output sits at VDDA.
@@ -38,8 +39,9 @@ estimates, in the runs named.
        1.8 V/ms.
      - High
      - Degenerated pair (1 MOhm rppd per side, gm1 about 0.6 uS), Cc 22 pF,
-       internal slew at least 10 V/ms.
-     - startup with B at code 511 at slow: 873 us worst of 1000 us.
+       internal slew at least 10 V/ms. Cc is now 13 pF, for start-up margin.
+     - startup with B at code 511 at slow: 755 us worst of 1000 us (per-bench
+       run after the hold driver change; 873 us with Cc 22 pF).
    * - R4
      - Class-A output takes 2.1 ms to charge 30 nF of line to 1.4 V.
      - High

@@ -65,24 +65,26 @@ XR4F deg_o5 VSS    VSS rppd w=0.5u l=290u b=0 $ unit of XR3A
 * ------------------------------------------------------------ class-AB control
 * The translinear loops XN10 and XN11 against XM6 and XNF, and XP12 and XP13
 * against XM7 and XPF, set the output quiescent current. The floating pair moves
-* gate_p with stage1.
+* gate_p with stage1. XP12 is wider than the NMOS loop asks for, so most of the
+* floating pair's current runs in XNF (28 nA of 40 nA at tt). gate_p then follows
+* stage1 with more gain, which adds margin at 30 nF for less quiescent current.
 XN11 bias_n bias_n mid_n  VSS  sg13_hv_nmos w=12.5u l=2u   ng=1 ad=6.25p as=6.25p pd=26u   ps=26u   $ 25x XNF: its density at 0.5 uA
-XN10 mid_n  mid_n  VSS    VSS  sg13_hv_nmos w=8.6u  l=1u   ng=1 ad=4.3p  as=4.3p  pd=18.2u ps=18.2u $ 1/47 of XM6: sets 35 uA quiescent
-XP12 mid_p  mid_p  VDDA   VDDA sg13_hv_pmos w=9u    l=0.5u ng=1 ad=4.5p  as=4.5p  pd=19u   ps=19u   $ 1/56 of XM7: sets 35 uA quiescent
+XN10 mid_n  mid_n  VSS    VSS  sg13_hv_nmos w=5u    l=1u   ng=1 ad=2.5p  as=2.5p  pd=11u   ps=11u   $ 1/80 of XM6: sets 43 uA quiescent
+XP12 mid_p  mid_p  VDDA   VDDA sg13_hv_pmos w=12u   l=0.5u ng=1 ad=6p    as=6p    pd=25u   ps=25u   $ 1/42 of XM7: PMOS loop, see above
 XP13 bias_p bias_p mid_p  VDDA sg13_hv_pmos w=15u   l=2u   ng=1 ad=7.5p  as=7.5p  pd=31u   ps=31u   $ 25x XPF: its density at 0.5 uA
-XNF  gate_p bias_n stage1 VSS  sg13_hv_nmos w=0.5u  l=2u   ng=1 ad=0.25p as=0.25p pd=2u    ps=2u    $ floating pair: 20 nA
-XPF  stage1 bias_p gate_p VDDA sg13_hv_pmos w=0.6u  l=2u   ng=1 ad=0.3p  as=0.3p  pd=2.2u  ps=2.2u  $ floating pair: 20 nA
+XNF  gate_p bias_n stage1 VSS  sg13_hv_nmos w=0.5u  l=2u   ng=1 ad=0.25p as=0.25p pd=2u    ps=2u    $ floating pair: about 28 nA
+XPF  stage1 bias_p gate_p VDDA sg13_hv_pmos w=0.6u  l=2u   ng=1 ad=0.3p  as=0.3p  pd=2.2u  ps=2.2u  $ floating pair: about 11 nA
 
 * ------------------------------------------------------------ output stage
-XM6 drive stage1 VSS  VSS  sg13_hv_nmos w=400u l=1u   ng=20 ad=200p as=200p pd=801u  ps=801u  $ gm/ID 23 at 35 uA: gm2 with XM7 about 1.5 mS
-XM7 drive gate_p VDDA VDDA sg13_hv_pmos w=500u l=0.5u ng=20 ad=250p as=250p pd=1001u ps=1001u $ gm/ID 21 at 35 uA: class-AB partner of XM6
+XM6 drive stage1 VSS  VSS  sg13_hv_nmos w=400u l=1u   ng=20 ad=200p as=200p pd=801u  ps=801u  $ gm/ID 22 at 43 uA: gm2 with XM7 about 1.8 mS
+XM7 drive gate_p VDDA VDDA sg13_hv_pmos w=500u l=0.5u ng=20 ad=250p as=250p pd=1001u ps=1001u $ gm/ID 20 at 43 uA: class-AB partner of XM6
 
 * ------------------------------------------------------------ isolation and compensation
 * Cc returns from OUT, beyond Riso, so the loop encloses Riso and the line
-* capacitance. XRZ puts a zero near 17 kHz that holds the margin at 30 nF.
-XRI drive OUT VSS rppd w=2u l=15u b=0 $ Riso, about 2 kOhm
-XCC OUT comp cap_cmim w=121u l=121u $ Cc, 22 pF: unity gain near 4.5 kHz
-XRZ comp stage1 VSS rppd w=0.5u l=800u b=0 $ about 410 kOhm: zero with Cc
+* capacitance. XRZ puts a zero near 23 kHz that holds the margin at 30 nF.
+XRI drive OUT VSS rppd w=2u l=10u b=0 $ Riso, about 1.3 kOhm: sets the peak source current
+XCC OUT comp cap_cmim w=93u l=93u $ Cc, 13 pF: unity gain near 8 kHz
+XRZ comp stage1 VSS rppd w=0.5u l=1000u b=0 $ about 520 kOhm: zero near 23 kHz
 
 * ------------------------------------------------------------ wire estimates
 Cw_out   drive  VSS 100f $ wire estimate

@@ -18,19 +18,19 @@ Every figure below is from the schematic netlists (junction areas and estimated 
 |---|---|---|---|---|---|
 | Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples | at most 0.5 LSB | 0.161 | 0.162 | 0.161 | dac_dc |
 | Endpoint INL, all codes, both outputs, worst of 10 mismatch samples | at most 1 LSB | 0.117 | 0.117 | 0.172 | dac_dc |
-| Noise 0.1 Hz to 10 Hz at WE_A in track mode, worst of codes 0, 256, 511 | at most 15 uV rms (stretch 8) | 5.55 | 5.21 | 6.00 | noise |
-| Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 68.5 | 72.1 | 64.8 | hold_pm |
+| Noise 0.1 Hz to 10 Hz at WE_A in track mode, worst of codes 0, 256, 511 | at most 15 uV rms (stretch 8) | 5.55 | 5.21 | 6.01 | noise |
+| Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 67.3 | 72.1 | 62.3 | hold_pm |
 | Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 70.4 | 72.4 | 68.0 | main_pm |
-| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 122.3 | 114.3 | 120.2 | settle |
-| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0041 | 0.0036 | 0.092 | droop |
-| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 802 | 873 | 724 | startup |
-| Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 91.0 | | | current |
-| Whole circuit, A 50 codes up and 50 down, worst tracking error of both outputs | at most 1 LSB | 0.025 | 0.059 | 0.034 | system |
+| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 78.5 | 79.8 | 72.4 | settle |
+| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0084 | 0.0041 | 0.099 | droop |
+| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 701 | 755 | 638 | startup |
+| Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.2 | | | current |
+| Whole circuit, A 50 codes up and 50 down, worst tracking error of both outputs | at most 1 LSB | 0.0079 | 0.059 | 0.034 | system |
 | Output offset at code 0, no mismatch (reported, untrimmed) | none | 2.57 mV | 2.18 mV | 3.12 mV | dac_dc, run without samples |
 | Model INL against the transistors | at most 0.25 LSB | not built | | | model |
 | Sequencer self-checking bench, reset test, flow slack and violations | 0 failures, 0 unknown, slack 0 or more, 0 violations | not built | | | seq_bench, seq_flow |
 
-Over the 30 mismatch samples of dac_dc the offset at code 0 lies between 0.9 mV and 3.9 mV. All other figures are those of the sign-off run (`make test`). The whole-circuit run takes about 17 CPU-minutes a corner, and the whole sign-off run about 32 minutes on 8 cores. The rows not built yet are listed in signoff/pending.
+Over the 30 mismatch samples of dac_dc the offset at code 0 lies between 0.9 mV and 3.9 mV. The hold driver was changed for start-up margin after the last sign-off run. The noise, margin, settling, droop, start-up and supply-current rows and the whole-circuit figure at tt come from `signoff sim` runs of each bench with the changed driver; the dac_dc rows, the offsets and the whole-circuit figures at slow and fast are still those of the sign-off run (`make test`) with the first driver. The project's own rows for a full-scale code step (step_full) are in the datasheet. The whole-circuit run takes about 17 CPU-minutes a corner, and the whole sign-off run about 32 minutes on 8 cores. The rows not built yet are listed in signoff/pending.
 
 ## Tools
 
