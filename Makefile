@@ -36,11 +36,18 @@ cosim: $(COSIM)
 
 # The GDS is redrawn on every call: the script takes seconds, and a planted fault
 # in it must reach the GDS whatever the files' times.
+# Magic's extraction then gives the capacitance of the compact wired netlist
+# that the whole-circuit benches take for the ladder.
 LAYOUT := build/layout
 
 layout: venv
 	@mkdir -p $(LAYOUT)
 	$(PY) layout/nw_ladder.py $(LAYOUT)/nw_ladder.gds $(LAYOUT)/nw_ladder_wires.txt
+	signoff extract signoff/ladder.toml nw_ladder
+	$(PY) layout/ladder_compact.py spice/nw_ladder.spice $(LAYOUT)/nw_ladder_wires.txt \
+	  build/extracted/nw_ladder.spice $(LAYOUT)/nw_ladder_compact.spice
+	$(PY) layout/ladder_compact.py spice/nw_ladder.spice $(LAYOUT)/nw_ladder_wires.txt \
+	  build/extracted/nw_ladder.spice $(LAYOUT)/nw_ladder_compact_check.spice nw_ladder_compact
 
 # The datasheet's picture of the layout.
 layout-plot: layout

@@ -7,6 +7,10 @@ ladder_dc: R-2R ladder alone, endpoint INL and DNL over all codes
 
 .include ../spice/nw_ladder.spice
 
+* The compact wired netlist that the whole-circuit benches take for the drawn
+* ladder, built by make layout, runs beside the ladder on its own references.
+.include $ROOT/build/layout/nw_ladder_compact_check.spice
+
 * --------------------------------------------------------------------- sources
 
 Vvdda     vdda      0         {vdd}
@@ -35,6 +39,16 @@ Xladder   vrefh vrefl 0 vdda
 * main driver input gate
 Cdriver   vdac      0         2p
 
+* compact netlist beside it
+Vrefhc    refhc_src 0         1.4
+Rrefhc    refhc_src vrefhc    1
+Vreflc    reflc_src 0         0.4
+Rreflc    reflc_src vreflc    1
+Xcompact  vrefhc vreflc 0 vdda
++ bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
++ vdacc nw_ladder_compact
+Cdriverc  vdacc     0         2p
+
 * ------------------------------------------------------------------ code sweep
 
 * Each code is set by alter on the bit sources and solved by op, all in one parse,
@@ -43,12 +57,13 @@ Cdriver   vdac      0         2p
 
 .control
 set num_threads=1
-save vdac
+save vdac vdacc
 
 let supply  = @vvdda[dc]
 let failed  = 0
 setplot const
 let vdac_code = vector(513)
+let vdacc_code = vector(513)
 
 let step = 0
 while step < 513
@@ -69,6 +84,7 @@ while step < 513
     break
   end
   let const.vdac_code[step] = v(vdac)
+  let const.vdacc_code[step] = v(vdacc)
   destroy $curplot
   setplot const
   let step = step + 1
@@ -86,6 +102,12 @@ let offset_mv       = (vdac_code[0] - 0.4) * 1e3
 let gain_err_lsb    = (vdac_code[511] - vdac_code[0]) / lsb_ideal - 511
 let code0_repeat_uv = (vdac_code[512] - vdac_code[0]) * 1e6
 
+* the compact netlist against the ladder, code by code
+let lsbc  = (vdacc_code[511] - vdacc_code[0]) / 511
+let inlc  = (vdacc_code[0,511] - vdacc_code[0]) / lsbc - vector(512)
+let compact_inl_lsb = vecmax(abs(inlc))
+let compact_err_lsb = vecmax(abs(inlc - inl))
+
 * The figures are withheld when a code fails to solve or code 0 does not repeat to
 * within 1 uV, so the row fails rather than passing on stale values.
 if failed = 1
@@ -96,6 +118,7 @@ else
     echo "error: code 0 does not repeat"
   else
     print inl_lsb dnl_lsb offset_mv gain_err_lsb
+    print compact_inl_lsb compact_err_lsb
   end
 end
 .endc
