@@ -18,18 +18,18 @@ VDDD  vddd 0 {vddl}
 VREFH refh 0 {refh}
 VREFL refl 0 {refl}
 
-* The code is one swept voltage, half an LSB above each integer so that no
-* bit edge falls on a sweep point; 512 wraps round to code 0.
-Vcode code 0 0.5
-Bd8 d8 0 v = {vddl} * (floor(v(code)/256) - 2*floor(v(code)/512))
-Bd7 d7 0 v = {vddl} * (floor(v(code)/128) - 2*floor(v(code)/256))
-Bd6 d6 0 v = {vddl} * (floor(v(code)/64)  - 2*floor(v(code)/128))
-Bd5 d5 0 v = {vddl} * (floor(v(code)/32)  - 2*floor(v(code)/64))
-Bd4 d4 0 v = {vddl} * (floor(v(code)/16)  - 2*floor(v(code)/32))
-Bd3 d3 0 v = {vddl} * (floor(v(code)/8)   - 2*floor(v(code)/16))
-Bd2 d2 0 v = {vddl} * (floor(v(code)/4)   - 2*floor(v(code)/8))
-Bd1 d1 0 v = {vddl} * (floor(v(code)/2)   - 2*floor(v(code)/4))
-Bd0 d0 0 v = {vddl} * (floor(v(code))     - 2*floor(v(code)/2))
+* Each bit is a pulse source that counts in binary, one code per dwell of
+* 10 ms, with 100 ns edges. After code 511 every bit falls and code 0 comes
+* again.
+VD8 d8 0 pulse(0 {vddl} 2.56   100n 100n {2.56-100n} 5.12)
+VD7 d7 0 pulse(0 {vddl} 1.28   100n 100n {1.28-100n} 2.56)
+VD6 d6 0 pulse(0 {vddl} 640m   100n 100n {640m-100n} 1.28)
+VD5 d5 0 pulse(0 {vddl} 320m   100n 100n {320m-100n} 640m)
+VD4 d4 0 pulse(0 {vddl} 160m   100n 100n {160m-100n} 320m)
+VD3 d3 0 pulse(0 {vddl} 80m    100n 100n {80m-100n}  160m)
+VD2 d2 0 pulse(0 {vddl} 40m    100n 100n {40m-100n}  80m)
+VD1 d1 0 pulse(0 {vddl} 20m    100n 100n {20m-100n}  40m)
+VD0 d0 0 pulse(0 {vddl} 10m    100n 100n {10m-100n}  20m)
 VSA dsa 0 {vddl}
 VSB dsb 0 {vddl}
 
@@ -49,27 +49,46 @@ Celb elb  0   2n
 + v(xf.xdut.hold_a)=0.4 v(xf.xdut.hold_b)=0.4
 
 * ------------------------------------------------------------------------------
-* Code sweep
+* Code run
 * ------------------------------------------------------------------------------
 
-* One parse and one DC sweep for all codes: each point starts from the last
-* one's solution, where a fresh operating point per code needed gmin stepping
-* and took over a second. Code 0 is run again at the end.
+* The code is stepped in a transient, not in a DC sweep. Newton from the last
+* point drives the latch node that a rising bit releases below VSS, and with
+* no junction limiting in the kit's PSP model it does not converge there. The
+* node capacitances keep each transient step small. Truncation error control
+* is off, so the step doubles after each edge, and backward Euler at steps of
+* milliseconds lands on the DC solution. Each code is read at the end of its
+* dwell, at rest.
+.option trtol=1e6 maxord=1 klu
 
 .control
 set num_threads=1
 save we_a we_b
-dc vcode 0.5 512.5 1
+tran 5m 5.13 0 5m
+linearize we_a we_b
 let points = length(v(we_a))
-if points < 513
-  echo "error: the code sweep stopped after $&points points"
+if points < 1027
+  echo "error: the code run stopped after $&points points"
   quit
 end
 
+* end and middle of each dwell
+let wa   = vector(513)
+let wb   = vector(513)
+let rest = vector(513)
+let k = 0
+while k < 513
+  let wa[k]   = v(we_a)[2*k+2]
+  let wb[k]   = v(we_b)[2*k+2]
+  let rest[k] = max(abs(v(we_a)[2*k+2] - v(we_a)[2*k+1]), abs(v(we_b)[2*k+2] - v(we_b)[2*k+1]))
+  let k = k + 1
+end
+let rest_uv = vecmax(rest) * 1e6
+
 * endpoint fit
 let lsb_ideal = 1.0 / 512
-let va     = v(we_a)[0,511]
-let vb     = v(we_b)[0,511]
+let va     = wa[0,511]
+let vb     = wb[0,511]
 let step_a = (va[511] - va[0]) / 511
 let step_b = (vb[511] - vb[0]) / 511
 let inl_a  = (va - va[0]) / step_a - vector(512)
@@ -83,16 +102,28 @@ let offset_a_mv = (va[0] - 0.4) * 1e3
 let offset_b_mv = (vb[0] - 0.4) * 1e3
 let gain_a_lsb  = (va[511] - va[0]) / lsb_ideal - 511
 let gain_b_lsb  = (vb[511] - vb[0]) / lsb_ideal - 511
-let code0_repeat_uv = max(abs(v(we_a)[512] - va[0]), abs(v(we_b)[512] - vb[0])) * 1e6
+let code0_repeat_uv = max(abs(wa[512] - va[0]), abs(wb[512] - vb[0])) * 1e6
 
-* Code 0 comes again at the end of the sweep; more than a tenth of an LSB
-* from the first means the sweep did not find independent operating points,
-* and the figures are withheld so that the rows fail.
-print code0_repeat_uv
+* Code 0 comes again at the end of the run. More than a tenth of an LSB from
+* the first means the run did not find independent operating points, and more
+* than 2 uV between the middle and the end of a dwell means a code was not at
+* rest. Either withholds the figures so that the rows fail.
+print code0_repeat_uv rest_uv
 if code0_repeat_uv > 195
   echo "error: code 0 does not repeat"
 else
-  print inl_lsb dnl_lsb offset_a_mv offset_b_mv gain_a_lsb gain_b_lsb
-  wrdata dac_dc_inl.txt inl_a inl_b
+  if rest_uv > 2
+    echo "error: a code is not at rest at the end of its dwell"
+  else
+    print inl_lsb dnl_lsb offset_a_mv offset_b_mv gain_a_lsb gain_b_lsb
+    * INL against the code, in a plot of its own so that the code is the scale
+    set runplot = $curplot
+    setplot new
+    let code  = vector(512)
+    let inl_a = {$runplot}.inl_a
+    let inl_b = {$runplot}.inl_b
+    setscale code
+    wrdata dac_dc_inl.txt inl_a inl_b
+  end
 end
 .endc

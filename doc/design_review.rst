@@ -78,11 +78,18 @@ estimates, in the runs named.
    * - R10
      - dac_dc stepped with reset re-parses the kit at every code.
      - Medium
-     - One parse a sample. The code is one swept source in a DC sweep, in
-       which each point starts from the last one's solution and falls back
-       to gmin stepping where Newton does not converge from it; code 0 is
-       repeated at the end.
-     - dac_dc: 20 s to 76 s a sample at tt in the sign-off run, code-0 repeat under 1 uV. Five of the ten slow-corner samples need gmin stepping at many codes and take 2 to 12 minutes, over the plan's one CPU-minute.
+     - One parse a sample. The code steps through all 512 codes in one
+       transient with a dwell of 10 ms a code, and each code is read at rest
+       at the end of its dwell. A DC sweep fell back to gmin stepping at
+       the rising edges of some level shifters, where Newton does not
+       converge (note "Whole-circuit DC bench: slow-corner samples over
+       their CPU budget").
+       Code 0 is repeated at the end, and each code must agree between the
+       middle and the end of its dwell.
+     - dac_dc by hand with /usr/bin/time on the decks of the schematic runs
+       with 10 samples at tt, slow and fast: 44 s to 57 s a sample, and
+       26 CPU-minutes for the three corners against 50 with the DC sweep.
+       Code-0 repeat under 0.001 uV, every code at rest within 0.32 uV.
    * - R11
      - Model blind to switch and driver errors that it must predict.
      - High
