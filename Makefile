@@ -11,9 +11,9 @@ CONFIGS := signoff/newsweep.toml signoff/ladder.toml
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
-.PHONY: all venv cosim layout layout-plot gmid gmid-check unit system plots signoff crossings test clean
+.PHONY: all venv cosim layout compact layout-plot gmid gmid-check unit system plots signoff crossings test clean
 
-all: venv cosim layout
+all: venv cosim layout compact
 
 # ---------------------------------------------------------------- tools
 
@@ -36,13 +36,16 @@ cosim: $(COSIM)
 
 # The GDS is redrawn on every call: the script takes seconds, and a planted fault
 # in it must reach the GDS whatever the files' times.
-# Magic's extraction then gives the capacitance of the compact wired netlist
-# that the whole-circuit benches take for the ladder.
 LAYOUT := build/layout
 
 layout: venv
 	@mkdir -p $(LAYOUT)
 	$(PY) layout/nw_ladder.py $(LAYOUT)/nw_ladder.gds $(LAYOUT)/nw_ladder_wires.txt
+
+# Magic's extraction of the drawn ladder gives the capacitance of the compact
+# wired netlist that the whole-circuit benches take for it. It stops where the
+# layout does not match the schematic.
+compact: layout
 	signoff extract signoff/ladder.toml nw_ladder
 	$(PY) layout/ladder_compact.py spice/nw_ladder.spice $(LAYOUT)/nw_ladder_wires.txt \
 	  build/extracted/nw_ladder.spice $(LAYOUT)/nw_ladder_compact.spice
