@@ -18,15 +18,16 @@ VDDD  vddd 0 {vddl}
 VREFH refh 0 1.4
 VREFL refl 0 0.4
 
-* The clock reaches only the co-simulated sequencer, so it is an event
-* source: as an analog pulse through a VDDD buffer its edges cost four fifths
-* of the run's time points. Its first rising edge, at half a period, finds
-* rst_n low. Every signal that enters an analog block has real edges.
+* The clock reaches only the co-simulated sequencer, so it goes straight into
+* the bridge as a pulse with 1 us edges: through a VDDD buffer its edges cost
+* four fifths of the run's time points. As an XSPICE event source it let a
+* step that ended on a clock edge be rejected after the sequencer had taken
+* the edge, which the Icarus shim reports as a time reversal. Its first
+* rising edge, at half a period, finds rst_n low. Every signal that enters an
+* analog block has real edges.
 Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+edge} {vddl})
 XBRST rst_buf rst_src vddd 0 sg13g2_buf_1
-Vcontrol control 0 1
-.model clock_source d_osc cntl_array=[0 2] freq_array=[32768 32768] duty_cycle=0.5 init_phase=0
-Aclock control clk clock_source
+Vclk clk 0 pulse(0 {vddl} {tclk/2} 1u 1u {tclk/2-1u} {tclk})
 
 * sequencer, co-simulated in Icarus
 * One threshold: a band between in_low and in_high gives an unknown state,
@@ -35,8 +36,8 @@ Aclock control clk clock_source
 .model to_analog dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=10n t_fall=10n
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/system_seq.vvp"]
 
-Ain  [rst_buf] [rst_n] to_logic
-Aseq [clk rst_n] [q8 q7 q6 q5 q4 q3 q2 q1 q0 qa qb] sequencer
+Ain  [clk rst_buf] [clk_d rst_n] to_logic
+Aseq [clk_d rst_n] [q8 q7 q6 q5 q4 q3 q2 q1 q0 qa qb] sequencer
 Aout [q8 q7 q6 q5 q4 q3 q2 q1 q0 qa qb] [d8 d7 d6 d5 d4 d3 d2 d1 d0 dsa dsb] to_analog
 
 XF vdda vddd 0 refh refl d8 d7 d6 d5 d4 d3 d2 d1 d0 dsa dsb we_a we_b dac_out

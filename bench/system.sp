@@ -12,9 +12,8 @@ system: whole circuit with the co-simulated sequencer
 * Run
 * ------------------------------------------------------------------------------
 
-* A step of at most 2 us keeps the step that ends on a clock event short
-* enough to be accepted; a rejected step there would ask the co-simulated
-* sequencer to go back in time, which it cannot.
+* A step of at most 2 us holds the code and strobe edges of the co-simulated
+* sequencer to the clock's own time points.
 .tran 1u {trelease + (first + frames + 1)*16*tclk} 0 2u
 .csparam t_release = {trelease}
 

@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements and the plan and who worked concrete failing cases
-through it. The twelve findings R1 to R12 were folded into the plan, and R13
-comes from the second review of the plan; no limit was eased. Each line names
-the test or run that shows the fix and what it shows today. Figures are from
-the schematic netlists, with junction areas and wire estimates, in the runs
-named, except where a line names the extracted ladder.
+through it. The twelve findings R1 to R12 were folded into the plan. R13 to R15
+come from a second review of the plan, and R16 to R20 from a review of the
+first circuit, its sign-off run and its runs at crossed corners. No limit was
+eased. Each line names the test or run that shows the fix and what it shows
+today. Unless a line says otherwise, figures are from the sign-off run
+(`make test` on a clean clone) with the drawn ladder's compact wired netlist
+and the other blocks' schematic netlists, with junction areas and wire
+estimates.
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +27,8 @@ named, except where a line names the extracted ladder.
      - High
      - Second-stage gm at least 1.3 mS at slow, 170 us of the 200 us to the
        hold loop, 60 degrees at 30 nF.
-     - settle at tt, slow and fast, both step signs: worst 79.8 us (slow, +16).
-       hold_pm at 30 nF: 62.3 degrees worst (fast). Per-bench runs after the
-       hold driver change for start-up margin.
+     - settle at tt, slow and fast, both step signs: worst 80.0 us (slow, +16).
+       hold_pm at 30 nF: 62.3 degrees worst (fast).
    * - R2
      - PMOS common-source second stage driven from the NMOS mirror is hard on,
        so the output sits at VDDA.
@@ -41,8 +43,8 @@ named, except where a line names the extracted ladder.
      - High
      - Degenerated pair (1 MOhm rppd per side, gm1 about 0.6 uS), Cc 22 pF,
        internal slew at least 10 V/ms. Cc is now 13 pF, for start-up margin.
-     - startup with B at code 511 at slow: 755 us worst of 1000 us (per-bench
-       run after the hold driver change; 873 us with Cc 22 pF).
+     - startup with B at code 511 at slow: 755 us worst of 1000 us (873 us
+       with Cc 22 pF).
    * - R4
      - Class-A output takes 2.1 ms to charge 30 nF of line to 1.4 V.
      - High
@@ -92,7 +94,8 @@ named, except where a line names the extracted ladder.
      - dac_dc by hand with /usr/bin/time on the decks of the schematic runs
        with 10 samples at tt, slow and fast: 44 s to 57 s a sample, and
        26 CPU-minutes for the three corners against 50 with the DC sweep.
-       Code-0 repeat under 0.001 uV, every code at rest within 0.32 uV.
+       In the sign-off run with the compact ladder netlist: code-0 repeat
+       under 0.001 uV, every code at rest within 0.27 uV.
    * - R11
      - Model blind to switch and driver errors that it must predict.
      - High
@@ -118,6 +121,91 @@ named, except where a line names the extracted ladder.
      - Magic's extraction with resistance runs on the drawn ladder (2,077 wire
        resistors). ladder_dc on it: INL 0.038 LSB (tt), 0.049 (slow), 0.102
        (fast), against 0.027, 0.048 and 0.096 on the schematic. The
-       layout_dummy fault is caught by LVS; ladder_dc on a planted copy gave
-       36 LSB of INL at tt. The main configuration does not carry the layout
-       yet.
+       layout_dummy fault is caught by LVS. Magic's netlist made each
+       iteration of the whole-circuit benches about fifteen times slower, so
+       the main configuration takes a compact wired netlist of the ladder
+       (wire budget of the drawn geometry, Magic's capacitance by net); its
+       INL follows Magic's within 0.009 LSB at every corner (row compact_inl
+       of the ladder configuration, at most 0.025 LSB).
+   * - R14
+     - A hold switch opens while its driver is still settling, and the input
+       pair's gate coupling moves the held level until the next refresh: 0.09
+       LSB at tt with 1 pF of line after B's first refresh at start-up; a
+       full-scale code step does the same for one frame.
+     - Medium
+     - The hold driver's faster loop (R16) leaves it nearer its final level
+       when the switch opens. startup prints the change of each held output
+       from the end of its first refresh to its next refresh; step_full makes
+       a full-scale step on A with the sequencer running and 30 nF of line,
+       with two rows of the project's own (disturbance at most 0.25 LSB,
+       settling at most 1000 us).
+     - startup with 30 nF: at most 0.027 LSB (tt), 0.049 (slow), 0.038
+       (fast). step_full: disturbance 0.049, 0.044 and 0.110 LSB, settling
+       255, 286 and 241 us. The first driver gave 0.277 LSB at fast.
+   * - R15
+     - Limits written while the accumulator is outside them would leave the
+       electrode outside the new window for many seconds.
+     - Medium
+     - In the RTL: a value outside new limits is brought to the nearer limit
+       and turns inward; low above high rests at low.
+     - A scratch Icarus run of nw_seq at one code a frame showed code 3 moved
+       to 256 for limits 256 to 384, code 259 moved to 20 for limits 10 to 20
+       and then falling, and limits 300 and 200 resting at 300. The
+       self-checking cases are pending with the sequencer bench.
+   * - R16
+     - Start-up took 873 us at slow and 902 us at ss, 3.0 V, 85 C, because
+       the hold driver settles B's first full-scale step almost linearly
+       after its refresh starts about 535 us into the ramp.
+     - Medium
+     - Hold driver loop faster: Cc 13 pF, zero resistor 520 kOhm, isolation
+       resistor 1.3 kOhm, output-stage quiescent current raised (about 47 uA
+       a driver). No frame or reset change.
+     - startup: 701 us (tt), 755 (slow), 638 (fast); 776 us at ss, 3.0 V,
+       85 C (make crossings). hold_pm at 30 nF 62.3 degrees worst, supply
+       current 108.2 uA at tt. Three attempts are in the note "Start-up
+       margin".
+   * - R17
+     - A code step across the MSB draws milliamperes from the references for
+       a few nanoseconds, against 45 uA static.
+     - Low
+     - Gate-load dummies removed from VREFH. No non-overlapping drive: with a
+       shared gate the MSB switch pair conducts at most 3.2 uA through both
+       devices at any corner (ff, 85 C worst; DC sweep of the gate), because
+       the 1 V between the references is less than the two thresholds. The
+       spike is gate charge through the switches' channel and overlap
+       capacitance, which non-overlap would not remove.
+     - ref_current: static current into VREFH at most 54.0 uA (tt), 49.6
+       (slow), 59.2 (fast), a row of the project's own at 65 uA; peak at the
+       change 255 to 256 and back 3.7 mA (tt), 2.5 (slow), 4.7 (fast), with a
+       net charge under 0.13 pC an edge.
+   * - R18
+     - The noise row is taken in track mode; in operation the hold capacitor
+       samples the main driver and ladder over their whole bandwidth.
+     - Medium
+     - noise adds a second .noise run at HOLD_A over 1 kHz to 1 GHz, spreads
+       it over the 1 kHz Nyquist band and adds the share in 0.1 Hz to 10 Hz
+       to the track-mode figure, as an estimate. The switch's own kT/C noise
+       is in that run.
+     - Estimate in sampled operation: 11.2 uV (tt), 9.9 (slow), 13.1 (fast),
+       against 15 uV; track mode 5.5, 5.2 and 6.0 uV. The wideband noise at
+       HOLD_A (99 uV at tt) comes mostly from the bias core and the main
+       driver's degeneration and zero resistors, not from kT/C (14 uV).
+   * - R19
+     - Five of ten slow dac_dc samples fell back to gmin stepping and took up
+       to 12 minutes.
+     - Medium
+     - Cause: at a rising bit the level shifter's latch node floats for one
+       Newton step and is driven below VSS, where the PSP model has no
+       junction limiting. The code is stepped in a transient (R10).
+     - 44 s to 57 s a sample at every corner on the schematic, 55 s at tt
+       with the compact ladder netlist.
+   * - R20
+     - Bias start-up was shown only through the whole circuit at ramps of
+       10 us and 200 us.
+     - Low
+     - bias_start: the bias block with its three drivers as loads, VDDA
+       ramps of 10 us, 200 us and 10 ms; a row of the project's own holds
+       the currents within 10 % of final before rst_n is released.
+     - Within 10 % 3.1 us to 4.2 us after a 10 us ramp starts, 55 us to 72
+       us into a 200 us ramp and 2.8 ms to 3.6 ms into a 10 ms ramp; margin
+       to the release at least 56.8 us (slow, 10 us ramp).
