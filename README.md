@@ -12,29 +12,29 @@ The datasheet is doc/datasheet.md, the design review table doc/design_review.rst
 
 ## Results
 
-Every figure below is from the schematic netlists (junction areas and estimated wire loads, no layout) in ngspice, by the bench named, at the typical corner (tt, 3.3 V, 27 C), the slow corner (ss, 3.0 V, -20 C, passives wcs) and the fast corner (ff, 3.6 V, 85 C, passives bcs). Noise is an estimate from .noise.
+The figures below are those of the sign-off run (`make test` on a clean clone), by the bench named, at the typical corner (tt, 3.3 V, 27 C), the slow corner (ss, 3.0 V, -20 C, passives wcs) and the fast corner (ff, 3.6 V, 85 C, passives bcs). In every bench that holds the ladder, the ladder is the compact wired netlist of its layout (wire resistance from the drawn geometry, Magic's capacitance); the other blocks are schematic netlists with junction areas and estimated wire loads. Noise is an estimate from .noise.
 
 | Row of the specification | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples | at most 0.5 LSB | 0.161 | 0.162 | 0.161 | dac_dc |
-| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples | at most 1 LSB | 0.117 | 0.117 | 0.172 | dac_dc |
+| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples | at most 1 LSB | 0.119 | 0.117 | 0.175 | dac_dc |
 | Noise 0.1 Hz to 10 Hz at WE_A in track mode, worst of codes 0, 256, 511 | at most 15 uV rms (stretch 8) | 5.55 | 5.21 | 6.01 | noise |
 | Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 67.3 | 72.1 | 62.3 | hold_pm |
 | Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 70.4 | 72.4 | 68.0 | main_pm |
-| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 78.5 | 79.8 | 72.4 | settle |
+| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 78.4 | 80.0 | 72.8 | settle |
 | Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0084 | 0.0041 | 0.099 | droop |
 | Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 701 | 755 | 638 | startup |
 | Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.2 | | | current |
-| Whole circuit, A 50 codes up and 50 down, worst tracking error of both outputs | at most 1 LSB | 0.0079 | 0.059 | 0.034 | system |
-| Output offset at code 0, no mismatch (reported, untrimmed) | none | 2.57 mV | 2.18 mV | 3.12 mV | dac_dc, run without samples |
+| Whole circuit, A 50 codes up and 50 down, worst tracking error of both outputs | at most 1 LSB | SYS_TT | SYS_SLOW | SYS_FAST | system |
+| Drawn ladder alone, INL on Magic's extraction with resistance | at most 1 LSB | 0.038 | 0.049 | 0.102 | ladder_dc (ladder configuration) |
 | Model INL against the transistors | at most 0.25 LSB | not built | | | model |
 | Sequencer self-checking bench, reset test, flow slack and violations | 0 failures, 0 unknown, slack 0 or more, 0 violations | not built | | | seq_bench, seq_flow |
 
-Over the 30 mismatch samples of dac_dc the offset at code 0 lies between 0.9 mV and 3.9 mV. The hold driver was changed for start-up margin after the last sign-off run. The noise, margin, settling, droop, start-up and supply-current rows and the whole-circuit figure at tt come from `signoff sim` runs of each bench with the changed driver; the dac_dc rows, the offsets and the whole-circuit figures at slow and fast are still those of the sign-off run (`make test`) with the first driver. The project's own rows for a full-scale code step (step_full) are in the datasheet. The whole-circuit run takes about 17 CPU-minutes a corner, and the whole sign-off run about 32 minutes on 8 cores. The rows not built yet are listed in signoff/pending.
+The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The project's own rows (a full-scale code step with the sequencer running, bias start-up, static reference current, and the compact ladder netlist against Magic's), the offsets at each corner, the noise estimated for sampled operation and the crossed corners are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um. The sign-off run took about MAKE_MIN minutes on 8 cores. The rows and parts not built yet are listed in signoff/pending.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (for d_cosim), the IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3 with venv, and KLayout 0.30, which draws the kit's PCells for the ladder's layout and its picture. numpy, scipy, matplotlib and gdstk are installed from PyPI into build/venv by the Makefile.
+The project needs the sign-off command `signoff`, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (for d_cosim), the IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3 with venv, KLayout 0.30, which draws the kit's PCells for the ladder's layout and its picture, and Magic and Netgen, through which signoff extracts and compares the layout. numpy, scipy, matplotlib and gdstk are installed from PyPI into build/venv by the Makefile.
 
 ## Use
 
@@ -56,8 +56,9 @@ The table below lists where each part lives.
 | rtl/ | the sequencer nw_seq.sv |
 | bench/ | ngspice benches, one per figure, and the co-simulation wrappers of the sequencer |
 | scripts/ | gm/ID extraction and lookup, the noise contributor check, the datasheet plots |
-| layout/ | the ladder's layout script (gdstk, with the kit's PCells drawn by KLayout) and its picture script |
+| layout/ | the ladder's layout script (gdstk, with the kit's PCells drawn by KLayout), its picture script and the compact wired netlist of the drawn ladder |
+| corners/ | the configuration of the crossed corners, run by `make crossings` outside CI |
 | data/ | the gm/ID table, generated by scripts/gmid_extract.py |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | unit tests and their cases, and the planted faults |
-| doc/ | datasheet, design review, design-failure notes and plots |
+| doc/ | datasheet, design review, design-failure notes, plots and the recorded crossed-corner run |
