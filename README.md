@@ -25,12 +25,12 @@ The figures below are those of the sign-off run (`make test` on a clean clone), 
 | Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0084 | 0.0041 | 0.099 | droop |
 | Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 701 | 755 | 638 | startup |
 | Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.2 | | | current |
-| Whole circuit, A 50 codes up and 50 down, worst tracking error of both outputs | at most 1 LSB | SYS_TT | SYS_SLOW | SYS_FAST | system |
+| Whole circuit, A 50 codes up and 50 down, worst tracking error of both outputs | at most 1 LSB | 0.011 | 0.027 | 0.032 | system |
 | Drawn ladder alone, INL on Magic's extraction with resistance | at most 1 LSB | 0.038 | 0.049 | 0.102 | ladder_dc (ladder configuration) |
 | Model INL against the transistors | at most 0.25 LSB | not built | | | model |
 | Sequencer self-checking bench, reset test, flow slack and violations | 0 failures, 0 unknown, slack 0 or more, 0 violations | not built | | | seq_bench, seq_flow |
 
-The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The project's own rows (a full-scale code step with the sequencer running, bias start-up, static reference current, and the compact ladder netlist against Magic's), the offsets at each corner, the noise estimated for sampled operation and the crossed corners are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um. The sign-off run took about MAKE_MIN minutes on 8 cores. The rows and parts not built yet are listed in signoff/pending.
+The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The project's own rows (a full-scale code step with the sequencer running, bias start-up, static reference current, and the compact ladder netlist against Magic's), the offsets at each corner, the noise estimated for sampled operation and the crossed corners are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um. The sign-off run took 26 minutes on 8 cores (make test in .ci/run on a clean clone), of which the whole-circuit run took 15 to 16 minutes a corner. The rows and parts not built yet are listed in signoff/pending.
 
 ## Tools
 
@@ -38,7 +38,7 @@ The project needs the sign-off command `signoff`, which judges the benches again
 
 ## Use
 
-On a fresh machine, two commands do all the set-up. The first runs the main job, the whole circuit on transistors at the typical corner with the sequencer co-simulated, and prints its tracking error (about 16 CPU-minutes):
+On a fresh machine, two commands do all the set-up. The first runs the main job, the whole circuit on transistors at the typical corner with the sequencer co-simulated, and prints its tracking error (about 15 CPU-minutes):
 
     make system
 

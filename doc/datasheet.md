@@ -131,7 +131,7 @@ The table below gives each row of the specification with its limit and the worst
 | Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0084 | 0.0041 | 0.099 | droop |
 | Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 701 | 755 | 638 | startup |
 | Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.2 | | | current |
-| Whole circuit, A 50 codes up and 50 down, worst tracking error of both outputs | at most 1 LSB | SYS_TT | SYS_SLOW | SYS_FAST | system |
+| Whole circuit, A 50 codes up and 50 down, worst tracking error of both outputs | at most 1 LSB | 0.011 | 0.027 | 0.032 | system |
 | Model INL against the transistors | at most 0.25 LSB | not built | | | model |
 | Sequencer self-checking bench, reset test, flow slack and violations | 0 failures, 0 unknown, slack 0 or more, 0 violations | not built | | | seq_bench, seq_flow |
 
