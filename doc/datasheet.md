@@ -190,13 +190,13 @@ The shortest bench of each block was run once at five crossings of process, supp
 
 ## 7. Curves
 
-The whole circuit at the typical corner, with A ramping one code a frame from 100 to 150 and back and B 300 codes above it, each output into 1 kOhm and 2 nF:
+The plots below are drawn by `make plots` from bench runs at the typical corner in configuration newsweep, whose ladder is the compact netlist of the drawn ladder and whose other blocks are schematic. The whole circuit (bench system), with A ramping one code a frame from 100 to 150 and back and B 300 codes above it, each output into 1 kOhm and 2 nF:
 
 ![Whole-circuit run](img/system_tt.png)
 
 ![Tracking error per frame](img/tracking_tt.png)
 
-Endpoint INL at both hold outputs at the typical corner, without mismatch:
+Endpoint INL at both hold outputs (bench dac_dc, typical corner, without mismatch):
 
 ![INL](img/inl_tt.png)
 
