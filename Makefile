@@ -78,12 +78,10 @@ unit: venv
 system: all
 	signoff sim signoff/newsweep.toml system --corner tt
 
-# Datasheet plots from the typical-corner runs of system and dac_dc.
-SYSTEM_RUN := build/signoff/newsweep.sim.system/spec/system/tt
-DAC_DC_RUN := build/signoff/newsweep.sim.dac_dc/spec/dac_dc/tt
-plots: system
-	signoff sim signoff/newsweep.toml dac_dc --corner tt --samples 0
-	$(PY) scripts/plot_datasheet.py $(SYSTEM_RUN) $(DAC_DC_RUN) doc/img
+# Datasheet curves from the runs that the last signoff run of newsweep left.
+PLOT_RUN ?= build/signoff/newsweep/spec
+plots: venv
+	$(PY) scripts/plot_datasheet.py $(PLOT_RUN) doc/img
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -70,6 +70,7 @@ print all > noise_contributors.txt
 * spread evenly over 0 Hz to 1024 Hz, the share in 0.1 Hz to 10 Hz added
 * in power to the track-mode figure
 set track = "$&onoise_total"
+
 noise v(xf.xdut.hold_a) vrefl dec 10 1024 1g 1
 setplot noise4
 let wide = onoise_total
@@ -80,4 +81,9 @@ let vn_sampled_uv = sqrt($track^2 + folded^2)*1e6
 echo "vn_wide_uv = $&vn_wide_uv"
 echo "vn_folded_uv = $&vn_folded_uv"
 echo "vn_sampled_uv = $&vn_sampled_uv"
+
+* density at WE_A over a wide band, for the datasheet
+noise v(we_a) vrefl dec 10 0.1 1meg 1
+setplot noise5
+wrdata noise_density.txt onoise_spectrum
 .endc

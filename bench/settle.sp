@@ -80,6 +80,9 @@ end
 echo "settle_us = $&settle_us"
 echo "moved_lsb = $&moved_lsb"
 
+* waveform for the datasheet
+wrdata settle_wave.txt v(we_a)
+
 * The output must have moved by about the step, and reached the band well
 * before the end of the run, or the final value is not final.
 if abs(moved_lsb - steps) > 2

@@ -95,6 +95,9 @@ echo "reset_release_us = $&reset_us"
 echo "final_a_v = $&final_a"
 echo "final_b_v = $&final_b"
 
+* waveforms for the datasheet
+wrdata startup_wave.txt v(we_a) v(we_b) v(vdda) v(rst_buf)
+
 * Held-level disturbance after the first refresh
 * Each hold capacitor is read 2 us after its strobe falls, once the switch
 * is open, and again 1 us before the strobe rises for the next refresh; read
