@@ -63,22 +63,34 @@ module nw_seq #(
                                             OFFSET_B_RESET};
 
   registers_t user;
+  registers_t user_next;
+  logic [8:0] wr_code;
+  logic [2:0] wr_mode;
+  logic [9:0] wr_offset;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      user <= REGISTERS_RESET;
-    end else if (wr_en) begin
+  assign wr_code   = wr_data[8:0];
+  assign wr_mode   = wr_data[2:0];
+  assign wr_offset = wr_data[9:0];
+
+  always_comb begin
+    user_next = user;
+    if (wr_en) begin
       case (wr_addr)
-        ADDR_SLOPE:    user.slope    <= wr_data;
-        ADDR_LOW:      user.low      <= wr_data[8:0];
-        ADDR_HIGH:     user.high     <= wr_data[8:0];
-        ADDR_MODE:     user.mode     <= wr_data[2:0];
-        ADDR_LEVEL_A:  user.level_a  <= wr_data[8:0];
-        ADDR_LEVEL_B:  user.level_b  <= wr_data[8:0];
-        ADDR_OFFSET_B: user.offset_b <= wr_data[9:0];
+        ADDR_SLOPE:    user_next.slope    = wr_data;
+        ADDR_LOW:      user_next.low      = wr_code;
+        ADDR_HIGH:     user_next.high     = wr_code;
+        ADDR_MODE:     user_next.mode     = wr_mode;
+        ADDR_LEVEL_A:  user_next.level_a  = wr_code;
+        ADDR_LEVEL_B:  user_next.level_b  = wr_code;
+        ADDR_OFFSET_B: user_next.offset_b = wr_offset;
         default: ;
       endcase
     end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)     user <= REGISTERS_RESET;
+    else if (wr_en) user <= user_next;
   end
 
   // ---------------------------------------------------------------------------
@@ -101,12 +113,14 @@ module nw_seq #(
 
   // Loaded on the edge into the last clock of the frame, when both switches
   // are open, so that a write in mid-frame never reaches a closed channel.
+  // The load takes a write sampled by that same edge as well, which would
+  // otherwise wait a whole frame more.
 
   registers_t active;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                    active <= REGISTERS_RESET;
-    else if (phase_next == 4'd15)  active <= user;
+    else if (phase_next == 4'd15)  active <= user_next;
   end
 
   logic [20:0] slope;
