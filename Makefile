@@ -11,7 +11,7 @@ CONFIGS := signoff/newsweep.toml signoff/ladder.toml
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
-.PHONY: all venv cosim layout compact layout-plot gmid gmid-check unit system plots signoff crossings test clean
+.PHONY: all venv cosim seq-bench layout compact layout-plot gmid gmid-check unit system plots signoff crossings test clean
 
 all: venv cosim layout compact
 
@@ -31,6 +31,13 @@ $(SIM)/%.vvp: bench/%.sv rtl/nw_seq.sv
 	iverilog -g2012 -o $@ $^
 
 cosim: $(COSIM)
+
+# ---------------------------------------------------------------- sequencer bench
+
+# The sign-off runs it through signoff/newsweep.toml (bench seq_bench).
+seq-bench:
+	@mkdir -p $(SIM)/seq_bench
+	SIGNOFF_DIR=$(SIM)/seq_bench sh tb/seq_bench.sh
 
 # ---------------------------------------------------------------- ladder layout
 
