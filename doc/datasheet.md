@@ -51,7 +51,7 @@ A frame is 16 clocks (488 us at 32.768 kHz) made of two slots of 8 clocks. In ea
 
 ### 4.2 Registers
 
-Every register is written through the write port at any time and reaches the sequencer through a shadow copy that loads on the last clock of the frame, when both switches are open. A write in mid-frame therefore takes effect at the next frame. The registers and their reset values are listed below.
+Every register is written through the write port at any time and reaches the sequencer through a shadow copy that loads on the last clock of the frame, when both switches are open. A write sampled by any clock edge of a frame, the edge into the last clock included, therefore takes effect at the next frame. The registers and their reset values are listed below.
 
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ Every register is written through the write port at any time and reaches the seq
 | 5 | LEVEL_B | 9 | 256 | fixed level of B |
 | 6 | OFFSET_B | 10 | 0 | signed offset of B from A |
 
-The phase accumulator has 9 integer bits, 20 fraction bits and a guard bit. The next value is compared with the limits before it is taken, so the ramp turns round inside the limits and never wraps. With LOW above HIGH the code rests at LOW. B's sum of A and OFFSET_B saturates at 0 and 511. The reset values are module parameters for integration.
+The phase accumulator has 9 integer bits, 20 fraction bits and a guard bit. The next value is compared with the limits before it is taken, so the ramp turns round inside the limits and never wraps. With LOW above HIGH the code rests at LOW, and a value left outside newly written limits is brought to the nearer limit, from which the ramp turns inward. B's sum of A and OFFSET_B saturates at 0 and 511. The accumulator takes its first step in the first frame after rst_n is released, so the triangle starts from LOW plus one SLOPE. The reset values are module parameters for integration.
 
 ### 4.3 Power-up and reset
 
