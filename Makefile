@@ -11,7 +11,7 @@ CONFIGS := signoff/newsweep.toml signoff/ladder.toml
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
-.PHONY: all venv cosim layout compact layout-plot gmid gmid-check unit system plots signoff crossings test clean
+.PHONY: all venv cosim layout compact layout-plot flow gmid gmid-check unit system plots signoff crossings test clean
 
 all: venv cosim layout compact
 
@@ -55,6 +55,17 @@ compact: layout
 # The datasheet's picture of the layout.
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT)/nw_ladder.gds -rd png=doc/img/ladder_layout.png
+
+# ---------------------------------------------------------------- sequencer flow
+
+# The seq_flow bench builds its own copy in its run folder; this one is for
+# looking at the layout and reports while working.
+FLOW := build/flow
+
+flow: venv
+	rm -rf $(FLOW)
+	flow/run.sh $(FLOW)
+	$(PY) scripts/flow_report.py $(FLOW)
 
 # ---------------------------------------------------------------- gm/ID table
 
