@@ -91,6 +91,10 @@ def capacitance_by_net(path, nets):
 
 # ---------------------------------------------------------------- wiring
 
+def leg_name(bit, half):
+    return f"XRterm{half}" if bit == "term" else f"XRleg{bit}{half}"
+
+
 def wire(header, body, legs, series, rails):
     """The schematic's lines with its nodes split by the wire resistors."""
     lines, resistors = [], []
@@ -102,13 +106,22 @@ def wire(header, body, legs, series, rails):
         found = re.match(r"XR(leg(\d)|term)([ab])$", name)
         return (found[2] or "term", found[3]) if found else (None, None)
 
+    # A leg written with one unit gets its mid and switch-side wires at the
+    # unit's far end.
+    names = {line.split()[0] for line in body}
+    single = {bit for bit in BITS if leg_name(bit, "a") in names and leg_name(bit, "b") not in names}
+
     for line in body:
         fields = line.split()
         name = fields[0]
         bit, half = leg_of(name)
         if bit is not None:
             tap_ohm, mid_ohm, switch_ohm = legs[bit]
-            if half == "a":
+            if bit in single:
+                add(fields[1], f"top_{bit}", tap_ohm)
+                add(f"bottom_{bit}", fields[2], mid_ohm + switch_ohm)
+                fields[1:3] = [f"top_{bit}", f"bottom_{bit}"]
+            elif half == "a":
                 add(fields[1], f"top_{bit}", tap_ohm)
                 add(f"{fields[2]}_a", f"{fields[2]}_b", mid_ohm)
                 fields[1:3] = [f"top_{bit}", f"{fields[2]}_a"]
@@ -127,7 +140,7 @@ def wire(header, body, legs, series, rails):
             fields = [node if field == rail else field for field in fields]
         lines.append(" ".join(fields))
 
-    wired = {f"XRleg{bit}{half}" for bit in BITS[:-1] for half in "ab"} | {"XRterma", "XRtermb"}
+    wired = {leg_name(bit, half) for bit in BITS for half in "ab" if not (bit in single and half == "b")}
     wired |= {f"XRseries{k}" for k in range(8)}
     wired |= {f"XM{kind}{bit}" for kind in "NP" for bit in BITS[:-1]} | {"XMNterm"}
     seen = {line.split()[0] for line in body}

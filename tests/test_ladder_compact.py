@@ -18,10 +18,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 SCHEMATIC = ROOT / "spice" / "nw_ladder.spice"
 
 
-def build(wires="ladder_wires_good.txt", magic="ladder_magic_small.spice", name=None):
+def build(wires="ladder_wires_good.txt", magic="ladder_magic_small.spice", name=None, schematic=SCHEMATIC):
     folder = tempfile.mkdtemp()
     out = Path(folder) / "compact.spice"
-    argv = ["ladder_compact.py", str(SCHEMATIC), str(CASES / wires), str(CASES / magic), str(out)]
+    argv = ["ladder_compact.py", str(schematic), str(CASES / wires), str(CASES / magic), str(out)]
     if name:
         argv.append(name)
     text = io.StringIO()
@@ -95,6 +95,23 @@ class Wiring(unittest.TestCase):
         self.assertEqual(status, 0, output)
         self.assertRegex(netlist, re.compile(r"^\.subckt nw_ladder_compact VREFH", re.M))
         self.assertIn(".ends nw_ladder_compact", netlist)
+
+
+class OneUnitLeg(unittest.TestCase):
+
+    def test_wires_at_both_ends(self):
+        # leg 7 rewritten as one unit from tap7 to leg7
+        text = SCHEMATIC.read_text()
+        text, count = re.subn(r"^XRleg7a\s+tap7\s+mid7(.*)\n^XRleg7b .*\n", r"XRleg7a tap7 leg7\1\n", text, flags=re.M)
+        self.assertEqual(count, 1)
+        schematic = Path(tempfile.mkdtemp()) / "nw_ladder.spice"
+        schematic.write_text(text)
+        status, output, netlist = build(schematic=schematic)
+        self.assertEqual(status, 0, output)
+        self.assertEqual(device(netlist, "XRleg7a")[1:3], ["top_7", "bottom_7"])
+        self.assertAlmostEqual(resistor(netlist, "tap7", "top_7"), 1.1)
+        self.assertAlmostEqual(resistor(netlist, "bottom_7", "leg7"), 2.1 + 3.1)
+        self.assertNotIn("XRleg7b", netlist)
 
 
 class BadInput(unittest.TestCase):
