@@ -11,7 +11,7 @@ CONFIGS := signoff/newsweep.toml signoff/ladder.toml
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
-.PHONY: all venv cosim layout compact layout-plot gmid gmid-check unit system plots signoff crossings test clean
+.PHONY: all venv cosim layout compact layout-plot gmid gmid-check unit system model triangle plots signoff crossings test clean
 
 all: venv cosim layout compact
 
@@ -77,6 +77,14 @@ unit: venv
 # The main job: the whole circuit at the typical corner.
 system: all
 	signoff sim signoff/newsweep.toml system --corner tt
+
+# The model against the transistors, and the default triangle through the
+# model, at the typical corner.
+model: all
+	signoff sim signoff/newsweep.toml model --corner tt
+
+triangle: all
+	signoff sim signoff/newsweep.toml triangle --corner tt
 
 # Datasheet plots from the typical-corner runs of system and dac_dc.
 SYSTEM_RUN := build/signoff/newsweep.sim.system/spec/system/tt

@@ -4,7 +4,10 @@
 
 `timescale 1us/1ns
 
-module nw_dac_model (
+module nw_dac_model #(
+  // A copy that ignores +nw_noise, run beside a noisy one as its reference
+  parameter bit QUIET = 1'b0
+) (
   input  logic [8:0] code,
   input  logic       smp_a,
   input  logic       smp_b,
@@ -20,35 +23,345 @@ module nw_dac_model (
   // Parameters
   // ---------------------------------------------------------------------------
 
-  // Ideal until +nw_params=FILE names a parameter file.
-  real vrefh  = 1.4;
-  real vrefl  = 0.4;
-  real r_unit = 20.0e3;
+  // Ideal and noiseless until +nw_params=FILE names a parameter file, which
+  // scripts/model_params.py writes from the block runs of one corner.
+
+  localparam int  TERM      = 9;     // switch index of the terminating leg
+  localparam int  ORDER     = 3;     // offset polynomials, in (level - LEVEL_MID)
+  localparam real LEVEL_MID = 0.9;
+  localparam int  PASSES    = 4;     // ladder solutions, each with the last one's switch voltages
+
+  // references and ladder
+  real vrefh       = 1.4;
+  real vrefl       = 0.4;
+  real r_reference = 0.0;            // source resistance of each reference
+  real r_unit      = 20.0e3;         // rppd unit of the legs and the upper series units
+  real r_unit_long = 20.0e3;         // rppd unit of the four lower series units
+
+  // Switch resistance with v from drain to source: r / (1 + a v)
+  real r_nmos [0:TERM];
+  real a_nmos [0:TERM];
+  real r_pmos [0:TERM-1];
+  real a_pmos [0:TERM-1];
+
+  // Driver output minus input, a polynomial in the input level
+  localparam int MAIN   = 0;
+  localparam int HOLD_A = 1;
+  localparam int HOLD_B = 2;
+  real offset_term [MAIN:HOLD_B][0:ORDER];
+
+  // Output noise density white^2 (1 + corner / f), white in V/rtHz and corner
+  // in Hz. main_wide is the rms noise at the hold node above half the noise
+  // rate, which each sample folds into the band.
+  real white  [MAIN:HOLD_B];
+  real corner [MAIN:HOLD_B];
+  real main_wide = 0.0;
+
+  // VDAC at each code, solved once when the parameters are read
+  bit  measured = 1'b0;
+  real level [0:511];
+
+  // Set once the files are read, so that every stage is evaluated at time 0
+  // even when its inputs never change.
+  bit  ready = 1'b0;
+
+  task automatic clear_parameters();
+    for (int k = 0; k <= TERM; k++) begin
+      r_nmos[k] = 0.0;
+      a_nmos[k] = 0.0;
+      if (k < TERM) begin
+        r_pmos[k] = 0.0;
+        a_pmos[k] = 0.0;
+      end
+    end
+    for (int d = MAIN; d <= HOLD_B; d++) begin
+      white[d]  = 0.0;
+      corner[d] = 0.0;
+      for (int i = 0; i <= ORDER; i++) offset_term[d][i] = 0.0;
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Parameter file
+  // ---------------------------------------------------------------------------
+
+  // One 'name value' a line, '#' comments. Every name is required once.
+  localparam int NAMES = 5 + 4 * TERM + 2 + 3 * (ORDER + 1) + 7;
+
+  string names [0:NAMES-1];
+
+  task automatic list_names();
+    int n;
+    n = 0;
+    names[n++] = "vrefh";
+    names[n++] = "vrefl";
+    names[n++] = "r_reference";
+    names[n++] = "r_unit";
+    names[n++] = "r_unit_long";
+    for (int k = 0; k < TERM; k++) begin
+      names[n++] = $sformatf("r_nmos_%0d", k);
+      names[n++] = $sformatf("a_nmos_%0d", k);
+      names[n++] = $sformatf("r_pmos_%0d", k);
+      names[n++] = $sformatf("a_pmos_%0d", k);
+    end
+    names[n++] = "r_nmos_term";
+    names[n++] = "a_nmos_term";
+    for (int i = 0; i <= ORDER; i++) begin
+      names[n++] = $sformatf("offset_main_%0d", i);
+      names[n++] = $sformatf("offset_hold_a_%0d", i);
+      names[n++] = $sformatf("offset_hold_b_%0d", i);
+    end
+    names[n++] = "main_white";
+    names[n++] = "main_corner";
+    names[n++] = "main_wide";
+    names[n++] = "hold_a_white";
+    names[n++] = "hold_a_corner";
+    names[n++] = "hold_b_white";
+    names[n++] = "hold_b_corner";
+  endtask
+
+  // Icarus 13 takes the first label of a case statement on a string whatever
+  // the string holds, so the names are matched with ==.
+  task automatic take(input string name, input real value);
+    if (name == "vrefh")         vrefh          = value;
+    if (name == "vrefl")         vrefl          = value;
+    if (name == "r_reference")   r_reference    = value;
+    if (name == "r_unit")        r_unit         = value;
+    if (name == "r_unit_long")   r_unit_long    = value;
+    if (name == "r_nmos_term")   r_nmos[TERM]   = value;
+    if (name == "a_nmos_term")   a_nmos[TERM]   = value;
+    if (name == "main_white")    white[MAIN]    = value;
+    if (name == "main_corner")   corner[MAIN]   = value;
+    if (name == "main_wide")     main_wide      = value;
+    if (name == "hold_a_white")  white[HOLD_A]  = value;
+    if (name == "hold_a_corner") corner[HOLD_A] = value;
+    if (name == "hold_b_white")  white[HOLD_B]  = value;
+    if (name == "hold_b_corner") corner[HOLD_B] = value;
+    for (int k = 0; k < TERM; k++) begin
+      if (name == $sformatf("r_nmos_%0d", k)) r_nmos[k] = value;
+      if (name == $sformatf("a_nmos_%0d", k)) a_nmos[k] = value;
+      if (name == $sformatf("r_pmos_%0d", k)) r_pmos[k] = value;
+      if (name == $sformatf("a_pmos_%0d", k)) a_pmos[k] = value;
+    end
+    for (int i = 0; i <= ORDER; i++) begin
+      if (name == $sformatf("offset_main_%0d", i))   offset_term[MAIN][i]   = value;
+      if (name == $sformatf("offset_hold_a_%0d", i)) offset_term[HOLD_A][i] = value;
+      if (name == $sformatf("offset_hold_b_%0d", i)) offset_term[HOLD_B][i] = value;
+    end
+  endtask
+
+  task automatic read_parameters(input string path);
+    int    fd, fields, n;
+    bit    given [0:NAMES-1];
+    string line, name;
+    real   value;
+
+    for (n = 0; n < NAMES; n++) given[n] = 1'b0;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "nw_dac_model: cannot open parameter file %s", path);
+    while ($fgets(line, fd) != 0) begin
+      name   = "";
+      fields = $sscanf(line, "%s %f", name, value);
+      if (fields <= 0 || name.substr(0, 0) == "#") continue;
+      if (fields != 2) $fatal(1, "nw_dac_model: %s: not a 'name value' line: %s", path, line);
+      for (n = 0; n < NAMES && names[n] != name; n++) ;
+      if (n == NAMES) $fatal(1, "nw_dac_model: %s: unknown name %s", path, name);
+      if (given[n])   $fatal(1, "nw_dac_model: %s: %s given twice", path, name);
+      given[n] = 1'b1;
+      take(name, value);
+    end
+    $fclose(fd);
+    for (n = 0; n < NAMES; n++)
+      if (!given[n]) $fatal(1, "nw_dac_model: %s: no value for %s", path, names[n]);
+
+    for (int k = 0; k < 512; k++) level[k] = ladder(9'(k));
+    measured = 1'b1;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Noise sequences
+  // ---------------------------------------------------------------------------
+
+  // +nw_noise=FILE names seeded sequences of unit size at one rate, written by
+  // scripts/model_bench.py: for each driver a white one of unit variance and
+  // a flicker one of density 1/f in 1/Hz, and for the main driver a second
+  // white one for its noise above half the rate. The hold drivers' noise is
+  // continuous at WE; the main driver's reaches a hold output only through
+  // the value that the capacitor keeps when its switch opens.
+
+  localparam int SEQUENCES = 7;
+  localparam int WIDE      = 2;      // column of the main driver's wideband sequence
+
+  bit  noisy   = 1'b0;
+  real rate    = 0.0;
+  int  samples = 0;
+  real noise_values [];
+
+  function automatic real unit_noise(input int column);
+    int k;
+    k = int'($floor($realtime * 1.0e-6 * rate));
+    if (k >= samples) $fatal(1, "nw_dac_model: the noise sequences end at %0d samples", samples);
+    return noise_values[k * SEQUENCES + column];
+  endfunction
+
+  // white and flicker columns: 0 and 1 main, 3 and 4 hold A, 5 and 6 hold B
+  function automatic real driver_noise(input int d);
+    int column;
+    column = (d == MAIN) ? 0 : 2 * d + 1;
+    return white[d] * (  $sqrt(rate / 2.0) * unit_noise(column)
+                       + $sqrt(corner[d])  * unit_noise(column + 1));
+  endfunction
+
+  task automatic read_noise(input string path);
+    int  fd;
+    real value;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "nw_dac_model: cannot open noise file %s", path);
+    if ($fscanf(fd, "rate_hz %f samples %d\n", rate, samples) != 2 || rate <= 0.0 || samples <= 0)
+      $fatal(1, "nw_dac_model: %s: no 'rate_hz R samples N' header", path);
+    noise_values = new[samples * SEQUENCES];
+    for (int k = 0; k < samples * SEQUENCES; k++) begin
+      if ($fscanf(fd, "%f", value) != 1)
+        $fatal(1, "nw_dac_model: %s: ends after %0d values", path, k);
+      noise_values[k] = value;
+    end
+    $fclose(fd);
+    noisy = 1'b1;
+  endtask
+
+  // noise at WE, renewed at the rate of the sequences
+  real noise_we_a = 0.0;
+  real noise_we_b = 0.0;
+
+  // One initial block, so that the tables are set before the file is read
+  initial begin
+    string path;
+    clear_parameters();
+    list_names();
+    if ($value$plusargs("nw_params=%s", path)) read_parameters(path);
+    if (!QUIET && $value$plusargs("nw_noise=%s", path)) begin
+      if (!measured) $fatal(1, "nw_dac_model: +nw_noise needs +nw_params for the noise sizes");
+      read_noise(path);
+    end
+    ready = 1'b1;
+
+    if (noisy)
+      forever begin
+        noise_we_a = driver_noise(HOLD_A);
+        noise_we_b = driver_noise(HOLD_B);
+        #(1.0e6 / rate);
+      end
+  end
 
   // ---------------------------------------------------------------------------
   // Ladder
   // ---------------------------------------------------------------------------
 
-  function automatic real ladder(input logic [8:0] value);
+  // Taps 0 to 7 as drawn, and VDAC as tap 8. Each leg is two units and its
+  // switch, the terminating leg hangs on tap 0 through an NMOS held on, and
+  // series unit k joins tap k to tap k + 1.
+
+  function automatic real ideal(input logic [8:0] value);
     return vrefl + (vrefh - vrefl) * real'(value) / 512.0;
   endfunction
 
-  always @* vdac = ladder(code);
-  always @* dac_out = vdac;
+  function automatic real series(input int k);
+    return (k < 4) ? r_unit_long : r_unit;
+  endfunction
+
+  function automatic real switch_resistance(input logic [8:0] value, input int k, input real v);
+    if (k < TERM && value[k]) return r_pmos[k] / (1.0 + a_pmos[k] * v);
+    else                      return r_nmos[k] / (1.0 + a_nmos[k] * v);
+  endfunction
+
+  function automatic real ladder(input logic [8:0] value);
+    real v_switch [0:TERM];
+    real r_leg    [0:TERM];
+    real v_leg    [0:TERM];
+    real v_th     [0:8];
+    real r_th     [0:8];
+    real v_tap    [0:8];
+    real v_high, v_low, i_high, i_low, i_leg, r_down;
+
+    for (int k = 0; k <= TERM; k++) v_switch[k] = 0.0;
+    v_high = vrefh;
+    v_low  = vrefl;
+
+    for (int pass = 0; pass < PASSES; pass++) begin
+      // legs
+      for (int k = 0; k <= TERM; k++) begin
+        r_leg[k] = 2.0 * r_unit + switch_resistance(value, k, v_switch[k]);
+        v_leg[k] = (k < TERM && value[k]) ? v_high : v_low;
+      end
+
+      // Thevenin equivalent at each tap, from tap 0 up
+      r_th[0] = r_leg[0] * r_leg[TERM] / (r_leg[0] + r_leg[TERM]);
+      v_th[0] = (v_leg[0] * r_leg[TERM] + v_leg[TERM] * r_leg[0]) / (r_leg[0] + r_leg[TERM]);
+      for (int k = 1; k <= 8; k++) begin
+        r_down  = r_th[k-1] + series(k-1);
+        r_th[k] = r_down * r_leg[k] / (r_down + r_leg[k]);
+        v_th[k] = (v_th[k-1] * r_leg[k] + v_leg[k] * r_down) / (r_down + r_leg[k]);
+      end
+
+      // tap voltages, from VDAC down
+      v_tap[8] = v_th[8];
+      for (int k = 8; k >= 1; k--)
+        v_tap[k-1] = v_th[k-1] + (v_tap[k] - v_th[k-1]) * r_th[k-1] / (r_th[k-1] + series(k-1));
+
+      // switch voltages, and the references after their source resistance
+      i_high = 0.0;
+      i_low  = 0.0;
+      for (int k = 0; k <= TERM; k++) begin
+        i_leg       = (v_tap[(k == TERM) ? 0 : k] - v_leg[k]) / r_leg[k];
+        v_switch[k] = i_leg * (r_leg[k] - 2.0 * r_unit);
+        if (k < TERM && value[k]) i_high = i_high + i_leg;
+        else                      i_low  = i_low  + i_leg;
+      end
+      v_high = vrefh + r_reference * i_high;
+      v_low  = vrefl + r_reference * i_low;
+    end
+
+    return v_tap[8];
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Drivers
+  // ---------------------------------------------------------------------------
+
+  function automatic real offset(input int d, input real level);
+    real sum = 0.0;
+    for (int i = ORDER; i >= 0; i--) sum = sum * (level - LEVEL_MID) + offset_term[d][i];
+    return sum;
+  endfunction
+
+  always @(code or ready) vdac    = measured ? level[code] : ideal(code);
+  always @(vdac or ready) dac_out = vdac + offset(MAIN, vdac);
 
   // ---------------------------------------------------------------------------
   // Hold channels
   // ---------------------------------------------------------------------------
+
+  // A closed switch tracks DAC_OUT; the capacitor keeps the value at the
+  // opening edge, with the main driver's noise of that instant.
+
+  function automatic real sampled_noise();
+    if (!noisy) return 0.0;
+    return driver_noise(MAIN) + main_wide * unit_noise(WIDE);
+  endfunction
 
   initial begin
     hold_a = vrefl;
     hold_b = vrefl;
   end
 
-  always @(dac_out or smp_a) if (smp_a) hold_a = dac_out;
-  always @(dac_out or smp_b) if (smp_b) hold_b = dac_out;
+  always @(dac_out or smp_a or ready) if (smp_a) hold_a = dac_out;
+  always @(dac_out or smp_b or ready) if (smp_b) hold_b = dac_out;
 
-  always @* we_a = hold_a;
-  always @* we_b = hold_b;
+  always @(negedge smp_a) hold_a = hold_a + sampled_noise();
+  always @(negedge smp_b) hold_b = hold_b + sampled_noise();
+
+  always @(hold_a or noise_we_a or ready) we_a = hold_a + offset(HOLD_A, hold_a) + noise_we_a;
+  always @(hold_b or noise_we_b or ready) we_b = hold_b + offset(HOLD_B, hold_b) + noise_we_b;
 
 endmodule

@@ -1,0 +1,200 @@
+# =============================================================================
+# test_model.py: tests of the real-number model in Icarus
+# =============================================================================
+
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import fsolve
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_params  # noqa: E402
+
+LSB = 1.0 / 512
+
+# A ladder of unequal parts, with reference resistance and bent switches
+KNOWN = {
+    "vrefh": 1.4, "vrefl": 0.4, "r_reference": 5.0,
+    "r_unit": 20000.0, "r_unit_long": 20900.0,
+    "r_nmos_term": 1700.0, "a_nmos_term": -0.2,
+}
+for bit in range(9):
+    KNOWN[f"r_nmos_{bit}"] = 100.0 * 2 ** (8 - max(bit, 4)) * (1 + 0.01 * bit)
+    KNOWN[f"a_nmos_{bit}"] = -0.2
+    KNOWN[f"r_pmos_{bit}"] = 90.0 * 2 ** (8 - max(bit, 4))
+    KNOWN[f"a_pmos_{bit}"] = 1.0
+for order, (main, hold_a, hold_b) in enumerate([(1e-5, 2.5e-3, -1e-3), (2e-6, 1e-5, -3e-5),
+                                                (0.0, -2e-5, 0.0), (0.0, 0.0, 4e-5)]):
+    KNOWN[f"offset_main_{order}"] = main
+    KNOWN[f"offset_hold_a_{order}"] = hold_a
+    KNOWN[f"offset_hold_b_{order}"] = hold_b
+KNOWN.update({"main_white": 200e-9, "main_corner": 50.0, "main_wide": 100e-6,
+              "hold_a_white": 400e-9, "hold_a_corner": 20.0,
+              "hold_b_white": 300e-9, "hold_b_corner": 30.0})
+
+
+def nodal(code, p):
+    """VDAC from Kirchhoff's current law at every node of the drawn ladder."""
+    refs = [1 if (code >> k) & 1 else 0 for k in range(9)] + [0]
+    series = [p["r_unit_long"]] * 4 + [p["r_unit"]] * 4
+
+    def switch(k):
+        if k < 9 and refs[k]:
+            return p[f"r_pmos_{k}"], p[f"a_pmos_{k}"]
+        name = "term" if k == 9 else k
+        return p[f"r_nmos_{name}"], p[f"a_nmos_{name}"]
+
+    def equations(x):
+        tap, leg, high, low = x[:9], x[9:19], x[19], x[20]
+        error = np.zeros(21)
+        into_high = into_low = 0.0
+        for k in range(10):
+            top = tap[0] if k == 9 else tap[k]
+            reference = high if refs[k] else low
+            r, a = switch(k)
+            v = leg[k] - reference
+            i_unit = (top - leg[k]) / (2 * p["r_unit"])
+            error[9 + k] = i_unit - v * (1 + a * v) / r
+            error[0 if k == 9 else k] -= i_unit
+            if refs[k]:
+                into_high += i_unit
+            else:
+                into_low += i_unit
+        for k in range(8):
+            i_series = (tap[k + 1] - tap[k]) / series[k]
+            error[k] += i_series
+            error[k + 1] -= i_series
+        error[19] = into_high - (high - p["vrefh"]) / p["r_reference"]
+        error[20] = into_low - (low - p["vrefl"]) / p["r_reference"]
+        return error
+
+    # Each leg starts at its reference, on the branch of the switch law that
+    # passes through zero; taps start at the ideal level.
+    start = np.full(21, 0.4 + code / 512)
+    start[9:19] = [p["vrefh"] if high else p["vrefl"] for high in refs]
+    start[19], start[20] = p["vrefh"], p["vrefl"]
+    solution = fsolve(equations, start, xtol=1e-13)
+    residual = np.max(np.abs(equations(solution)))
+    if residual > 1e-13:
+        raise RuntimeError(f"no nodal solution at code {code}: {residual:.2g} A left")
+    return solution[8]
+
+
+def offset(p, driver, level):
+    return sum(p[f"offset_{driver}_{order}"] * (level - 0.9) ** order for order in range(4))
+
+
+class Model(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        if not shutil.which("iverilog"):
+            raise RuntimeError("iverilog is not on the path")
+        cls.folder = Path(tempfile.mkdtemp())
+        for name, sources in (("codes", ["codes_tb.sv"]), ("noise", [])):
+            files = [str(ROOT / "model" / source) for source in sources]
+            if name == "noise":
+                files = [str(CASES / "model_noise_tb.sv")]
+            subprocess.run(["iverilog", "-g2012", "-o", str(cls.folder / f"{name}.vvp")] + files
+                           + [str(ROOT / "model" / "nw_dac_model.sv")], check=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def parameters(self, values, name="params.txt"):
+        path = self.folder / name
+        model_params.write(values, str(path), "test")
+        return path
+
+    def codes(self, *plusargs):
+        out = self.folder / "codes.txt"
+        result = subprocess.run(["vvp", "-n", str(self.folder / "codes.vvp"), f"+out={out}"] + list(plusargs),
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            return result, None
+        self.assertNotIn("ERROR", result.stdout)
+        return result, np.genfromtxt(out, names=True)
+
+    def test_ideal_without_parameters(self):
+        result, table = self.codes()
+        self.assertEqual(result.returncode, 0, result.stdout)
+        ideal = 0.4 + np.arange(512) / 512
+        for name in ("vdac", "dac_out", "we_a", "we_b"):
+            self.assertEqual(np.max(np.abs(table[name] - ideal)), 0.0, name)
+
+    def test_ideal_parts_give_ideal_levels(self):
+        values = {name: 0.0 for name in KNOWN}
+        values.update({"vrefh": 1.4, "vrefl": 0.4, "r_unit": 20e3, "r_unit_long": 20e3})
+        result, table = self.codes(f"+nw_params={self.parameters(values)}")
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertLess(np.max(np.abs(table["we_a"] - (0.4 + np.arange(512) / 512))), 1e-12)
+
+    def test_ladder_against_nodal_solution(self):
+        result, table = self.codes(f"+nw_params={self.parameters(KNOWN)}")
+        self.assertEqual(result.returncode, 0, result.stdout)
+        for code in (0, 1, 15, 16, 127, 255, 256, 257, 383, 510, 511):
+            self.assertAlmostEqual(table["vdac"][code], nodal(code, KNOWN), delta=1e-9, msg=f"code {code}")
+
+    def test_each_driver_its_own_offset(self):
+        result, table = self.codes(f"+nw_params={self.parameters(KNOWN)}")
+        self.assertEqual(result.returncode, 0, result.stdout)
+        vdac = table["vdac"]
+        dac_out = vdac + offset(KNOWN, "main", vdac)
+        self.assertLess(np.max(np.abs(table["dac_out"] - dac_out)), 1e-12)
+        self.assertLess(np.max(np.abs(table["we_a"] - dac_out - offset(KNOWN, "hold_a", dac_out))), 1e-12)
+        self.assertLess(np.max(np.abs(table["we_b"] - dac_out - offset(KNOWN, "hold_b", dac_out))), 1e-12)
+
+    def test_bad_parameter_files_stop_the_run(self):
+        short = dict(KNOWN)
+        del short["r_pmos_6"]
+        result, _ = self.codes(f"+nw_params={self.parameters(short, 'short.txt')}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no value for r_pmos_6", result.stdout)
+
+        extra = self.parameters(KNOWN, "extra.txt")
+        with open(extra, "a") as stream:
+            stream.write("r_unit 1.0\nr_leg 1.0\n")
+        result, _ = self.codes(f"+nw_params={extra}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("r_unit given twice", result.stdout)
+
+        result, _ = self.codes(f"+nw_params={self.folder / 'absent.txt'}")
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_noise_scaling(self):
+        # white columns 1, flicker columns 0, wideband column 2, so each sample
+        # is white sqrt(rate / 2) and the sampled one adds 2 main_wide
+        rate = 4096.0
+        path = self.folder / "noise.txt"
+        with open(path, "w") as stream:
+            stream.write(f"rate_hz {rate:g} samples 4\n")
+            for _ in range(4):
+                stream.write("1 0 2 1 0 1 0\n")
+        result = subprocess.run(["vvp", "-n", str(self.folder / "noise.vvp"),
+                                 f"+nw_params={self.parameters(KNOWN)}", f"+nw_noise={path}"],
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout)
+        lines = {line.split()[0]: [float(v) for v in line.split()[1:]]
+                 for line in result.stdout.splitlines() if line[:2] in ("a ", "b ")}
+        root = np.sqrt(rate / 2)
+        for channel, white in (("a", KNOWN["hold_a_white"]), ("b", KNOWN["hold_b_white"])):
+            dac_out, hold, we = lines[channel]
+            sampled = KNOWN["main_white"] * root + 2 * KNOWN["main_wide"]
+            self.assertAlmostEqual(hold - dac_out, sampled, delta=1e-12)
+            self.assertAlmostEqual(we - hold - offset(KNOWN, f"hold_{channel}", hold), white * root, delta=1e-12)
+
+        result = subprocess.run(["vvp", "-n", str(self.folder / "noise.vvp"), f"+nw_noise={path}"],
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

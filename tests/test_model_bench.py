@@ -1,0 +1,184 @@
+# =============================================================================
+# test_model_bench.py: tests of the model benches' measurements
+# =============================================================================
+
+import math
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+
+LSB = 1.0 / 512
+RATE = model_bench.NOISE_RATE
+C = model_bench.LINE_FARAD
+
+
+class Folder(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return str(path)
+
+
+class Corner(Folder):
+
+    KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+    def test_header_without_mismatch(self):
+        path = self.write("header.spice", f".lib {self.KIT}/cornerMOShv.lib mos_tt\n"
+                                          f".lib {self.KIT}/cornerRES.lib res_typ\n.temp 27\n")
+        self.assertEqual(model_bench.check_no_mismatch(path), ["mos_tt", "res_typ"])
+
+    def test_header_with_mismatch_fails(self):
+        path = self.write("header.spice", f".lib {self.KIT}/cornerMOShv.lib mos_tt_mismatch\n"
+                                          f".lib {self.KIT}/cornerRES.lib res_typ\n")
+        with self.assertRaisesRegex(model_bench.BenchError, "mos_tt_mismatch"):
+            model_bench.check_no_mismatch(path)
+        path = self.write("header.spice", f".lib {self.KIT}/cornerRES.lib res_typ_stat\n")
+        with self.assertRaisesRegex(model_bench.BenchError, "res_typ_stat"):
+            model_bench.check_no_mismatch(path)
+
+    def test_header_without_models_fails(self):
+        path = self.write("header.spice", "* nothing\n.temp 27\n")
+        with self.assertRaisesRegex(model_bench.BenchError, "no .lib line"):
+            model_bench.check_no_mismatch(path)
+
+    def test_reference_resistance(self):
+        self.assertEqual(model_bench.reference_resistance(str(ROOT / "bench" / "nw_fixture.spice")), 1.0)
+        path = self.write("fixture.spice", "Rrefh REFH vrefh 1\nRrefl REFL vrefl 2\n")
+        with self.assertRaisesRegex(model_bench.BenchError, "differ"):
+            model_bench.reference_resistance(path)
+        path = self.write("fixture.spice", "Rrefh REFH vrefh 1\n")
+        with self.assertRaisesRegex(model_bench.BenchError, "no Rrefh and Rrefl"):
+            model_bench.reference_resistance(path)
+
+
+class Linearity(Folder):
+
+    @staticmethod
+    def bowed(height):
+        codes = np.arange(512)
+        return 0.4 + codes * LSB + height * LSB * np.sin(math.pi * codes / 511)
+
+    def test_endpoint_inl_known_bow(self):
+        inl = model_bench.endpoint_inl(self.bowed(0.5))
+        self.assertAlmostEqual(np.max(np.abs(inl)), 0.5, delta=1e-3)
+        self.assertAlmostEqual(inl[0], 0.0, delta=1e-12)
+        self.assertAlmostEqual(inl[511], 0.0, delta=1e-12)
+        # offset and gain leave the endpoint INL as it is
+        self.assertLess(np.max(np.abs(model_bench.endpoint_inl(1.01 * self.bowed(0.5) + 3e-3) - inl)), 1e-9)
+
+    def test_falling_levels_fail(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.endpoint_inl(self.bowed(0.0)[::-1])
+
+    def test_worst_difference_in_either_output(self):
+        straight = self.bowed(0.0)
+        small, large = self.bowed(0.1), self.bowed(-0.2)
+        for model, transistors in (([straight, straight], [small, large]), ([straight, straight], [large, small])):
+            worst, code, *_ = model_bench.compare_inl(model, transistors)
+            self.assertAlmostEqual(worst, 0.2, delta=1e-3)
+            self.assertIn(code, (255, 256))
+
+    def sweep(self, repeat=0.0, rest=0.0, garble=False):
+        codes = np.arange(513)
+        levels = np.append(self.bowed(0.1), self.bowed(0.1)[0] + repeat)
+        lines = ["code end_a end_b mid_a mid_b"]
+        for code, level in zip(codes, levels):
+            lines.append(f"{code} {level:.12e} {level:.12e} {level - rest:.12e} {level:.12e}")
+        if garble:
+            lines[200] = lines[200][:20]
+        return self.write("inl_sweep.txt", "\n".join(lines) + "\n")
+
+    def test_sweep_read(self):
+        outputs, repeat, rest = model_bench.read_sweep(self.sweep())
+        self.assertEqual(len(outputs), 2)
+        self.assertEqual(outputs[0].size, 512)
+        self.assertAlmostEqual(np.max(np.abs(model_bench.endpoint_inl(outputs[1]))), 0.1, delta=1e-3)
+
+    def test_sweep_checks(self):
+        with self.assertRaisesRegex(model_bench.BenchError, "code 0 at the end"):
+            model_bench.read_sweep(self.sweep(repeat=0.2 * LSB))
+        with self.assertRaisesRegex(model_bench.BenchError, "from rest"):
+            model_bench.read_sweep(self.sweep(rest=5e-6))
+        with self.assertRaisesRegex(model_bench.BenchError, "columns"):
+            model_bench.read_sweep(self.sweep(garble=True))
+        with self.assertRaisesRegex(model_bench.BenchError, "missing"):
+            model_bench.read_sweep(str(self.folder / "absent.txt"))
+
+
+class Current(Folder):
+
+    time = np.arange(int(20 * RATE)) / RATE
+
+    def test_sine_in_band(self):
+        # C dv/dt of 1 mV at 1 Hz: 2 pi x 1 Hz x 30 nF x 1 mV / sqrt(2) = 133.3 pA rms
+        level = 1e-3 * np.sin(2 * math.pi * 1.0 * self.time)
+        self.assertAlmostEqual(model_bench.band_current(level, RATE) * 1e12, 133.3, delta=1.0)
+        self.assertAlmostEqual(model_bench.band_voltage(level, RATE) * 1e6, 707.1, delta=5.0)
+
+    def test_sine_out_of_band(self):
+        level = 1e-3 * np.sin(2 * math.pi * 20.0 * self.time)
+        self.assertLess(model_bench.band_current(level, RATE) * 1e12, 0.1)
+
+    def test_ramp_has_no_band_current(self):
+        self.assertLess(model_bench.band_current(0.4 + 0.02 * self.time, RATE) * 1e12, 1e-3)
+
+    def test_pink_density(self):
+        generator = np.random.default_rng(1)
+        sequence = model_bench.pink(1 << 19, RATE, generator)
+        # density 1/f: ln(10) V^2 between 1 Hz and 10 Hz
+        self.assertAlmostEqual(model_bench.band_voltage(sequence, RATE, (1.0, 10.0)) ** 2, math.log(10), delta=0.15)
+        self.assertAlmostEqual(model_bench.band_voltage(sequence, RATE, (100.0, 1000.0)) ** 2, math.log(10), delta=0.1)
+
+    def test_noise_sequences_seeded(self):
+        first = model_bench.noise_sequences(2.0)
+        self.assertEqual(first.shape, (int(2 * RATE), 7))
+        self.assertTrue(np.array_equal(first, model_bench.noise_sequences(2.0)))
+        for column in (0, 2, 3, 5):
+            self.assertAlmostEqual(np.std(first[:, column]), 1.0, delta=0.03)
+
+    def triangle(self, noise):
+        """A ramp of 20 mV/s, its staircase and the staircase with a 1 Hz sine."""
+        ideal = 0.4 + 0.02 * self.time
+        quiet = 0.4 + np.floor((ideal - 0.4) / LSB) * LSB
+        lines = ["time ideal we_a we_b we_a_noisy we_b_noisy"]
+        for t, i, q, n in zip(self.time, ideal, quiet, noise):
+            lines.append(f"{t:.9f} {i:.12e} {q:.12e} 0.9 {q + n:.12e} {0.9 + n:.12e}")
+        return self.write("triangle.txt", "\n".join(lines) + "\n")
+
+    def test_triangle_figures(self):
+        noise = 1e-3 * np.sin(2 * math.pi * 1.0 * self.time)
+        figures, spectra = model_bench.triangle_figures(model_bench.read_triangle(self.triangle(noise)))
+        self.assertAlmostEqual(figures["i_ideal_na"], 0.6, delta=1e-3)
+        self.assertAlmostEqual(figures["q_step_pc"], C * LSB * 1e12, delta=0.01)
+        self.assertAlmostEqual(figures["i_noise_pa"], 133.3, delta=1.0)
+        self.assertAlmostEqual(figures["i_noise_b_pa"], 133.3, delta=1.0)
+        self.assertEqual(figures["code_steps"], 204)   # 0.4 V in 20 s
+        self.assertEqual(set(spectra), {"ideal", "staircase", "noise"})
+
+    def test_uneven_record_fails(self):
+        path = self.triangle(np.zeros(self.time.size))
+        lines = Path(path).read_text().splitlines()
+        del lines[1000]
+        Path(path).write_text("\n".join(lines) + "\n")
+        with self.assertRaisesRegex(model_bench.BenchError, "evenly spaced"):
+            model_bench.read_triangle(path)
+
+
+if __name__ == "__main__":
+    unittest.main()
