@@ -39,6 +39,9 @@ BLOCK_DECKS = ("ladder_parts.sp", "drivers_dc.sp", "drivers_noise.sp")
 # transistor sweep checks, as in bench/dac_dc.sp
 REPEAT_LIMIT = 0.1 * LSB
 REST_LIMIT = 2e-6
+# Without mismatch the two channels are one circuit twice; with it their hold
+# drivers' offsets differ by about a millivolt.
+CHANNEL_LIMIT = 10e-6
 
 # triangle
 LINE_FARAD = 30e-9
@@ -248,7 +251,10 @@ def read_sweep(path):
         raise BenchError(f"{path}: code 0 at the end is {repeat * 1e6:.1f} uV from the first")
     if rest > REST_LIMIT:
         raise BenchError(f"{path}: a code is {rest * 1e6:.2f} uV from rest at the end of its dwell")
-    return [end[:512] for end in ends], repeat, rest
+    channels = np.max(np.abs(ends[0] - ends[1]))
+    if channels > CHANNEL_LIMIT:
+        raise BenchError(f"{path}: the channels differ by {channels * 1e6:.1f} uV, so the sweep carries mismatch")
+    return [end[:512] for end in ends], repeat, rest, channels
 
 
 def read_model_codes(path):
@@ -288,7 +294,7 @@ def inl_bench(env):
                              + without_includes(os.path.join(ROOT, "bench", "nw_fixture.spice")))
     sweep = run_folder(env, "sweep", includes)
     ngspice(sweep, "inl_sweep.sp", ["inl_sweep.txt"])
-    transistors, repeat, rest = read_sweep(os.path.join(sweep, "inl_sweep.txt"))
+    transistors, repeat, rest, channels = read_sweep(os.path.join(sweep, "inl_sweep.txt"))
 
     codes_file = os.path.join(env["SIGNOFF_DIR"], "model_codes.txt")
     icarus(env["SIGNOFF_DIR"], "codes",
@@ -300,6 +306,7 @@ def inl_bench(env):
     offset = max(abs(m[0] - t[0]) for m, t in zip(model, transistors))
     print_figure("sweep_repeat_uv", repeat * 1e6)
     print_figure("sweep_rest_uv", rest * 1e6)
+    print_figure("sweep_channels_uv", channels * 1e6)
     print_figure("transistor_inl_lsb", transistor_inl)
     print_figure("transistor_dnl_lsb", transistor_dnl)
     print_figure("model_inl_lsb", model_inl)
@@ -429,6 +436,9 @@ def triangle_figures(columns, rate=NOISE_RATE):
     steps = np.abs(steps[np.abs(steps) > 0.5 * LSB])
     if steps.size == 0:
         raise BenchError("channel A never stepped")
+    # The staircase's current in the band is mostly the step train at
+    # 10.24 Hz (0.85 nA rms) changing sign at each turn-round, which spreads
+    # its line down into the band by about a tenth of it.
     staircase = columns["we_a"] - ideal
     noise_a = columns["we_a_noisy"] - columns["we_a"]
     noise_b = columns["we_b_noisy"] - columns["we_b"]

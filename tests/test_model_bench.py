@@ -94,18 +94,19 @@ class Linearity(Folder):
             self.assertAlmostEqual(worst, 0.2, delta=1e-3)
             self.assertIn(code, (255, 256))
 
-    def sweep(self, repeat=0.0, rest=0.0, garble=False):
+    def sweep(self, repeat=0.0, rest=0.0, channels=0.0, garble=False):
         codes = np.arange(513)
         levels = np.append(self.bowed(0.1), self.bowed(0.1)[0] + repeat)
         lines = ["code end_a end_b mid_a mid_b"]
         for code, level in zip(codes, levels):
-            lines.append(f"{code} {level:.12e} {level:.12e} {level - rest:.12e} {level:.12e}")
+            other = level + channels
+            lines.append(f"{code} {level:.12e} {other:.12e} {level - rest:.12e} {other:.12e}")
         if garble:
             lines[200] = lines[200][:20]
         return self.write("inl_sweep.txt", "\n".join(lines) + "\n")
 
     def test_sweep_read(self):
-        outputs, repeat, rest = model_bench.read_sweep(self.sweep())
+        outputs, repeat, rest, channels = model_bench.read_sweep(self.sweep())
         self.assertEqual(len(outputs), 2)
         self.assertEqual(outputs[0].size, 512)
         self.assertAlmostEqual(np.max(np.abs(model_bench.endpoint_inl(outputs[1]))), 0.1, delta=1e-3)
@@ -115,6 +116,8 @@ class Linearity(Folder):
             model_bench.read_sweep(self.sweep(repeat=0.2 * LSB))
         with self.assertRaisesRegex(model_bench.BenchError, "from rest"):
             model_bench.read_sweep(self.sweep(rest=5e-6))
+        with self.assertRaisesRegex(model_bench.BenchError, "carries mismatch"):
+            model_bench.read_sweep(self.sweep(channels=1e-3))
         with self.assertRaisesRegex(model_bench.BenchError, "columns"):
             model_bench.read_sweep(self.sweep(garble=True))
         with self.assertRaisesRegex(model_bench.BenchError, "missing"):
