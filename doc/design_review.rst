@@ -101,7 +101,10 @@ estimates.
      - High
      - The model reads NMOS and PMOS switch resistance per bit and each
        driver's offset against level.
-     - Not built yet: model_inl is pending.
+     - model_inl at every corner in the sign-off run: the model follows the
+       transistor INL within 0.0036 LSB. The planted fault leg_unit, leg 6
+       written with one unit, moves the transistor INL to 30.8 LSB while
+       the model stays binary, and fails model_inl.
    * - R12
      - PMOS switch with 1.4 V of drive and its well at VDDA drifts 30 %
        between corners.
@@ -150,8 +153,10 @@ estimates.
        and turns inward; low above high rests at low.
      - A scratch Icarus run of nw_seq at one code a frame showed code 3 moved
        to 256 for limits 256 to 384, code 259 moved to 20 for limits 10 to 20
-       and then falling, and limits 300 and 200 resting at 300. The
-       self-checking cases are pending with the sequencer bench.
+       and then falling, and limits 300 and 200 resting at 300. seq_bench
+       now writes limits with the accumulator below and above the new
+       window, rising and falling, and checks each case in every sign-off
+       run.
    * - R16
      - Start-up took 873 us at slow and 902 us at ss, 3.0 V, 85 C, because
        the hold driver settles B's first full-scale step almost linearly

@@ -22,6 +22,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import model_params  # noqa: E402
+
 LSB = 1.0 / 512
 CORNERS = ("tt", "slow", "fast")
 NETLISTS = "config newsweep; ladder: compact netlist of the drawn ladder, other blocks schematic"
@@ -74,7 +76,7 @@ class Plot:
 
     def source(self, *parts):
         path = self.spec.joinpath(*parts)
-        self.sources.append("/".join(parts[:-1]) if len(parts) > 1 else parts[0])
+        self.sources.append("/".join(parts[:2]) if len(parts) > 1 else parts[0])
         return path
 
     def save(self):
@@ -183,12 +185,55 @@ def startup(spec, out):
     plot.save()
 
 
+def endpoint(levels):
+    """Endpoint INL at each code and DNL of each step, in LSB."""
+    step = (levels[-1] - levels[0]) / (levels.size - 1)
+    inl = (levels - levels[0]) / step - np.arange(levels.size)
+    return inl, np.diff(levels) / step - 1
+
+
+def linearity(spec, out):
+    plot = Plot(spec, out, "inl_dnl.png", (7, 5))
+    top, bottom = plot.figure.subplots(2, 1, sharex=True)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        sweep = model_params.read_table(plot.source("model", corner, "sweep", "inl_sweep.txt"))
+        model = model_params.read_table(plot.source("model", corner, "model_codes.txt"))
+        inl, dnl = endpoint(sweep["end_a"][:512])
+        model_inl, _ = endpoint(model["we_a"])
+        codes = np.arange(512)
+        top.plot(codes, inl, colour, linewidth=0.9, label=f"{corner}, transistors")
+        top.plot(codes, model_inl, colour, linewidth=0.9, linestyle=":", label=f"{corner}, model")
+        bottom.plot(codes[1:], dnl, colour, linewidth=0.7, label=corner)
+    top.set_ylabel("INL, LSB")
+    top.set_title("Endpoint INL and DNL at WE_A without mismatch (bench model)")
+    top.legend(fontsize=7, ncol=3)
+    bottom.set_ylabel("DNL, LSB")
+    bottom.set_xlabel("code")
+    bottom.legend(fontsize=7, ncol=3)
+    plot.save()
+
+
+def triangle(spec, out):
+    plot = Plot(spec, out, "triangle_tt.png")
+    table = model_params.read_table(plot.source("triangle", "tt", "triangle_current.txt"))
+    axes = plot.figure.subplots()
+    for name, label in (("ideal_pa", "ideal triangle"), ("staircase_pa", "staircase"), ("noise_pa", "driver noise")):
+        axes.loglog(table["frequency_hz"], table[name], label=label)
+    axes.axvspan(0.1, 10.0, color="0.92")
+    axes.set_xlabel("Hz")
+    axes.set_ylabel("pA/sqrt(Hz)")
+    axes.set_title("Current into 30 nF at WE_A over the 100 s default triangle, tt (model)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    plot.save()
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit(__doc__)
     spec, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (tracking, noise_density, phase_margin, step, startup):
+    for draw in (linearity, tracking, noise_density, phase_margin, step, startup, triangle):
         draw(spec, out)
 
 
