@@ -12,29 +12,46 @@ The datasheet is doc/datasheet.md, the design review table doc/design_review.rst
 
 ## Results
 
-The figures below are those of the sign-off run (`make test` on a clean clone), by the bench named, at the typical corner (tt, 3.3 V, 27 C), the slow corner (ss, 3.0 V, -20 C, passives wcs) and the fast corner (ff, 3.6 V, 85 C, passives bcs). In every bench that holds the ladder, the ladder is the compact wired netlist of its layout (wire resistance from the drawn geometry, Magic's capacitance); the other blocks are schematic netlists with junction areas and estimated wire loads. Noise is an estimate from .noise.
+The figures below are those of the sign-off run (`make test` in .ci/run on a clean clone), by the bench named, at the typical corner (tt, 3.3 V, 27 C), the slow corner (ss, 3.0 V, -20 C, passives wcs) and the fast corner (ff, 3.6 V, 85 C, passives bcs). The source column says what each figure is computed on. Transistors means the kit's models with the ladder as the compact wired netlist of its layout (wire resistance from the drawn geometry, Magic's capacitance) and the other blocks as schematic netlists with junction areas and estimated wire loads. Noise is an estimate from .noise. The first table holds the specification's rows, each the worst of its conditions at the corner.
 
-| Row of the specification | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples | at most 0.5 LSB | 0.161 | 0.162 | 0.161 | dac_dc |
-| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples | at most 1 LSB | 0.119 | 0.117 | 0.175 | dac_dc |
-| Noise 0.1 Hz to 10 Hz at WE_A in track mode, worst of codes 0, 256, 511 | at most 15 uV rms (stretch 8) | 5.55 | 5.21 | 6.01 | noise |
-| Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 67.3 | 72.1 | 62.3 | hold_pm |
-| Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 70.4 | 72.4 | 68.0 | main_pm |
-| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 78.4 | 80.0 | 72.8 | settle |
-| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0084 | 0.0041 | 0.099 | droop |
-| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 701 | 755 | 638 | startup |
-| Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.2 | | | current |
-| Whole circuit, A 50 codes up and 50 down, worst tracking error of both outputs | at most 1 LSB | 0.011 | 0.027 | 0.032 | system |
-| Drawn ladder alone, INL on Magic's extraction with resistance | at most 1 LSB | 0.038 | 0.049 | 0.102 | ladder_dc (ladder configuration) |
-| Model INL against the transistors | at most 0.25 LSB | not built | | | model |
-| Sequencer self-checking bench, reset test, flow slack and violations | 0 failures, 0 unknown, slack 0 or more, 0 violations | not built | | | seq_bench, seq_flow |
+| Row of the specification | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples | at most 0.5 LSB | 0.161 | 0.162 | 0.161 | transistors | dac_dc |
+| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples | at most 1 LSB | 0.119 | 0.117 | 0.175 | transistors | dac_dc |
+| Noise 0.1 Hz to 10 Hz at WE_A in track mode, codes 0, 256, 511 | at most 15 uV rms | 5.55 | 5.21 | 6.01 | transistors, .noise | noise |
+| The same, stretch goal (printed, not gated) | at most 8 uV rms | 5.55 | 5.21 | 6.01 | transistors, .noise | noise |
+| Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 67.3 | 72.1 | 62.3 | transistors | hold_pm |
+| Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 70.4 | 72.4 | 68.0 | transistors | main_pm |
+| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 78.4 | 80.0 | 72.8 | transistors | settle |
+| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0084 | 0.0041 | 0.099 | transistors | droop |
+| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 701 | 755 | 638 | transistors, sequencer co-simulated | startup |
+| Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.2 | | | transistors, sequencer co-simulated | current |
+| Whole circuit, A 50 codes up and 50 down, tracking error, typical corner | at most 1 LSB | 0.011 | | | transistors, sequencer co-simulated | system |
+| Whole circuit, the same at every corner | at most 1 LSB | 0.011 | 0.027 | 0.032 | transistors, sequencer co-simulated | system |
+| Model INL against the transistors, all codes, both outputs | at most 0.25 LSB | 0.0033 | 0.0032 | 0.0036 | model against transistors without mismatch | model |
+| Sequencer self-checking bench, failed checks | 0 | 0 | | | RTL and model in Icarus | seq_bench |
+| Sequencer reset test, unknown output bits | 0 | 0 | | | RTL in Icarus | seq_bench |
+| Sequencer flow, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 998.8 | | | RTL through the stock OpenROAD flow | seq_flow |
+| Sequencer flow, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.089 | | | RTL through the stock OpenROAD flow | seq_flow |
+| Sequencer flow, routing and antenna violations | 0 | 0 | | | routed sequencer | seq_flow |
+| Drawn ladder alone, INL | at most 1 LSB | 0.038 | 0.049 | 0.102 | Magic's extraction with resistance | ladder_dc (ladder configuration) |
 
-The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The project's own rows (a full-scale code step with the sequencer running, bias start-up, static reference current, and the compact ladder netlist against Magic's), the offsets at each corner, the noise estimated for sampled operation and the crossed corners are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um. The sign-off run took 26 minutes on 8 cores (make test in .ci/run on a clean clone), of which the whole-circuit run took 15 to 16 minutes a corner. The rows and parts not built yet are listed in signoff/pending.
+The project adds rows of its own, in the second table.
+
+| Row of the project | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Bias within 10 % before rst_n is released, margin, ramps of 10 us, 200 us and 10 ms | at least 0 us | 57.9 | 56.8 | 57.6 | transistors | bias_start |
+| Static current into VREFH, all codes | at most 65 uA | 54.0 | 49.6 | 59.2 | transistors | ref_current |
+| Full-scale step on A, held-level disturbance, 30 nF | at most 0.25 LSB | 0.049 | 0.044 | 0.110 | transistors, sequencer co-simulated | step_full |
+| Full-scale step on A, settling to 0.5 LSB, 30 nF | at most 1000 us | 255.3 | 285.9 | 241.4 | transistors, sequencer co-simulated | step_full |
+| Ramp current of the 100 s default triangle | 0.594 nA to 0.606 nA | 0.600 | 0.600 | 0.600 | sequencer RTL and model | triangle |
+| Compact ladder netlist against Magic's, INL difference | at most 0.025 LSB | 0.008 | 0.008 | 0.009 | both extracted netlists | ladder_dc (ladder configuration) |
+
+Both configurations end SIGNOFF PASS, and signoff/pending lists no open item. All four planted faults are caught: cc_before_riso by hold_pm, leg_unit by model_inl, seq_order by seq_bench and layout_dummy by the ladder's LVS. The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, and the routed sequencer 64,551 um^2 with 1,904 cells. The sign-off run took 29 minutes on 8 cores, of which the whole-circuit run took 15 to 16 minutes a corner.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (for d_cosim), the IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3 with venv, KLayout 0.30, which draws the kit's PCells for the ladder's layout and its picture, and Magic and Netgen, through which signoff extracts and compares the layout. numpy, scipy, matplotlib and gdstk are installed from PyPI into build/venv by the Makefile.
+The project needs the sign-off command `signoff`, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (for d_cosim), the IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3 with venv, KLayout 0.30, which draws the kit's PCells for the ladder's layout and its picture, Magic and Netgen, through which signoff extracts and compares the layout, and OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys (read_slang built in), which route the sequencer. numpy, scipy, matplotlib and gdstk are installed from PyPI into build/venv by the Makefile.
 
 ## Use
 
@@ -46,6 +63,8 @@ The second runs the tests: the unit tests of the project's scripts, the check th
 
     make test
 
+Other targets run one part while working: `make model` and `make triangle` (the model bench and the 100 s triangle at the typical corner), `make seq-bench` (the sequencer bench), `make flow` (the sequencer through the flow into build/flow), `make crossings` (the crossed corners, recorded in doc/runs) and `make plots` (the datasheet's curves from the runs of the last `make test`).
+
 ## Layout of the repository
 
 The table below lists where each part lives.
@@ -54,8 +73,11 @@ The table below lists where each part lives.
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the analog top nw_analog |
 | rtl/ | the sequencer nw_seq.sv |
+| model/ | the real-number model nw_dac_model.sv, its Icarus benches and the block decks that measure its parameters |
+| tb/ | the sequencer's self-checking bench and its runner |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | bench/ | ngspice benches, one per figure, and the co-simulation wrappers of the sequencer |
-| scripts/ | gm/ID extraction and lookup, the noise contributor check, the datasheet plots |
+| scripts/ | gm/ID extraction and lookup, the noise contributor check, the model's parameter reader and bench, the flow's report reader, the datasheet plots |
 | layout/ | the ladder's layout script (gdstk, with the kit's PCells drawn by KLayout), its picture script and the compact wired netlist of the drawn ladder |
 | corners/ | the configuration of the crossed corners, run by `make crossings` outside CI |
 | data/ | the gm/ID table, generated by scripts/gmid_extract.py |
