@@ -374,15 +374,26 @@ def write_noise(path, sequences, rate=NOISE_RATE):
 # Current into the line
 # ------------------------------------------------------------------------------
 
+def spectral_density(signal, rate):
+    """(frequency, one-sided density per Hz) of evenly spaced samples, less their mean, Hann window."""
+    signal = np.asarray(signal, dtype=float)
+    window = np.hanning(signal.size)
+    spectrum = np.fft.rfft((signal - signal.mean()) * window)
+    density = 2.0 * np.abs(spectrum) ** 2 / (rate * np.sum(window ** 2))
+    return np.fft.rfftfreq(signal.size, 1.0 / rate), density
+
+
+def band_rms(frequency, density, band):
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    return math.sqrt(np.sum(density[inside]) * (frequency[1] - frequency[0]))
+
+
 def current_spectrum(level, rate, capacitance=LINE_FARAD):
     """(frequency, one-sided density in A^2/Hz) of C dv/dt from evenly spaced levels."""
     current = capacitance * np.diff(np.asarray(level, dtype=float)) * rate
     if current.size < 16:
         raise BenchError("too few samples for a spectrum")
-    window = np.hanning(current.size)
-    spectrum = np.fft.rfft((current - current.mean()) * window)
-    density = 2.0 * np.abs(spectrum) ** 2 / (rate * np.sum(window ** 2))
-    return np.fft.rfftfreq(current.size, 1.0 / rate), density
+    return spectral_density(current, rate)
 
 
 def band_current(level, rate, capacitance=LINE_FARAD, band=BAND):
@@ -391,17 +402,11 @@ def band_current(level, rate, capacitance=LINE_FARAD, band=BAND):
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if np.count_nonzero(inside) < 2:
         raise BenchError("the record is too short for the band")
-    return math.sqrt(np.sum(density[inside]) * (frequency[1] - frequency[0]))
+    return band_rms(frequency, density, band)
 
 
 def band_voltage(level, rate, band=BAND):
-    level = np.asarray(level, dtype=float)
-    window = np.hanning(level.size)
-    spectrum = np.fft.rfft((level - level.mean()) * window)
-    density = 2.0 * np.abs(spectrum) ** 2 / (rate * np.sum(window ** 2))
-    frequency = np.fft.rfftfreq(level.size, 1.0 / rate)
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    return math.sqrt(np.sum(density[inside]) * (frequency[1] - frequency[0]))
+    return band_rms(*spectral_density(level, rate), band)
 
 
 def log_bins(frequency, density, low=0.01, high=100.0, per_decade=10):

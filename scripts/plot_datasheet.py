@@ -22,6 +22,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import model_bench  # noqa: E402
 import model_params  # noqa: E402
 
 LSB = 1.0 / 512
@@ -185,21 +186,15 @@ def startup(spec, out):
     plot.save()
 
 
-def endpoint(levels):
-    """Endpoint INL at each code and DNL of each step, in LSB."""
-    step = (levels[-1] - levels[0]) / (levels.size - 1)
-    inl = (levels - levels[0]) / step - np.arange(levels.size)
-    return inl, np.diff(levels) / step - 1
-
-
 def linearity(spec, out):
     plot = Plot(spec, out, "inl_dnl.png", (7, 5))
     top, bottom = plot.figure.subplots(2, 1, sharex=True)
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
         sweep = model_params.read_table(plot.source("model", corner, "sweep", "inl_sweep.txt"))
         model = model_params.read_table(plot.source("model", corner, "model_codes.txt"))
-        inl, dnl = endpoint(sweep["end_a"][:512])
-        model_inl, _ = endpoint(model["we_a"])
+        inl = model_bench.endpoint_inl(sweep["end_a"][:512])
+        dnl = model_bench.endpoint_dnl(sweep["end_a"][:512])
+        model_inl = model_bench.endpoint_inl(model["we_a"])
         codes = np.arange(512)
         top.plot(codes, inl, colour, linewidth=0.9, label=f"{corner}, transistors")
         top.plot(codes, model_inl, colour, linewidth=0.9, linestyle=":", label=f"{corner}, model")

@@ -462,26 +462,27 @@ module nw_seq_tb;
   // Cases
   // ---------------------------------------------------------------------------
 
+  // Frames until A's sampled code reaches CODE, and the time of that sample.
+  task automatic reach_code(input int code, input int max_frames, output bit found, output real at);
+    int a, b;
+
+    found = 1'b0;
+    for (int frames = 0; frames < max_frames && !found; frames++) begin
+      next_frame(a, b);
+      found = a >= code;
+      at    = done_time_a;
+    end
+  endtask
+
   // Rate of A's sampled code between two codes, against the bench clock.
   task automatic sweep_rate(input int from_code, input int to_code, input real expected,
                             input int max_frames, input string name);
     real t_from, t_to, rate;
-    int  a, b, frames;
     bit  found;
 
-    found = 1'b0;
-    for (frames = 0; frames < max_frames && !found; frames++) begin
-      next_frame(a, b);
-      found  = a >= from_code;
-      t_from = done_time_a;
-    end
+    reach_code(from_code, max_frames, found, t_from);
     `CHECK(found, $sformatf("A never reached code %0d", from_code));
-    found = 1'b0;
-    for (frames = 0; frames < max_frames && !found; frames++) begin
-      next_frame(a, b);
-      found = a >= to_code;
-      t_to  = done_time_a;
-    end
+    reach_code(to_code, max_frames, found, t_to);
     `CHECK(found, $sformatf("A never reached code %0d", to_code));
     if (!found) return;
 
