@@ -92,9 +92,15 @@ unit: venv
 
 # ---------------------------------------------------------------- runs
 
-# The main job: the whole circuit at the typical corner.
+# The main job: the whole circuit at the typical corner. The co-simulated
+# sequencer writes a progress line every ten frames into the run's log, which
+# is followed here while the run lasts.
+SYSTEM_OUT := build/signoff/system
+
 system: all
-	signoff sim signoff/newsweep.toml system --corner tt
+	@signoff sim signoff/newsweep.toml system --corner tt --out $(SYSTEM_OUT) & sim=$$!; \
+	  tail --pid=$$sim -F -n +1 $(SYSTEM_OUT)/spec/system/tt/run.log 2>/dev/null | grep --line-buffered '^system_seq:'; \
+	  wait $$sim
 
 # The model against the transistors, and the default triangle through the
 # model, at the typical corner.
@@ -109,15 +115,28 @@ PLOT_RUN ?= build/signoff/newsweep/spec
 plots: venv
 	$(PY) scripts/plot_datasheet.py $(PLOT_RUN) doc/img
 
+# Both configurations run side by side: the ladder's is short and mostly on
+# one core, and would otherwise wait for the whole-circuit runs of newsweep.
+# Each writes its own log, printed when both are done.
+LOGS := build/logs
+
 signoff: all
+	@mkdir -p $(LOGS) && rm -f $(LOGS)/signoff-*
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( /usr/bin/time -f "$$config: %U s user, %S s system, %e s wall" signoff run $$config \
+	      > $(LOGS)/signoff-$$name.log 2>&1; echo $$? > $(LOGS)/signoff-$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  echo "==== signoff run $$config"; \
-	  /usr/bin/time -f "$$config: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config"; cat $(LOGS)/signoff-$$name.log; \
+	  [ "$$(cat $(LOGS)/signoff-$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 # The crossed corners, outside CI: the shortest bench of each block at five
-# crossings of process, supply, temperature and passives. Misses are printed
-# and recorded, not gated.
+# crossings of process, supply, temperature and passives, and the mismatch
+# run of dac_dc and the full-scale step at the two hot low-supply ones. Misses
+# are printed and recorded, not gated.
 crossings: all
 	-signoff run corners/crossings.toml
 	@mkdir -p doc/runs

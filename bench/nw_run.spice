@@ -19,15 +19,16 @@ VREFH refh 0 1.4
 VREFL refl 0 0.4
 
 * The clock reaches only the co-simulated sequencer, so it goes straight into
-* the bridge as a pulse with 1 us edges: through a VDDD buffer its edges cost
-* four fifths of the run's time points. As an XSPICE event source it let a
-* step that ended on a clock edge be rejected after the sequencer had taken
-* the edge, which the Icarus shim reports as a time reversal. Its first
-* rising edge, at half a period, finds rst_n low. Every signal that enters an
-* analog block has real edges.
+* the bridge, as a sine whose rising crossing of the bridge threshold is the
+* clock edge: a pulse puts four breakpoints into every period, each followed
+* by a run of short steps. As an XSPICE event source the clock let a step that
+* ended on a clock edge be rejected after the sequencer had taken the edge,
+* which the Icarus shim reports as a time reversal. The first rising edge, at
+* half a period, finds rst_n low. Every signal that enters an analog block has
+* real edges.
 Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+edge} {vddl})
 XBRST rst_buf rst_src vddd 0 sg13g2_buf_1
-Vclk clk 0 pulse(0 {vddl} {tclk/2} 1u 1u {tclk/2-1u} {tclk})
+Vclk clk 0 sin({vddl/2} {vddl/2} {1/tclk} {tclk/4} 0 -90)
 
 * sequencer, co-simulated in Icarus
 * One threshold: a band between in_low and in_high gives an unknown state,

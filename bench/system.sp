@@ -13,7 +13,10 @@ system: whole circuit with the co-simulated sequencer
 * ------------------------------------------------------------------------------
 
 * A step of at most 2 us holds the code and strobe edges of the co-simulated
-* sequencer to the clock's own time points.
+* sequencer to the clock's own time points. The tracking error is read at
+* rest at the end of each frame, and a relative tolerance of 1e-3 moves it by
+* under 0.001 LSB against 1e-4, with less than half the time points.
+.options reltol=1e-3
 .tran 1u {trelease + (first + frames + 1)*16*tclk} 0 2u
 .csparam t_release = {trelease}
 

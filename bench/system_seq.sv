@@ -45,6 +45,17 @@ module system_seq (
     endcase
   end
 
+  // progress, every ten frames: the run is long and otherwise silent
+  int unsigned clocks;
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) clocks <= 0;
+    else        clocks <= clocks + 1;
+
+  always @(posedge clk)
+    if (rst_n && clocks % 160 == 159)
+      $display("system_seq: frame %0d at %0.1f ms", (clocks + 1) / 16, $realtime / 1000.0);
+
   nw_seq sequencer (
     .clk     (clk),
     .rst_n   (rst_n),
