@@ -5,11 +5,18 @@
 
 .subckt nw_hold VDDA VSS IN S SB HOLD
 
+* ------------------------------------------------------------ input filter
+* In operation the capacitor takes one sample a frame, so what it carries above
+* the 1024 Hz Nyquist frequency folds into the band. XRF and the 20 pF put a
+* pole near 16 kHz ahead of the switch: tau 10 us, twelve in the 122 us track
+* window at tt and ten at slow.
+XRF IN  fed VSS rppd w=0.5u l=962u b=0 $ 500 kOhm: folded noise near 3 uV at fast
+
 * ------------------------------------------------------------ switch
 * Keep XM2 narrow. In hold its gate sits at VDDA, and its drain GIDL charges
 * HOLD by about 6 pA per um of width at ff, 85 C, 3.6 V with HOLD at 0.4 V.
-XM1 IN   S  HOLD VSS  sg13_hv_nmos w=2u   l=0.5u ng=1 ad=1p    as=1p    pd=5u   ps=5u   $ carries 0.4 V to 1.4 V alone at VDDA 3.0 V
-XM2 IN   SB HOLD VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.3p  as=0.3p  pd=2.2u ps=2.2u $ narrow: GIDL, see above
+XM1 fed  S  HOLD VSS  sg13_hv_nmos w=2u   l=0.5u ng=1 ad=1p    as=1p    pd=5u   ps=5u   $ carries 0.4 V to 1.4 V alone at VDDA 3.0 V
+XM2 fed  SB HOLD VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.3p  as=0.3p  pd=2.2u ps=2.2u $ narrow: GIDL, see above
 
 * ------------------------------------------------------------ dummy
 * Half-size switch with both ends on HOLD, driven by the opposite phase, so its

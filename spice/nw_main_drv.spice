@@ -7,8 +7,14 @@
 
 * ------------------------------------------------------------ bias mirrors
 XMB IBN   IBN VDDA VDDA sg13_hv_pmos w=7.2u  l=5u ng=1 ad=3.6p  as=3.6p  pd=15.4u  ps=15.4u  $ gm/ID 8 at L 5u: reference diode, 1 uA
-XMT tail  IBN VDDA VDDA sg13_hv_pmos w=7.2u  l=5u ng=1 ad=3.6p  as=3.6p  pd=15.4u  ps=15.4u  $ 1:1 with XMB: 1 uA tail
-XM7 drive IBN VDDA VDDA sg13_hv_pmos w=57.6u l=5u ng=8 ad=28.8p as=28.8p pd=116.2u ps=116.2u $ eight XMB units: 8 uA load of XM6
+XMT tail  ibf VDDA VDDA sg13_hv_pmos w=7.2u  l=5u ng=1 ad=3.6p  as=3.6p  pd=15.4u  ps=15.4u  $ 1:1 with XMB: 1 uA tail
+XM7 drive ibf VDDA VDDA sg13_hv_pmos w=57.6u l=5u ng=8 ad=28.8p as=28.8p pd=116.2u ps=116.2u $ eight XMB units: 8 uA load of XM6
+
+* ------------------------------------------------------------ bias filter
+* The bias core's wideband noise reaches OUT through the tail and XM7; the
+* hold capacitors would fold it into the band. No current flows in XRB.
+XRB IBN ibf  VSS rppd w=0.5u l=1923u b=0 $ 1 MOhm: pole near 30 kHz with XCB
+XCB ibf VDDA cap_cmim w=58u l=58u         $ 5 pF: a larger filter gains under 0.1 uV
 
 * ------------------------------------------------------------ input pair
 * Bulks on VDDA, not on the sources: the body effect raises VSG most at the
@@ -37,5 +43,6 @@ XRZ comp stage1 VSS rppd w=0.5u l=375u b=0 $ about 190 kOhm: zero with Cc
 
 * ------------------------------------------------------------ wire estimates
 Cw_out drive VSS 50f $ wire estimate
+Cw_ibf ibf   VSS 20f $ wire estimate
 
 .ends nw_main_drv
