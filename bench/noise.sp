@@ -1,6 +1,6 @@
-noise: output noise at WE_A in track mode
+noise: output noise at WE_A, tracked and sampled
 * ------------------------------------------------------------------------------
-* noise.sp: output noise at WE_A in track mode
+* noise.sp: output noise at WE_A, tracked and sampled
 * ------------------------------------------------------------------------------
 
 .include nw_fixture.spice
@@ -47,16 +47,20 @@ Celb elb  0   2n
 * Noise
 * ------------------------------------------------------------------------------
 
-* The figure is in track mode, with the switch held closed. In operation
-* each hold capacitor takes a sample of HOLD once a frame, so what HOLD
-* carries above the 1024 Hz Nyquist frequency folds into the band; that
-* part is estimated from a second run over the full band at HOLD_A, which
-* includes the switch's own kT/C noise on the hold capacitor.
+* The figure vn_uv is in track mode, with both switches held closed. In
+* operation each hold capacitor takes a sample of DAC_OUT once a frame, so
+* what HOLD_A carries above the 1024 Hz Nyquist frequency folds into the
+* band. vn_sampled_uv estimates that from two more runs with A's switch
+* closed and B's open, as in operation: the band at WE_A, and the full band
+* at HOLD_A, which includes the input filter's kT/C noise on the hold
+* capacitor.
 
 .control
 set num_threads=1
 op
 print v(we_a)
+let level_track = v(we_a)
+set level_track = "$&level_track"
 noise v(we_a) vrefl dec 20 0.1 10 1
 setplot noise2
 let vn_uv = onoise_total*1e6
@@ -66,24 +70,46 @@ echo "vn_uv = $&vn_uv"
 * rppd units make noise
 print all > noise_contributors.txt
 
-* sampled operation, an estimate: noise above the Nyquist frequency
-* spread evenly over 0 Hz to 1024 Hz, the share in 0.1 Hz to 10 Hz added
-* in power to the track-mode figure
-set track = "$&onoise_total"
+* density at WE_A over a wide band, for the datasheet
+noise v(we_a) vrefl dec 10 0.1 1meg 1
+setplot noise3
+wrdata noise_density.txt onoise_spectrum
+
+* ------------------------------------------------------------------------------
+* Sampled operation, an estimate
+* ------------------------------------------------------------------------------
+
+* With B's switch open HOLD_B has no DC path, and the operating point fails
+* without the 1 TOhm shunts on every node; HOLD_B then rests where its
+* leakage leaves it. The noise above the Nyquist frequency is spread evenly
+* over 0 Hz to 1024 Hz, and the share in 0.1 Hz to 10 Hz is added in power
+* to the band at WE_A.
+alter vsb dc=0
+option rshunt=1e12
+op
+print v(we_a) v(xf.xdut.hold_b)
+let level_moved_uv = abs(v(we_a) - $level_track)*1e6
+echo "level_moved_uv = $&level_moved_uv"
+if level_moved_uv > 100
+  echo "Error: WE_A moved by $&level_moved_uv uV when B's switch opened, so the operating point is unsound"
+end
+
+noise v(we_a) vrefl dec 20 0.1 10 1
+setplot noise6
+print all > noise_contributors_band.txt
+set band = "$&onoise_total"
 
 noise v(xf.xdut.hold_a) vrefl dec 10 1024 1g 1
-setplot noise4
+setplot noise8
+print all > noise_contributors_wide.txt
 let wide = onoise_total
 let folded = wide*sqrt((10 - 0.1)/1024)
+let vn_band_uv    = $band*1e6
 let vn_wide_uv    = wide*1e6
 let vn_folded_uv  = folded*1e6
-let vn_sampled_uv = sqrt($track^2 + folded^2)*1e6
+let vn_sampled_uv = sqrt($band^2 + folded^2)*1e6
+echo "vn_band_uv = $&vn_band_uv"
 echo "vn_wide_uv = $&vn_wide_uv"
 echo "vn_folded_uv = $&vn_folded_uv"
 echo "vn_sampled_uv = $&vn_sampled_uv"
-
-* density at WE_A over a wide band, for the datasheet
-noise v(we_a) vrefl dec 10 0.1 1meg 1
-setplot noise5
-wrdata noise_density.txt onoise_spectrum
 .endc
