@@ -9,24 +9,37 @@ drivers_noise: noise of the main driver at the hold node and of each hold driver
 
 .param level = 0.9
 
+* With B's switch open HOLD_B has no DC path, and the operating point fails
+* without a 1 TOhm shunt on every node, as in the noise bench.
+.option rshunt=1e12
+
+Vvdda  vdda   0 {vdd}
+
 * ------------------------------------------------------------------------------
-* Drivers on one bias block
+* Main driver, loaded as in the analog top
 * ------------------------------------------------------------------------------
 
-* The main driver feeds hold channel A with its switch closed, so that the
-* noise at HOLD_A is what the hold capacitor samples, kT/C included. Each
-* hold driver has an input source of its own, so that its noise is its own
-* and the bias block's.
-Vvdda  vdda   0 {vdd}
-Vmain  in_m   0 {level} ac 1
-Vina   in_a   0 {level} ac 1
-Vinb   in_b   0 {level} ac 1
+* Both hold channels on DAC_OUT with the top's wire loads, A's switch closed
+* and B's open as in operation, each hold node on its hold driver. The noise
+* at HOLD_A is what the hold capacitor samples, kT/C included. The ladder
+* drives INP from about 20 kOhm, whose noise goes with the main driver's.
+Vmain  level_m 0 {level} ac 1
+Rladder level_m in_m 20k
 
 XBIAS  vdda 0 ibn_main ibn_ha ibn_hb 0 nw_bias
 XMAIN  vdda 0 ibn_main in_m dac_out dac_out nw_main_drv
-XHOLDA vdda 0 dac_out vdda 0 hold_a nw_hold
-XDRVA  vdda 0 ibn_ha in_a we_a we_a nw_hold_drv
-XDRVB  vdda 0 ibn_hb in_b we_b we_b nw_hold_drv
+XHOLDA vdda 0 dac_out vdda 0    hold_a nw_hold
+XHOLDB vdda 0 dac_out 0    vdda hold_b nw_hold
+XDRVA  vdda 0 ibn_ha hold_a we_a we_a nw_hold_drv
+XDRVB  vdda 0 ibn_hb hold_b we_b we_b nw_hold_drv
+
+* wire estimates of the analog top
+Cw_dac  dac_out  0 150f
+Cw_ibn1 ibn_main 0 50f
+Cw_ibn2 ibn_ha   0 80f
+Cw_ibn3 ibn_hb   0 80f
+Cw_hola hold_a   0 30f
+Cw_holb hold_b   0 30f
 
 * electrode models and 30 nF of line
 Rela   we_a ela 1k
@@ -36,7 +49,30 @@ Relb   we_b elb 1k
 Celb   elb  0   2n
 Clb    we_b 0   30n
 
+* ------------------------------------------------------------------------------
+* Hold drivers on inputs of their own
+* ------------------------------------------------------------------------------
+
+* A second bias block and main driver, so that each hold driver's noise is its
+* own and its bias block's, and the bias block is loaded as in the top.
+Vdummy in_d   0 {level}
+Vina   in_a   0 {level} ac 1
+Vinb   in_b   0 {level} ac 1
+
+XBIAS2 vdda 0 ibn_main2 ibn_ha2 ibn_hb2 0 nw_bias
+XMAIN2 vdda 0 ibn_main2 in_d out_d out_d nw_main_drv
+XDRVA2 vdda 0 ibn_ha2 in_a out_a out_a nw_hold_drv
+XDRVB2 vdda 0 ibn_hb2 in_b out_b out_b nw_hold_drv
+
+Rela2  out_a ela2 1k
+Cela2  ela2  0    2n
+Cla2   out_a 0    30n
+Relb2  out_b elb2 1k
+Celb2  elb2  0    2n
+Clb2   out_b 0    30n
+
 .nodeset v(dac_out)={level} v(hold_a)={level} v(we_a)={level} v(we_b)={level}
++ v(out_d)={level} v(out_a)={level} v(out_b)={level}
 
 * ------------------------------------------------------------------------------
 * Noise
@@ -64,14 +100,14 @@ setplot noise4
 let main_wide_v = onoise_total
 echo "main_wide_v = $&main_wide_v" > noise_main_wide.txt
 
-noise v(we_a) vina dec 10 0.1 1k 1
+noise v(out_a) vina dec 10 0.1 1k 1
 setplot noise5
 let hold_a_spectrum = onoise_spectrum
 wrdata noise_hold_a.txt hold_a_spectrum
 setplot noise6
 print all > noise_hold_a_contributors.txt
 
-noise v(we_b) vinb dec 10 0.1 1k 1
+noise v(out_b) vinb dec 10 0.1 1k 1
 setplot noise7
 let hold_b_spectrum = onoise_spectrum
 wrdata noise_hold_b.txt hold_b_spectrum

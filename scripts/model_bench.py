@@ -46,6 +46,7 @@ CHANNEL_LIMIT = 10e-6
 # triangle
 LINE_FARAD = 30e-9
 NOISE_RATE = 4096.0      # Hz, one sample each time a switch opens
+FRAME_RATE = 2048.0      # Hz, samples of each hold capacitor
 NOISE_SEED = 20250521
 TRIANGLE_SECONDS = 100.0
 BAND = (0.1, 10.0)       # Hz
@@ -211,6 +212,12 @@ def print_parameters(parameters, report):
         print_figure(f"{driver}_corner_hz", parameters[f"{driver}_corner"])
         print_figure(f"{driver}_band_uv", report["noise_in_band"][driver] * 1e6)
     print_figure("main_wide_uv", parameters["main_wide"] * 1e6)
+    # what the noise sequences should give in sampled operation, for the
+    # noise bench's vn_sampled_uv
+    print_figure("v_sampled_uv", model_params.sampled_band_noise(
+        parameters, "hold_a", BAND, FRAME_RATE, NOISE_RATE) * 1e6)
+    print_figure("v_sampled_b_uv", model_params.sampled_band_noise(
+        parameters, "hold_b", BAND, FRAME_RATE, NOISE_RATE) * 1e6)
 
 
 # ------------------------------------------------------------------------------

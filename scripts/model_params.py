@@ -32,7 +32,7 @@ UNIT_SPREAD = 1e-4       # relative, largest departure of a unit from a straight
 SWITCH_SPREAD = 2e-3     # relative to the largest current of the sweep
 SWITCH_SPAN = 50e-3      # V either way, past the largest drop across a switch
 OFFSET_RESIDUAL = 0.02   # LSB
-NOISE_BAND_ERROR = 0.25  # relative, fitted against simulated noise in 0.1 Hz to 10 Hz
+NOISE_BAND_ERROR = 0.05  # relative, fitted against simulated noise in 0.1 Hz to 10 Hz
 FIT_BAND = (0.1, 1e3)    # Hz, where the flicker corner and white floor are fitted
 
 
@@ -182,6 +182,22 @@ def band_noise(frequency, density, low, high):
 
 def fitted_band_noise(white, corner, low, high):
     return white * math.sqrt((high - low) + corner * math.log(high / low))
+
+
+def sampled_band_noise(parameters, driver="hold_a", band=(0.1, 10.0), frame_hz=2048.0, rate_hz=4096.0):
+    """rms noise at a hold output in the band in sampled operation, as the
+    model makes it: the hold driver's fitted density, and the main driver's
+    noise taken once a frame. The main driver's fitted density runs up to half
+    the rate of the noise sequences, so its floor reaches the band from
+    rate_hz / frame_hz images; its wideband noise above that folds evenly over
+    0 Hz to half the frame rate."""
+    low, high = band
+    folds = rate_hz / frame_hz
+    main = parameters["main_white"] ** 2 * (folds * (high - low)
+                                            + parameters["main_corner"] * math.log(high / low))
+    wide = parameters["main_wide"] ** 2 * (high - low) / (frame_hz / 2)
+    hold = fitted_band_noise(parameters[f"{driver}_white"], parameters[f"{driver}_corner"], low, high) ** 2
+    return math.sqrt(main + wide + hold)
 
 
 def fit_noise(frequency, density):

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import io
+import math
 import shutil
 import sys
 import tempfile
@@ -67,6 +68,20 @@ class KnownRuns(unittest.TestCase):
         # integrated here from ten points a decade
         self.assertAlmostEqual(self.report["noise_in_band"]["main"] * 1e6, 3.10, delta=0.08)
 
+    def test_sampled_band_noise(self):
+        parameters = {"main_white": 200e-9, "main_corner": 50.0, "main_wide": 120e-6,
+                      "hold_a_white": 400e-9, "hold_a_corner": 20.0,
+                      "hold_b_white": 300e-9, "hold_b_corner": 30.0}
+        # main 200 nV x sqrt(2 x 9.9 + 50 ln 100) = 3.163 uV (its floor from two
+        # images), wide 120 uV x sqrt(9.9 / 1024) = 11.799 uV, hold A
+        # 400 nV x sqrt(9.9 + 20 ln 100) = 4.040 uV: 12.866 uV in power
+        self.assertAlmostEqual(model_params.sampled_band_noise(parameters) * 1e6, 12.866, delta=0.002)
+        # hold B 300 nV x sqrt(9.9 + 30 ln 100) = 3.650 uV: 12.749 uV
+        self.assertAlmostEqual(model_params.sampled_band_noise(parameters, "hold_b") * 1e6, 12.749, delta=0.002)
+        # sampled at the rate of the sequences, the floor has one image only
+        self.assertAlmostEqual(model_params.sampled_band_noise(parameters, frame_hz=4096.0) * 1e6,
+                               math.sqrt(3.100 ** 2 + (11.799 / math.sqrt(2)) ** 2 + 4.040 ** 2), delta=0.003)
+
     def test_reference_and_file(self):
         self.assertEqual(self.parameters["r_reference"], 1.0)
         with tempfile.TemporaryDirectory() as folder:
@@ -111,6 +126,21 @@ class BadRuns(unittest.TestCase):
     def test_negative_noise_contributor(self):
         shutil.copy(CASES / "noise_negative.txt", self.folder / "noise_hold_b_contributors.txt")
         self.fails("negative or unknown")
+
+    def test_noise_fit_that_misses_the_band(self):
+        # a floor that rises 2.5 times above 10 Hz, which the fit's form cannot
+        # follow: the fit reads 8 % high in 0.1 Hz to 10 Hz
+        path = self.folder / "noise_main.txt"
+        lines = path.read_text().splitlines()
+        rows = []
+        for line in lines:
+            fields = line.split()
+            if line.startswith("#") or fields[0] == "frequency" or float(fields[0]) <= 10.0:
+                rows.append(line)
+            else:
+                rows.append(f"{fields[0]} {2.5 * float(fields[1]):.10e}")
+        path.write_text("\n".join(rows) + "\n")
+        self.fails("the noise fit gives")
 
     def test_offset_that_no_cubic_follows(self):
         path = self.folder / "drivers_dc.txt"
