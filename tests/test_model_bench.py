@@ -2,11 +2,13 @@
 # test_model_bench.py: tests of the model benches' measurements
 # =============================================================================
 
+import io
 import math
 import shutil
 import sys
 import tempfile
 import unittest
+from contextlib import redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
+import model_params  # noqa: E402
 
 LSB = 1.0 / 512
 RATE = model_bench.NOISE_RATE
@@ -181,6 +184,24 @@ class Current(Folder):
         Path(path).write_text("\n".join(lines) + "\n")
         with self.assertRaisesRegex(model_bench.BenchError, "evenly spaced"):
             model_bench.read_triangle(path)
+
+
+class Parameters(unittest.TestCase):
+
+    def test_sampled_noise_printed_at_the_frame_rate(self):
+        parameters, report = model_params.fit_all(str(ROOT / "tests" / "cases" / "model_runs"), 1.0)
+        output = io.StringIO()
+        with redirect_stdout(output):
+            model_bench.print_parameters(parameters, report)
+        figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        # each capacitor is sampled once a frame of 16 clocks of 32768 Hz, and
+        # the noise sequences run at twice that rate
+        self.assertEqual(model_bench.FRAME_RATE, 32768.0 / 16)
+        self.assertEqual(model_bench.NOISE_RATE, 2 * model_bench.FRAME_RATE)
+        # the known runs: 200 nV with a 50 Hz corner, 120 uV wide, hold A
+        # 400 nV with 20 Hz, hold B 300 nV with 30 Hz (test_model_params)
+        self.assertAlmostEqual(float(figures["v_sampled_uv"]), 12.866, delta=0.02)
+        self.assertAlmostEqual(float(figures["v_sampled_b_uv"]), 12.749, delta=0.02)
 
 
 if __name__ == "__main__":
