@@ -14,8 +14,10 @@ system: whole circuit with the co-simulated sequencer
 
 * A step of at most 2 us holds the code and strobe edges of the co-simulated
 * sequencer to the clock's own time points. The tracking error is read at
-* rest at the end of each frame, and a relative tolerance of 1e-3 moves it by
-* under 0.001 LSB against 1e-4, with less than half the time points.
+* rest at the end of each frame. A relative tolerance of 1e-3 takes less than
+* half the time points of 1e-4, but since each hold capacitor charges through
+* its input filter it moves single codes by up to 0.03 LSB (tt, codes 102 to
+* 121): the figure is then an upper bound, far inside the 1 LSB row.
 .options reltol=1e-3
 .tran 1u {trelease + (first + frames + 1)*16*tclk} 0 2u
 .csparam t_release = {trelease}

@@ -20,3 +20,5 @@ The signoff runs of the noise bench after the fix (schematic, codes 0, 256 and 5
 The series resistor lengthens the track window's time constant to 10 us at tt (twelve in the window). It took the load of the hold capacitors off the main driver, so main_pm with both capacitors switched on rose from 70.4 deg to 86.7 deg at tt.
 
 With B's switch open HOLD_B has no DC path. The bench now sets `.option rshunt=1e12` for the sampled runs only, as main_pm does, and fails if WE_A moves by more than 100 uV when B opens (it moves 4 uV to 12 uV); the operating point converges by gmin stepping without the transient fallback. HOLD_B then rests where its leakage leaves it (13 mV at tt, 0.39 V at fast). The band at WE_A with B open reads within 0.1 % of the track-mode figure with both switches closed; no run held HOLD_B at other levels.
+
+The rows that the filters could move were rerun afterwards (signoff sim, compact ladder netlist and the other blocks' schematics; before, from the sign-off run of 24f1935). Settling of the 16-LSB step: 74.7 and 79.1 us at tt, 95.0 and 74.3 us at slow, 55.4 and 79.5 us at fast (step +16 and -16), against 72.8 to 80.0 us before and 200 us allowed; the hold capacitor's 10 us pole adds to the hold driver's, and the rising step at slow is the worst. main_pm: 86.7 to 88.0 deg at tt, 88.7 to 90.1 at slow, 84.2 to 85.6 at fast, against 68.0 to 72.4 before. hold_pm: 67.3, 72.1 and 62.3 deg, unchanged. Droop: 0.0027, 0.0043 and 0.095 LSB at tt, slow and fast, against 0.0084, 0.0041 and 0.099. dac_dc at tt with its ten samples: DNL 0.161 and INL 0.119 LSB, unchanged. The whole-circuit run at tt: 0.023 LSB, of which most is solver tolerance (see the note on the whole-circuit run's time). The model bench's v_sampled_uv is 0.1 % to 1.5 % under the noise bench's vn_sampled_uv at every code and corner.

@@ -9,3 +9,5 @@ In the first sign-off run with the faster hold driver, the fast corner stopped w
 In the sign-off run on a clean clone of 24f1935 the whole-circuit run took 19 to 20 minutes a corner and set CI's wall time (37 minutes). Ten-frame runs at tt, with every point of the run counted, showed where the time goes: each time point costs about 11 ms of device evaluation (KLU gave no gain), a code change takes about 520 points, each strobe edge 100 to 120, and the quiet time between is held to the 2 us step limit. The pulse clock's four breakpoints a period, each followed by a run of short steps, cost most of the rest: 24,242 points with the pulse and 2 us, 20,974 with a sine clock whose rising crossing of the bridge threshold is the edge, and 10,674 with the sine and reltol 1e-3 for the run (145 s against 277 s). The tracking error moved from 0.00369 to 0.00354 LSB and the offsets from 2.584 to 2.587 mV. A 5 us limit with reltol 1e-3 gave 8,850 points, but a 5 us limit had let the Icarus shim see a time reversal before, so the limit stays at 2 us.
 
 Fix: the clock is a sine straight into the bridge, and the whole-circuit deck sets reltol 1e-3 (the kit's default options keep 1e-4 everywhere else). The full run at tt (make system) then took 285 CPU-seconds against 19 to 20 minutes, with a tracking error of 0.0108 LSB against 0.011 LSB and offsets of 2.584 and 2.564 mV.
+
+With the hold input filter in (a 500 kOhm rppd ahead of each switch), the full run at tt gave a tracking error of 0.0230 LSB against 0.0108 LSB without it, and 413 against 415 CPU-seconds on the same loaded machine (bench system, tt, schematic netlists with the compact ladder; the 285 s above came from a quieter machine). The error of A jumped by up to 0.035 LSB between neighbouring codes (112 to 113, 138 to 139) and was the same going up and down. Cause: the relative tolerance of 1e-3. Twenty frames (codes 102 to 121) with 1e-4 gave 0.0045 LSB with the filter and 0.0034 LSB without, against 0.0205 and 0.0055 LSB with 1e-3; with the filter, single codes moved by up to 0.029 LSB between the two tolerances, and without it by 0.007 LSB. A hold capacitor that charges through 500 kOhm integrates its level over many more steps, each accepted within the looser tolerance. Over the same twenty frames with 1e-4 the filter itself moved the offset of A by -0.10 mV (2.584 to 2.484 mV), the changed split of the switch's charge. The deck keeps 1e-3 for its run time, so its figure is an upper bound that holds about 0.03 LSB of solver error, against the row's 1 LSB; the deck says so beside the option.
