@@ -20,14 +20,15 @@ VDDD  vddd 0 {vddl}
 VREFH refh 0 1.4
 VREFL refl 0 0.4
 
-* The clock is an analog source through a VDDD buffer, so that every clock
-* edge is a time point that the analog solver has accepted. As an event
-* source, a step ending on a clock edge was at times rejected after the
-* co-simulated sequencer had taken the edge, which it cannot undo. Its first
-* rising edge, at half a period, finds rst_n low.
-Vclk clk_src 0 pulse(0 {vddl} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
+* The clock reaches only the co-simulated sequencer, so it goes straight into
+* the bridge, as a sine whose rising crossing of the bridge threshold is the
+* clock edge: a pulse through a VDDD buffer puts four breakpoints into every
+* period, each followed by a run of short steps. As an XSPICE event source the
+* clock let a step that ended on a clock edge be rejected after the sequencer
+* had taken the edge, which it cannot undo. The first rising edge, at half a
+* period, finds rst_n low.
+Vclk clk 0 sin({vddl/2} {vddl/2} {1/tclk} {tclk/4} 0 -90)
 Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+edge} {vddl})
-XBCLK clk_buf clk_src vddd 0 sg13g2_buf_1
 XBRST rst_buf rst_src vddd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
@@ -40,8 +41,8 @@ XBRST rst_buf rst_src vddd 0 sg13g2_buf_1
 .model to_analog dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=10n t_fall=10n
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/step_seq.vvp"]
 
-Ain  [clk_buf rst_buf] [clk rst_n] to_logic
-Aseq [clk rst_n] [q8 q7 q6 q5 q4 q3 q2 q1 q0 qa qb] sequencer
+Ain  [clk rst_buf] [clk_d rst_n] to_logic
+Aseq [clk_d rst_n] [q8 q7 q6 q5 q4 q3 q2 q1 q0 qa qb] sequencer
 Aout [q8 q7 q6 q5 q4 q3 q2 q1 q0 qa qb] [d8 d7 d6 d5 d4 d3 d2 d1 d0 dsa dsb] to_analog
 
 XF vdda vddd 0 refh refl d8 d7 d6 d5 d4 d3 d2 d1 d0 dsa dsb we_a we_b dac_out
@@ -65,6 +66,10 @@ Celb  elb  0   2n
 * Five frames: A steps up at the start of frame 1 and down at the start of
 * frame 3, and each step has more than a frame to settle.
 .param tframe = {(floor(trelease/tclk - 0.5) + 1.5)*tclk}
+* Only the vectors that the measures read are kept: a script loop looks each
+* vector up by name, and with every node saved the loops took minutes.
+.save v(we_a) v(dsa) v(xf.xdut.hold_a)
+.save v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .tran 1u {tframe + 80*tclk} 0 2u
 .csparam t_first = {tframe}
 .csparam t_clk   = {tclk}
@@ -144,6 +149,72 @@ if settle_down_us > settle_us
   let settle_us = settle_down_us
 end
 
+* Move back after each step
+* Chronoamperometry reads the current right after its potential step, so the
+* approach must not turn back. From the first sample at which WE_A has covered
+* 90 % of a step, the largest fall of its progress below the best progress so
+* far is the move back, in percent of the step. A step that never reaches
+* 90 % cannot be judged and is an error.
+let t_before = t_up - 50u
+let before_up = 0
+meas tran before_up avg v(we_a) from=$&t_before to=$&t_up
+if before_up = 0
+  echo "Error: the level before the step was not read"
+end
+let span_up = final_up - before_up
+let span_down = final_down - final_up
+let we = v(we_a)
+let reached_up = 0
+let reached_down = 0
+let best_up = 0
+let best_down = 0
+let back_up = 0
+let back_down = 0
+let k = 0
+let n = length(we)
+while k < n
+  if time[k] >= t_up & time[k] < t_down
+    let x = (we[k] - before_up)/span_up
+    if reached_up = 0 & x >= 0.9
+      let reached_up = 1
+      let best_up = x
+    end
+    if reached_up = 1
+      if x > best_up
+        let best_up = x
+      end
+      if best_up - x > back_up
+        let back_up = best_up - x
+      end
+    end
+  end
+  if time[k] >= t_down
+    let x = (we[k] - final_up)/span_down
+    if reached_down = 0 & x >= 0.9
+      let reached_down = 1
+      let best_down = x
+    end
+    if reached_down = 1
+      if x > best_down
+        let best_down = x
+      end
+      if best_down - x > back_down
+        let back_down = best_down - x
+      end
+    end
+  end
+  let k = k + 1
+end
+if reached_up = 0 | reached_down = 0
+  echo "Error: WE_A never reached 90 % of a step"
+end
+let back_up_pct = back_up*100
+let back_down_pct = back_down*100
+let back_pct = back_up_pct
+if back_down_pct > back_pct
+  let back_pct = back_down_pct
+end
+
 * Held-level disturbance after the refresh that takes each new code
 * HOLD_A is read 2 us after the strobe falls, once the switch is open, and
 * again 1 us before the strobe rises for the next refresh; read at the edge
@@ -188,4 +259,7 @@ echo "settle_down_us = $&settle_down_us"
 echo "disturb_lsb = $&disturb_lsb"
 echo "disturb_up_lsb = $&disturb_up_lsb"
 echo "disturb_down_lsb = $&disturb_down_lsb"
+echo "back_pct = $&back_pct"
+echo "back_up_pct = $&back_up_pct"
+echo "back_down_pct = $&back_down_pct"
 .endc

@@ -79,10 +79,37 @@ XPF  stage1 bias_p gate_p VDDA sg13_hv_pmos w=0.6u  l=2u   ng=1 ad=0.3p  as=0.3p
 XM6 drive stage1 VSS  VSS  sg13_hv_nmos w=400u l=1u   ng=20 ad=200p as=200p pd=801u  ps=801u  $ gm/ID 22 at 43 uA: gm2 with XM7 about 1.8 mS
 XM7 drive gate_p VDDA VDDA sg13_hv_pmos w=500u l=0.5u ng=20 ad=250p as=250p pd=1001u ps=1001u $ gm/ID 20 at 43 uA: class-AB partner of XM6
 
+* ------------------------------------------------------------ output current limit
+* Each output device has a 1/100 sense copy. Its current, scaled down by a
+* mirror, meets a 1 uA reference from IBN; the excess runs in a diode whose
+* mirror lifts gate_p (source) or pulls stage1 down (sink). The limit thus
+* follows the bias current: about 1.06 mA source and 0.79 mA sink at tt.
+* The sense drains sit near mid-supply, as the output devices do in a short;
+* at the end of a large step they read high, which only limits earlier.
+XSP  sns_p  gate_p VDDA VDDA sg13_hv_pmos w=5u  l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 1/100 of XM7, one finger
+XSPD sns_p  sns_p  VSS  VSS  sg13_hv_nmos w=10u l=4u   ng=1 ad=5p   as=5p   pd=21u ps=21u $ 10:1 with XSPM: 10 uA at 1 mA out
+XSPM lim_p  sns_p  VSS  VSS  sg13_hv_nmos w=1u  l=4u   ng=1 ad=0.5p as=0.5p pd=3u  ps=3u  $ sense share against the reference
+XSPR lim_p  IBN    VDDA VDDA sg13_hv_pmos w=32u l=20u  ng=4 ad=16p  as=16p  pd=65u ps=65u $ 1:1 with XMB: 1 uA reference
+XSPY lim_p  lim_p  VDDA VDDA sg13_hv_pmos w=1u  l=2u   ng=1 ad=0.5p as=0.5p pd=3u  ps=3u  $ carries the excess
+XSPL gate_p lim_p  VDDA VDDA sg13_hv_pmos w=6u  l=2u   ng=1 ad=3p   as=3p   pd=13u ps=13u $ 6x XSPY: larger ratios raised the onset peak
+XSN  sns_n  stage1 VSS  VSS  sg13_hv_nmos w=4u  l=1u   ng=1 ad=2p   as=2p   pd=9u  ps=9u  $ 1/100 of XM6, one finger
+XSND sns_n  sns_n  VDDA VDDA sg13_hv_pmos w=16u l=4u   ng=2 ad=8p   as=8p   pd=33u ps=33u $ 8:1 with XSNM: sink limit below source
+XSNM lim_n  sns_n  VDDA VDDA sg13_hv_pmos w=2u  l=4u   ng=1 ad=1p   as=1p   pd=5u  ps=5u  $ sense share against the reference
+XSNR lim_n  ref_n  VSS  VSS  sg13_hv_nmos w=8u  l=10u  ng=1 ad=4p   as=4p   pd=17u ps=17u $ 2x XNR: 1 uA reference
+XSNY lim_n  lim_n  VSS  VSS  sg13_hv_nmos w=1u  l=2u   ng=1 ad=0.5p as=0.5p pd=3u  ps=3u  $ carries the excess
+XSNL stage1 lim_n  VSS  VSS  sg13_hv_nmos w=6u  l=2u   ng=1 ad=3p   as=3p   pd=13u ps=13u $ 6x XSNY
+
+* ------------------------------------------------------------ sink recovery
+* At the end of a large fall XM6 is in triode with drive near VSS, and stage1
+* winds up above the level that the current needs; climbing back through Cc
+* took 20 us and the output fell 5 % past its level. XAW pulls stage1 down to
+* about one threshold above drive, and is off in linear operation.
+XAW  VSS    drive  stage1 stage1 sg13_hv_pmos w=2u l=1u ng=1 ad=1p as=1p pd=5u ps=5u $ bulk on its source: own well, low threshold
+
 * ------------------------------------------------------------ isolation and compensation
 * Cc returns from OUT, beyond Riso, so the loop encloses Riso and the line
 * capacitance. XRZ puts a zero near 23 kHz that holds the margin at 30 nF.
-XRI drive OUT VSS rppd w=2u l=10u b=0 $ Riso, about 1.3 kOhm: sets the peak source current
+XRI drive OUT VSS rppd w=2u l=10u b=0 $ Riso, about 1.3 kOhm: 2.4 mA rating over the limit
 XCC OUT comp cap_cmim w=93u l=93u $ Cc, 13 pF: unity gain near 8 kHz
 XRZ comp stage1 VSS rppd w=0.5u l=1000u b=0 $ about 520 kOhm: zero near 23 kHz
 
