@@ -109,7 +109,9 @@ XAW  VSS    drive  stage1 stage1 sg13_hv_pmos w=2u l=1u ng=1 ad=1p as=1p pd=5u p
 * ------------------------------------------------------------ isolation and compensation
 * Cc returns from OUT, beyond Riso, so the loop encloses Riso and the line
 * capacitance. XRZ puts a zero near 23 kHz that holds the margin at 30 nF.
-XRI drive OUT VSS rppd w=2u l=10u b=0 $ Riso, about 1.3 kOhm: 2.4 mA rating over the limit
+* XRI carries the whole output current, into a short for as long as it lasts:
+* at most 1.41 mA at fast (we_short, fast, code 511, WE shorted to VSS).
+XRI drive OUT VSS rppd w=2u l=10u b=0 $ Riso, about 1.3 kOhm; 1.2 mA/um, so 2.4 mA (SG13G2 Process Specification, section 2.8 Rppd)
 XCC OUT comp cap_cmim w=93u l=93u $ Cc, 13 pF: unity gain near 8 kHz
 XRZ comp stage1 VSS rppd w=0.5u l=1000u b=0 $ about 520 kOhm: zero near 23 kHz
 
