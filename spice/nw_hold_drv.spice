@@ -83,7 +83,8 @@ XM7 drive gate_p VDDA VDDA sg13_hv_pmos w=500u l=0.5u ng=20 ad=250p as=250p pd=1
 * Each output device has a 1/100 sense copy. Its current, scaled down by a
 * mirror, meets a 1 uA reference from IBN; the excess runs in a diode whose
 * mirror lifts gate_p (source) or pulls stage1 down (sink). The limit thus
-* follows the bias current: about 1.06 mA source and 0.79 mA sink at tt.
+* follows the bias current: into a short (we_short, schematic) 1.03 to 1.15 mA
+* source and 0.89 to 0.94 mA sink at tt, 0.71 mA sink at slow, 1.41 mA at fast.
 * The sense drains sit near mid-supply, as the output devices do in a short;
 * at the end of a large step they read high, which only limits earlier.
 XSP  sns_p  gate_p VDDA VDDA sg13_hv_pmos w=5u  l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 1/100 of XM7, one finger
@@ -110,8 +111,11 @@ XAW  VSS    drive  stage1 stage1 sg13_hv_pmos w=2u l=1u ng=1 ad=1p as=1p pd=5u p
 * Cc returns from OUT, beyond Riso, so the loop encloses Riso and the line
 * capacitance. XRZ puts a zero near 23 kHz that holds the margin at 30 nF.
 * XRI carries the whole output current, into a short for as long as it lasts:
-* at most 1.41 mA at fast (we_short, fast, code 511, WE shorted to VSS).
-XRI drive OUT VSS rppd w=2u l=10u b=0 $ Riso, about 1.3 kOhm; 1.2 mA/um, so 2.4 mA (SG13G2 Process Specification, section 2.8 Rppd)
+* 1.41 mA at fast and at most 1.49 mA over ten mismatch samples there
+* (we_short on the schematic, code 511, WE shorted to VSS). rppd is rated
+* 1.2 mA per um of width for 11 years at 105 C (SG13G2 Process Specification,
+* section 2.8, Rppd).
+XRI drive OUT VSS rppd w=2u l=10u b=0 $ Riso, about 1.3 kOhm: rated 2.4 mA at w = 2 um, over the 1.6 mA limit stated
 XCC OUT comp cap_cmim w=93u l=93u $ Cc, 13 pF: unity gain near 8 kHz
 XRZ comp stage1 VSS rppd w=0.5u l=1000u b=0 $ about 520 kOhm: zero near 23 kHz
 
