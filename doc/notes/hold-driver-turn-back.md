@@ -7,7 +7,7 @@ At B's first refresh at start-up (tt, 200 us ramp, 30 nF of line) WE_B rose from
 Two causes added up; the waveforms below are from scratch copies of the startup and step_full decks at tt with 30 nF of line, with internal nodes of the driver saved.
 
 - The hold node overshot. Without the 500 kOhm filter ahead of the switch, the main driver overshot as B's empty hold capacitor was connected, and HOLD_B reached 1.56 V at 542 us against 1.40 V.
-- The driver's output stage had no current limit. XM7 drove about 2 mA through Riso with drive at 3.2 V, deep in triode, and the output rose at about 45 mV/us, faster than the first stage's 0.5 uA can follow through the 13 pF Cc (the Cc current was about 0.6 uA). Cc's current pushed stage1 from 0.54 V to 0.99 V while XM7 was still overdriven, so when the output reached its level stage1 stood 0.4 V high and XM6 sank about 0.5 mA for 20 us until the first stage pulled stage1 back through Cc: the output turned back by a fifth of the step. On the way down the same windup, with XM6 in triode and drive near VSS, made the output overshoot its level.
+- The driver's output stage had no current limit. XM7 drove about 2 mA through Riso with drive at 3.2 V, deep in triode, and the output rose at about 54 mV/us, faster than the first stage can follow through the 13 pF Cc: Cc drew about 0.7 uA against the 0.58 uA that the mirror sinks. Cc's current pushed stage1 from 0.54 V to 0.99 V while XM7 was still overdriven, so when the output reached its level stage1 stood 0.4 V high and XM6 sank about 0.5 mA for 20 us until the first stage pulled stage1 back through Cc: the output turned back by a fifth of the step. On the way down the same windup, with XM6 in triode and drive near VSS, made the output overshoot its level.
 
 ## Fix
 
@@ -22,4 +22,4 @@ The move back in percent of the step, from the startup bench (tt, 200 us ramp, 3
 | Filter, no limit (fd43afc) | 0.26 | 0.19 | 4.98 |
 | Filter, limit and XAW (now) | 0.010 | 0.011 | 2.06 |
 
-The remaining 2 % on the falling step is an overshoot past the final level, not a return towards the start. With the limit in, step_full's worst figure is 2.62 % at fast and startup's 0.21 %, against 5 %.
+The remaining 2 % on the falling step is an overshoot past the final level, not a return towards the start. With the limit in, step_full's worst figure is 2.62 % at fast (2.71 % at ff, 3.0 V, 85 C) and startup's 0.21 %, against 5 %.
