@@ -22,7 +22,7 @@ Vmain  in_m   0 {level} ac 1
 Vina   in_a   0 {level} ac 1
 Vinb   in_b   0 {level} ac 1
 
-XBIAS  vdda 0 ibn_main ibn_ha ibn_hb 0 nw_bias
+XBIAS  vdda 0 ibn_main ibn_ha ibn_hb 0 vdda nw_bias
 XMAIN  vdda 0 ibn_main in_m dac_out dac_out nw_main_drv
 XHOLDA vdda 0 dac_out vdda 0 hold_a nw_hold
 XDRVA  vdda 0 ibn_ha in_a we_a we_a nw_hold_drv
