@@ -128,6 +128,7 @@ Celb elb  0   2n
 .csparam t_release = {trelease}
 .csparam v_logic   = {vddl}
 .csparam v_lsb     = {lsb}
+.csparam v_analog  = {vdd}
 
 .control
 set num_threads=1
@@ -135,6 +136,7 @@ set num_threads=1
 * crossing here times an event, so the usual 7 is kept.
 set xtrtol=7
 save v(vddd) v(vdda) v(dsa) v(rst_buf) v(we_a) v(we_b) v(xf.xdut.hold_a) v(xf.xdut.hold_b)
++ v(xf.xdut.en_s) v(xf.xdut.en_c)
 run
 
 if c_case < 0 | c_case > 5
@@ -212,6 +214,36 @@ echo "move_hold_b_lsb = $&move_hold_b_lsb"
 echo "move_we_a_lsb = $&move_we_a_lsb"
 echo "move_we_b_lsb = $&move_we_b_lsb"
 echo "move_hold_lsb = $&move_hold_lsb"
+
+* In a dip the detector parks the strobe shifters before the code shifters;
+* in every case it releases them before rst_n is released.
+let v_ahalf = v_analog/2
+if c_dip > 0
+  let t_spark = -1
+  let t_cpark = -1
+  meas tran t_spark when v(xf.xdut.en_s)=$&v_ahalf fall=1 td=$&t_leave
+  meas tran t_cpark when v(xf.xdut.en_c)=$&v_ahalf fall=1 td=$&t_leave
+  if t_spark < 0 | t_cpark < 0
+    echo "Error: the detector did not park the shifters in the dip"
+  end
+  if t_cpark < t_spark
+    echo "Error: a code shifter was parked before the strobe shifters"
+  end
+  let park_lead_us = (t_cpark - t_spark)*1e6
+  echo "park_lead_us = $&park_lead_us"
+end
+let t_sfree = -1
+let t_cfree = -1
+meas tran t_sfree when v(xf.xdut.en_s)=$&v_ahalf rise=last
+meas tran t_cfree when v(xf.xdut.en_c)=$&v_ahalf rise=last
+if t_sfree < 0 | t_cfree < 0
+  echo "Error: the detector's release was not read"
+end
+let release_lead_us = (t_release - max(t_sfree, t_cfree))*1e6
+if release_lead_us < 0
+  echo "Error: the detector released the shifters after rst_n"
+end
+echo "release_lead_us = $&release_lead_us"
 
 * waveforms for a look
 wrdata vddd_missing_wave.txt v(vddd) v(vdda) v(rst_buf) v(xf.xdut.hold_a) v(xf.xdut.hold_b) v(we_a) v(we_b)
