@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements and the plan and who worked concrete failing cases
 through it. The twelve findings R1 to R12 were folded into the plan. R13 to R15
 come from a second review of the plan, and R16 to R20 from a review of the
-first circuit, its sign-off run and its runs at crossed corners. No limit was
+first circuit, its sign-off run and its runs at crossed corners. R21 to R38
+come from a review of the first complete release and of the plan for the
+next; the lines below close R21 to R24, R33, R34, R36 and R38, and the rest
+go with the drawn hold channel and the second profile. No limit was
 eased. Each line names the test or run that shows the fix and what it shows
 today. Unless a line says otherwise, figures are from the sign-off run
 (`make test` on a clean clone) with the drawn ladder's compact wired netlist
@@ -214,3 +217,88 @@ estimates.
      - Within 10 % 3.1 us to 4.2 us after a 10 us ramp starts, 55 us to 72
        us into a 200 us ramp and 2.8 ms to 3.6 ms into a 10 ms ramp; margin
        to the release at least 56.8 us (slow, 10 us ramp).
+   * - R21
+     - With VDDA up and VDDD at 0, both shifter outputs sat low: the hold
+       switches' PMOS and every ladder PMOS switch conducted, and the
+       electrodes followed DAC_OUT.
+     - High
+     - A logic-supply detector in the VDDA domain (nw_vddd_good) parks every
+       shifter while VDDD is below about 0.9 V: OUT low and OUTB at VDDA, so
+       both hold switches are open and the ladder is at code 0. A weak
+       always-on load holds the parked state with no bias.
+     - vddd_good at tt, slow and fast: parks at 0.921, 0.963 and 0.887 V,
+       releases at 0.960, 0.996 and 0.933 V (below 1.08 V); the shifters
+       still flip down to 0.72 to 0.82 V. vddd_missing, dips of VDDD to 0 V
+       and to 0.7 V in 10 us and in 1 ms: held levels move at most 0.19 LSB
+       (fast), row vddd_missing. At power-up the held levels rise by about
+       5 % of VDDA through the hold driver's input pair with both switches
+       open (87 to 107 LSB): row vddd_missing_powerup is open in
+       signoff/pending, see the note "Held level at power-up".
+   * - R22
+     - The sampled-operation noise estimate was 13.1 uV at fast against
+       15 uV; the folded wideband noise at HOLD_A was 119 uV.
+     - Medium
+     - A 500 kOhm rppd ahead of each hold switch (a pole near 16 kHz with
+       20 pF) and a 1 MOhm, 5 pF filter on the main driver's bias line. The
+       noise bench estimates with A's switch closed and B's open.
+     - noise, worst of codes 0, 256, 511: vn_sampled 6.28 uV (tt), 5.82
+       (slow), 6.91 (fast), under the 8 uV stretch; wideband at HOLD_A 29.9,
+       26.2 and 34.6 uV. settle worst 95.0 us (slow, was 80.0), main_pm
+       84.2 degrees worst (fast).
+   * - R23
+     - dac_dc with mismatch, droop and step_full never ran at a hot
+       low-supply corner.
+     - Medium
+     - make crossings runs dac_dc with its ten samples and step_full at
+       ss and ff, 3.0 V, 85 C, droop and start-up at all five crossings, and
+       records the run in doc/runs/crossings.md.
+     - See the datasheet's section 6.4 and doc/runs/crossings.md.
+   * - R24
+     - With WE shorted near 0 V the isolation resistor carried about
+       2.8 mA for as long as the short lasted.
+     - High
+     - An output current limit in each hold driver: a 1/100 sense copy of
+       each output device against a 1 uA reference from its bias. The
+       isolation resistor is rated 2.4 mA (SG13G2 Process Specification,
+       section 2.8, Rppd maximum current density).
+     - we_short, WE_A shorted to VSS and to VDDA through 100 Ohm for 1 ms
+       at codes 0 and 511: at most 1.15 mA (tt), 0.98 (slow), 1.41 (fast)
+       against the stated 1.6 mA; recovery to 0.5 LSB at most 331 us.
+   * - R33
+     - A full-scale step turned back by a fifth of the step (start-up, tt,
+       30 nF: 18.2 %).
+     - Medium
+     - Cause: without a limit the output device drove about 2 mA and slewed
+       faster than the first stage could follow through Cc, so stage1 wound
+       up and the output fell back. The current limit keeps the slew at
+       about 31 mV/us, the input filter removes the hold node's overshoot,
+       and XAW clamps stage1 at the end of a fall.
+     - Move back after 90 % of the step: step_full 2.06 % (tt), 1.37 (slow),
+       2.62 (fast), 2.71 at ff, 3.0 V, 85 C; startup at most 0.21 %; rows
+       step_back and startup_back at 5 %. Note "Hold driver: a full-scale
+       step that turned back".
+   * - R34
+     - A limit of a few hundred microamperes would leave the first refresh
+       unfinished.
+     - Medium
+     - The limit is 0.71 mA to 0.98 mA at slow and at most 1.41 mA at fast,
+       sized from the first refresh's slew.
+     - startup 712 us (tt), 782 (slow), 650 (fast); step_full settles in
+       251, 285 and 224 us with a disturbance of at most 0.052 LSB.
+   * - R36
+     - As VDDD sags slowly the code shifters could drop while A's switch is
+       still closed.
+     - High
+     - The detector parks the strobe shifters first and the code shifters
+       0.4 us to 0.5 us later, and releases both before rst_n.
+     - vddd_good: the parking level lies 143 mV (slow) or more above the
+       lowest VDDD at which a shifter still follows its input; over 20
+       mismatch samples at tt it parks at 0.913 V to 0.931 V. vddd_missing
+       checks the order in every dip.
+   * - R38
+     - Re-centring the ladder's switch balance cannot meet a 0.2 LSB share
+       at the hot low-supply corners.
+     - Low
+     - The balance is left as it is; the plan's switch share is 0.3 LSB at
+       the crossings, and dac_dc with mismatch runs there.
+     - See the datasheet's section 6.4.

@@ -67,7 +67,9 @@ The phase accumulator has 9 integer bits, 20 fraction bits and a guard bit. The 
 
 ### 4.3 Power-up and reset
 
-The analog part has no power-on detector. rst_n must be held low until VDDD has reached 1.08 V and for at least two clock periods, and both switches stay open while it is low. rst_n clears the sequencer's registers asynchronously and has no synchroniser, so its release must meet recovery and removal at the registers like a synchronous input, for example from a register clocked by clk. The sequencer flow times it so (section 5.7). The bias starts by itself. In the bias_start bench (the bias block with its three drivers as loads, sign-off run at tt, slow and fast) its three output currents are within 10 % of their final values 3.1 us to 4.2 us after a 10 us VDDA ramp begins, 55 us to 72 us into a 200 us ramp and 2.8 ms to 3.6 ms into a 10 ms ramp. That is at least 57 us before rst_n may be released in every case.
+The supplies may come up in either order, and VDDD may fall and return while VDDA stays up. A logic-supply detector in the VDDA domain (section 5.8) parks every level shifter while VDDD is below about 0.9 V: both hold switches are open and the ladder is at code 0, whatever the sequencer's outputs do. As VDDD falls it parks the two strobe shifters first and the nine code shifters 0.4 us to 0.5 us later, so that no switch is closed while DAC_OUT moves; as VDDD returns it releases all eleven together, at 0.93 V to 1.00 V, before rst_n may be released. Meanwhile each hold driver keeps driving its electrode from the level held on its capacitor. In the vddd_missing bench (sequencer co-simulated, A tracking code 341 when VDDD starts to fall, dips in 10 us and in 1 ms to 0 V and to 0.7 V, back after 100 us) the held levels move by at most 0.14 LSB at tt and 0.19 LSB at fast, and WE_A and WE_B by at most 0.06 LSB. At power-up the held levels are not yet defined: with both switches open, each hold capacitor rises from 0 V by about 5 % of VDDA (0.17 V at tt), coupled through the hold driver's input pair, and the outputs follow their drivers' start-up (up to 0.8 V during a 10 us VDDA ramp) until the first refresh of each channel after rst_n is released. The project row on that rise is open (signoff/pending).
+
+The detector does not replace the reset. rst_n must be held low until VDDD has reached 1.08 V and for at least two clock periods, and both switches stay open while it is low. rst_n clears the sequencer's registers asynchronously and has no synchroniser, so its release must meet recovery and removal at the registers like a synchronous input, for example from a register clocked by clk. The sequencer flow times it so (section 5.7). The bias starts by itself. In the bias_start bench (the bias block with its three drivers as loads, sign-off run at tt, slow and fast) its three output currents are within 10 % of their final values 3.1 us to 4.2 us after a 10 us VDDA ramp begins, 55 us to 72 us into a 200 us ramp and 2.8 ms to 3.6 ms into a 10 ms ramp. That is at least 57 us before rst_n may be released in every case.
 
 ### 4.4 References
 
@@ -79,11 +81,18 @@ A code change also draws a short spike from the references, because the switch g
 
 ### 5.1 Bias (nw_bias)
 
-A beta multiplier with an 88 kOhm rppd resistor sinks 1 uA at each of three outputs, one for each driver. Its current follows the resistor corner and temperature, from 0.79 uA (slow) to 1.31 uA (fast). A start-up chain of long PMOS diodes kicks the core and is held off by a mirror of the running core; it draws 26 nA to 86 nA once the core runs. The whole block draws 5.0 uA at tt, outputs included.
+A beta multiplier with an 88 kOhm rppd resistor sinks 1 uA at each of three outputs, one for each driver, and a quarter of that into the logic-supply detector (section 5.8). Its current follows the resistor corner and temperature, from 0.79 uA (slow) to 1.31 uA (fast). A start-up chain of long PMOS diodes kicks the core and is held off by a mirror of the running core; it draws 26 nA to 86 nA once the core runs. The whole block draws 5.0 uA at tt, outputs included.
 
 ### 5.2 Level shifter (nw_lshift)
 
-A cross-coupled hv PMOS latch with hv NMOS pull-downs driven from VDDD, followed by output inverters on VDDA. It draws leakage only, flips down to VDDD = 0.85 V at ss and -20 C, and has delays of 2 ns to 8 ns into 1 pF at the corners.
+A cross-coupled hv PMOS latch with hv NMOS pull-downs driven from VDDD, followed by output inverters on VDDA. Two VDDA-gated devices park it: one in series with the input-side pull-down, which the detector turns off, and a pull-down on the other latch node, which it turns on, so that OUT is low and OUTB at VDDA. The table below gives the shifter's figures from the vddd_good bench (schematic, 1 pF on each output) at each corner.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Largest delay into 1 pF | 5.5 ns | 6.4 ns | 5.2 ns |
+| Static current from VDDA | 1.6 pA | 0.02 pA | 186 pA |
+| Static current from VDDD | 0.11 pA | 0.001 pA | 24 pA |
+| Lowest VDDD at which it follows both edges | 0.72 V | 0.82 V | 0.74 V |
 
 ### 5.3 Ladder (nw_ladder)
 
@@ -106,15 +115,15 @@ The switch resistance matters most at low VDDA and high temperature, where the N
 
 ### 5.4 Main driver (nw_main_drv)
 
-A two-stage Miller amplifier used as a unity-gain follower: a PMOS input pair of 800 um^2 per device degenerated by 250 kOhm, an NMOS mirror load degenerated by 500 kOhm, an NMOS common-source second stage with a PMOS current-source load, a 1 kOhm isolation resistor at the output, and a 5 pF Cc that returns from the output beyond the isolation resistor through a 190 kOhm zero resistor. It draws about 10 uA.
+A two-stage Miller amplifier used as a unity-gain follower: a PMOS input pair of 800 um^2 per device degenerated by 250 kOhm, an NMOS mirror load degenerated by 500 kOhm, an NMOS common-source second stage with a PMOS current-source load, a 1 kOhm isolation resistor at the output, and a 5 pF Cc that returns from the output beyond the isolation resistor through a 190 kOhm zero resistor. Its bias line is filtered by 1 MOhm and 5 pF, which keeps the bias core's wideband noise out of its tail and second-stage load (section 6.3). It draws about 10 uA.
 
 ### 5.5 Hold channel (nw_hold)
 
-A transmission gate with a half-size dummy switch on the hold side, driven by the opposite phase, and a 20 pF cap_cmim hold capacitor of eight units. The PMOS of the switch is 0.6 um wide, because gate-induced drain leakage of the PMOS in hold is the largest leakage at 85 C.
+A 500 kOhm rppd ahead of the switch, which with the hold capacitor puts a pole near 16 kHz (10 us at tt, about twelve time constants in the 122 us track window) and limits what each sample folds into the band (section 6.3). A transmission gate with a half-size dummy switch on the hold side, driven by the opposite phase, and a 20 pF cap_cmim hold capacitor of eight units. The PMOS of the switch is 0.6 um wide, because gate-induced drain leakage of the PMOS in hold is the largest leakage at 85 C.
 
 ### 5.6 Hold driver (nw_hold_drv)
 
-The same two-stage Miller topology as the main driver, sized for 500 pF to 30 nF of line and the electrode model: an input pair degenerated by 1 MOhm per side (gm1 about 0.6 uS), a class-AB output stage whose NMOS common-source device has a PMOS partner set by two translinear loops (1.6 mA to 2.1 mA peak source and 0.8 mA to 0.9 mA peak sink into 30 nF on a full-scale step), a 1.3 kOhm isolation resistor, and a 13 pF Cc returning from the output beyond it through a 520 kOhm zero resistor. The loop's unity-gain frequency is 7.7 kHz to 8.7 kHz at tt. It draws about 47 uA at tt. The zero resistor is an addition to the plain Cc return: at 62 to 67 degrees of margin a 16-LSB step overshot by about 5 %, past the settling band. The unity-gain frequency sets the start-up time, because the driver settles its first full-scale step almost linearly, and it sets how far the driver is from its final level when the hold switch opens, which moves the held level through the input pair's gate capacitance.
+The same two-stage Miller topology as the main driver, sized for 500 pF to 30 nF of line and the electrode model: an input pair degenerated by 1 MOhm per side (gm1 about 0.6 uS), a class-AB output stage whose NMOS common-source device has a PMOS partner set by two translinear loops with an output current limit, a 1.3 kOhm isolation resistor, and a 13 pF Cc returning from the output beyond it through a 520 kOhm zero resistor. The loop's unity-gain frequency is 7.7 kHz to 8.7 kHz at tt. It draws about 47 uA at tt. The zero resistor is an addition to the plain Cc return: at 62 to 67 degrees of margin a 16-LSB step overshot by about 5 %, past the settling band. A 1/100 sense copy of each output device carries a share of the output current against a 1 uA reference taken from the driver's bias, and the excess pulls the output device's gate back, so the limit follows the bias current. It holds the output current of a full-scale step near 1 mA, which keeps the output slewing at about 31 mV/us into 32 nF, slow enough that the first stage does not wind up through Cc; a clamp (XAW) holds stage1 at the end of a fall. Without the limit a full-scale step turned back by a fifth of the step before settling. The isolation resistor is rated 2.4 mA (SG13G2 Process Specification, section 2.8, Rppd maximum current density, 1.2 mA per um of width), above the limit. The unity-gain frequency sets the start-up time, because the driver settles its first full-scale step almost linearly, and it sets how far the driver is from its final level when the hold switch opens, which moves the held level through the input pair's gate capacitance.
 
 ### 5.7 Sequencer (nw_seq)
 
@@ -127,6 +136,21 @@ The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow
 | Worst setup slack, slow and fast corners | 998.8 ns |
 | Worst hold slack, slow and fast corners | 0.089 ns (fast corner) |
 | Routing and antenna violations | 0 |
+
+### 5.8 Logic-supply detector (nw_vddd_good)
+
+An hv NMOS with VDDD on its gate, long and near its zero-temperature-coefficient point, sinks against a share of the bias (a quarter unit from nw_bias); when VDDD falls below its trip level its drain rises and the detector parks the shifters. A minimum-width PMOS of 100 um length is the one load that needs no bias, so the parked state holds while VDDA and the bias are still starting. A switched quarter of the load adds hysteresis. The strobe shifters are parked at once; the code shifters follow through an RC delay of 0.4 us to 0.5 us, and both are released together. The table below gives its figures from the vddd_good bench (schematic; a slow DC fall and rise of VDDD, with nine enabled shifters holding each input state) at each corner, and over 20 mismatch samples at tt.
+
+| Figure | tt | slow | fast | tt, 20 samples |
+|---|---|---|---|---|
+| VDDD at which it parks the shifters | 0.921 V | 0.963 V | 0.887 V | 0.913 V to 0.931 V |
+| VDDD at which it releases them | 0.960 V | 0.996 V | 0.933 V | 0.950 V to 0.970 V |
+| Hysteresis | 39 mV | 33 mV | 46 mV | 37 mV to 39 mV |
+| Code shifters parked after the strobe shifters | 0.43 us | 0.50 us | 0.40 us | 0.43 us to 0.44 us |
+| Static current from VDDA, VDDD up | 0.86 uA | 0.70 uA | 1.10 uA | |
+| Static current from VDDA, parked | 0.23 uA | 0.18 uA | 0.31 uA | |
+
+It parks at least 143 mV (slow) above the lowest VDDD at which a shifter still follows its input, and releases at least 84 mV below the bottom of VDDD's range. Project rows hold the release below 1.08 V, the hysteresis at 20 mV or more, both margins at 100 mV or more and the shifter's lowest working VDDD below 1.08 V.
 
 ## 6. Electrical characteristics
 
@@ -179,16 +203,19 @@ The offset is untrimmed. The table below gives each output's offset at code 0 ov
 
 ### 6.3 Noise in sampled operation
 
-The noise row is taken in track mode, with the hold switch closed. In operation each hold capacitor takes a sample of the main driver's output once a frame, at 2048 Hz, so whatever HOLD carries above the 1024 Hz Nyquist frequency folds into the band. The noise bench estimates it from a second .noise run at HOLD_A over 1 kHz to 1 GHz, which includes the switch's own kT/C noise on 20 pF (14 uV rms at 27 C). Spread evenly over 0 Hz to 1024 Hz, its share in 0.1 Hz to 10 Hz is added in power to the track-mode figure. The table below gives the worst of codes 0, 256 and 511 from the sign-off run. These are estimates, because ngspice has no periodic noise analysis.
+The noise row is taken in track mode, with both hold switches closed. In operation each 20 pF hold capacitor takes a sample of the main driver's output once a frame, at 2048 Hz, so whatever HOLD carries above the 1024 Hz Nyquist frequency folds into the band. Two filters limit what it can fold: the 500 kOhm rppd ahead of each hold switch (section 5.5) and the filter on the main driver's bias line (section 5.4).
+
+The noise bench estimates sampled operation with A's switch closed and B's open, as in operation, by two more .noise runs. The first takes the band, 0.1 Hz to 10 Hz, at WE_A. The second takes HOLD_A from 1024 Hz to 1 GHz, which includes the kT/C noise that the input resistor leaves on the hold capacitor (14 uV rms at 27 C). That wideband noise is spread evenly over 0 Hz to 1024 Hz, and its share in 0.1 Hz to 10 Hz is added in power to the band at WE_A. The row vn_sampled holds the result to at most 15 uV at every corner, and a stretch row prints it against 8 uV. The model bench derives the same figure from its fitted noise parameters, 0.1 % to 1.5 % below the noise bench at every code. These are estimates, because ngspice has no periodic noise analysis. The table below gives the worst of codes 0, 256 and 511 from the sign-off run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Track mode, 0.1 Hz to 10 Hz (row noise) | 5.55 uV | 5.21 uV | 6.01 uV |
-| Noise at HOLD_A above 1 kHz | 99.7 uV | 85.6 uV | 118.9 uV |
-| Its folded share in 0.1 Hz to 10 Hz | 9.8 uV | 8.4 uV | 11.7 uV |
-| Estimate in sampled operation | 11.2 uV | 9.9 uV | 13.1 uV |
+| Track mode, 0.1 Hz to 10 Hz (row noise) | 5.55 uV | 5.22 uV | 6.01 uV |
+| Noise at HOLD_A above 1024 Hz, B open | 29.9 uV | 26.2 uV | 34.6 uV |
+| Its folded share in 0.1 Hz to 10 Hz | 2.94 uV | 2.58 uV | 3.40 uV |
+| Estimate in sampled operation (row vn_sampled) | 6.28 uV | 5.82 uV | 6.91 uV |
+| Model's estimate from its fitted parameters (bench model) | 6.20 uV | 5.73 uV | 6.81 uV |
 
-The wideband noise at HOLD_A comes mostly from the bias core's devices and resistor, which feed the main driver's tail and second-stage load, and from the main driver's degeneration and zero resistors. kT/C is a small share of it.
+With the filters in, the input resistor's kT/C is the largest single part of the wideband noise at HOLD_A (13.6 of 29.7 uV at tt, code 256). The main driver's resistors and input pair make most of the rest, and no bias-core device contributes more than 2.1 uV. Before the filters the estimate was 13.1 uV at fast, with 119 uV above 1 kHz at HOLD_A.
 
 ### 6.4 Crossed corners
 
@@ -215,7 +242,7 @@ The model (model/nw_dac_model.sv, real-number SystemVerilog run in Icarus) solve
 | MSB switch, NMOS and PMOS | 99.1 Ohm, 96.9 Ohm | 95.5 Ohm, 98.6 Ohm | 106.0 Ohm, 97.7 Ohm |
 | Main driver offset at 0.4 V and 1.4 V | 4.3 uV, 0.2 uV | 2.4 uV, -0.8 uV | 8.2 uV, 1.9 uV |
 | Hold driver offset at 0.4 V and 1.4 V | 2.572 mV, 2.580 mV | 2.182 mV, 2.165 mV | 3.161 mV, 3.184 mV |
-| Main driver noise, white floor and flicker corner | 168 nV/rtHz, 75 Hz | 164 nV/rtHz, 68 Hz | 173 nV/rtHz, 87 Hz |
+| Main driver noise with its input filter, white floor and flicker corner | 190 nV/rtHz, 60 Hz | 184 nV/rtHz, 54 Hz | 196 nV/rtHz, 68 Hz |
 | Hold driver noise, white floor and flicker corner | 373 nV/rtHz, 29 Hz | 364 nV/rtHz, 27 Hz | 382 nV/rtHz, 32 Hz |
 | Transistor INL, both outputs | 0.0313 LSB | 0.0434 LSB | 0.0979 LSB |
 | Model INL, both outputs | 0.0284 LSB | 0.0423 LSB | 0.0973 LSB |
@@ -232,13 +259,13 @@ The triangle bench runs the sequencer at its reset values (0.4 V to 1.4 V and ba
 | Ramp current, 0.6 nA at 20 mV/s (row triangle_ramp) | 0.600 nA | 0.600 nA | 0.600 nA |
 | Ideal triangle, rms in the band | 142.7 pA | 142.7 pA | 142.7 pA |
 | Staircase, rms in the band | 91.8 pA | 92.2 pA | 92.2 pA |
-| Noise at WE_A, rms in the band | 14.1 pA | 12.2 pA | 16.5 pA |
-| Noise at WE_B (code 256), rms in the band | 14.2 pA | 12.3 pA | 16.6 pA |
-| Noise voltage at WE_A, rms in the band | 13.3 uV | 11.6 uV | 15.5 uV |
+| Noise at WE_A, rms in the band | 4.83 pA | 4.40 pA | 5.38 pA |
+| Noise at WE_B (code 256), rms in the band | 5.10 pA | 4.66 pA | 5.67 pA |
+| Noise voltage at WE_A, rms in the band | 6.05 uV | 5.60 uV | 6.65 uV |
 | Charge of one code step, mean and largest | 58.6 pC, 59.1 pC | 58.6 pC, 61.3 pC | 58.6 pC, 59.7 pC |
 | Code steps of A in the 100 s | 1022 | 1022 | 1022 |
 
-The code steps at 10.24 Hz, just above the band. Most of the staircase's share in the band comes from that step train changing sign at each turn-round, and the ideal triangle's own share comes from its turn-rounds. The noise voltage at WE_A in the band is an estimate for sampled operation, as is the noise bench's figure in section 6.3, and the two are made differently. At the fast corner the model's estimate is 15.5 uV, above the 15 uV that the specification sets for track mode, against 13.1 uV from the noise bench. Most of it is the main driver's wideband noise at HOLD, which each sample folds into the band (section 6.3).
+The code steps at 10.24 Hz, just above the band. Most of the staircase's share in the band comes from that step train changing sign at each turn-round, and the ideal triangle's own share comes from its turn-rounds. The noise voltage at WE_A in the band is an estimate for sampled operation, as is the noise bench's figure in section 6.3, and the two are made differently: 6.65 uV here against 6.91 uV from the noise bench at fast.
 
 ## 7. Curves
 
