@@ -267,6 +267,20 @@ The triangle bench runs the sequencer at its reset values (0.4 V to 1.4 V and ba
 
 The code steps at 10.24 Hz, just above the band. Most of the staircase's share in the band comes from that step train changing sign at each turn-round, and the ideal triangle's own share comes from its turn-rounds. The noise voltage at WE_A in the band is an estimate for sampled operation, as is the noise bench's figure in section 6.3, and the two are made differently: 6.65 uV here against 6.91 uV from the noise bench at fast.
 
+### 6.7 Output current and supply current
+
+Each hold driver limits its output current (section 5.6). The we_short bench shorts WE_A to VSS or to VDDA through 100 Ohm for 1 ms at codes 0 and 511 and then releases it, with the hold switches strobed as the sequencer strobes them. The maximum output current is 1.6 mA. The table below gives the current out of WE_A from 10 us after the short begins until its release, and the time from the release until WE_A stays within 0.5 LSB of its level before the short (we_short, schematic netlists).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Current into a short to VSS, codes 0 and 511 | 1.03 mA, 1.15 mA | 0.85 mA, 0.98 mA | 1.31 mA, 1.41 mA |
+| Current into a short to VDDA, codes 0 and 511 | 0.94 mA, 0.89 mA | 0.79 mA, 0.71 mA | 1.16 mA, 1.13 mA |
+| Recovery to 0.5 LSB after the release, worst case | 331 us | 330 us | 331 us |
+
+Over ten mismatch samples at fast (code 511, short to VSS) the current lies between 1.35 mA and 1.49 mA. In the first 10 us of a short the current may peak at 1.7 mA while the limit takes hold. During a short the input pair of the driver is driven hard and its gate charge moves the held level by up to 3.6 LSB (fast, code 511); the next refresh restores it, and the recovery time includes the wait for it.
+
+The supply current of the whole IP, VDDA and VDDD with the sequencer running (bench current, schematic netlists), is 111.5 uA at tt and 145.3 uA at the fast corner, the worst case; each hold driver draws about 47 uA at tt and the detector 0.86 uA.
+
 ## 7. Curves
 
 The plots are drawn by `make plots` (scripts/plot_datasheet.py) from the runs of the sign-off run of configuration newsweep, in which the ladder is the compact netlist of the drawn ladder and the other blocks are schematic. Each plot names its bench and run folder in its footer.
