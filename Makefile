@@ -9,7 +9,7 @@ SIM    := build/sim
 
 CONFIGS := signoff/newsweep.toml signoff/ladder.toml
 
-COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp $(SIM)/vddd_missing_seq.vvp
+COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
 .PHONY: all venv cosim seq-bench layout compact layout-plot flow gmid gmid-check unit system model triangle plots signoff crossings test clean
 

@@ -22,7 +22,7 @@ bias_start: bias currents after a supply ramp
 
 VDDA vdda 0 pwl(0 0 {ramp} {vdd})
 
-XBIAS vdda 0 ibn_main ibn_a ibn_b 0 vdda nw_bias
+XBIAS vdda 0 ibn_main ibn_a ibn_b 0 nw_bias
 
 * ------------------------------------------------------------------------------
 * Next stages: the three drivers as followers

@@ -17,7 +17,7 @@ VDDA vdda 0 {vdd}
 
 * The other two references sink into the supply, as they would into their own
 * drivers' diodes.
-XBIAS vdda 0 vdda ibn vdda 0 vdda nw_bias
+XBIAS vdda 0 vdda ibn vdda 0 nw_bias
 Cw_ibn ibn 0 80f $ wire estimate
 
 VIN level 0 {level}

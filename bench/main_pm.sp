@@ -22,7 +22,7 @@ main_pm: main driver phase margin into the hold channels
 
 VDDA vdda 0 {vdd}
 
-XBIAS vdda 0 ibn_main ibn_a ibn_b 0 vdda nw_bias
+XBIAS vdda 0 ibn_main ibn_a ibn_b 0 nw_bias
 Cw_ibn1 ibn_main 0 50f $ wire estimate
 Cw_ibn2 ibn_a    0 80f $ wire estimate
 Cw_ibn3 ibn_b    0 80f $ wire estimate

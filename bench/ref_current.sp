@@ -55,15 +55,15 @@ XBUF0 c0 d0 vddd 0 sg13g2_buf_1
 * Shifters and ladder, as in the analog top
 * ------------------------------------------------------------------------------
 
-XLS8 vdda vddd 0 c8 b8 bb8 vdda 0 nw_lshift
-XLS7 vdda vddd 0 c7 b7 bb7 vdda 0 nw_lshift
-XLS6 vdda vddd 0 c6 b6 bb6 vdda 0 nw_lshift
-XLS5 vdda vddd 0 c5 b5 bb5 vdda 0 nw_lshift
-XLS4 vdda vddd 0 c4 b4 bb4 vdda 0 nw_lshift
-XLS3 vdda vddd 0 c3 b3 bb3 vdda 0 nw_lshift
-XLS2 vdda vddd 0 c2 b2 bb2 vdda 0 nw_lshift
-XLS1 vdda vddd 0 c1 b1 bb1 vdda 0 nw_lshift
-XLS0 vdda vddd 0 c0 b0 bb0 vdda 0 nw_lshift
+XLS8 vdda vddd 0 c8 b8 bb8 nw_lshift
+XLS7 vdda vddd 0 c7 b7 bb7 nw_lshift
+XLS6 vdda vddd 0 c6 b6 bb6 nw_lshift
+XLS5 vdda vddd 0 c5 b5 bb5 nw_lshift
+XLS4 vdda vddd 0 c4 b4 bb4 nw_lshift
+XLS3 vdda vddd 0 c3 b3 bb3 nw_lshift
+XLS2 vdda vddd 0 c2 b2 bb2 nw_lshift
+XLS1 vdda vddd 0 c1 b1 bb1 nw_lshift
+XLS0 vdda vddd 0 c0 b0 bb0 nw_lshift
 
 XLADDER vrefh vrefl 0 vdda bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 vdac nw_ladder
 

@@ -7,7 +7,8 @@ through it. The twelve findings R1 to R12 were folded into the plan. R13 to R15
 come from a second review of the plan, and R16 to R20 from a review of the
 first circuit, its sign-off run and its runs at crossed corners. R21 to R38
 come from a review of the first complete release and of the plan for the
-next; the lines below close R21 to R24, R33, R34, R36 and R38, and the rest
+next; the lines below answer R21 to R24, R33, R34, R36 and R38 (R21 and R36
+still open), and the rest
 go with the drawn hold channel and the second profile. No limit was
 eased. Each line names the test or run that shows the fix and what it shows
 today. Unless a line says otherwise, figures are from the sign-off run
@@ -222,18 +223,14 @@ estimates.
        switches' PMOS and every ladder PMOS switch conducted, and the
        electrodes followed DAC_OUT.
      - High
-     - A logic-supply detector in the VDDA domain (nw_vddd_good) parks every
-       shifter while VDDD is below about 0.9 V: OUT low and OUTB at VDDA, so
-       both hold switches are open and the ladder is at code 0. A weak
-       always-on load holds the parked state with no bias.
-     - vddd_good at tt, slow and fast: parks at 0.921, 0.963 and 0.887 V,
-       releases at 0.960, 0.996 and 0.933 V (below 1.08 V); the shifters
-       still flip down to 0.72 to 0.82 V. vddd_missing, dips of VDDD to 0 V
-       and to 0.7 V in 10 us and in 1 ms: held levels move at most 0.19 LSB
-       (fast), row vddd_missing. At power-up the held levels rise by about
-       5 % of VDDA through the hold driver's input pair with both switches
-       open (87 to 107 LSB): row vddd_missing_powerup is open in
-       signoff/pending, see the note "Held level at power-up".
+     - Open. A logic-supply detector in the VDDA domain that parks every
+       shifter (switches open, code 0) was designed and met its own benches,
+       but with it in the analog top ngspice found no operating point for
+       noise, settle, droop and we_short, so it was left out of this
+       release. The datasheet's section 4.3 requires VDDD up before VDDA.
+     - signoff/pending (vddd_missing); the note "Logic-supply detector left
+       out" gives its figures: dips moved the held levels at most 0.19 LSB,
+       power-up 72.6 to 106.9 LSB through the hold driver's input pair.
    * - R22
      - The sampled-operation noise estimate was 13.1 uV at fast against
        15 uV; the folded wideband noise at HOLD_A was 119 uV.
@@ -289,12 +286,11 @@ estimates.
      - As VDDD sags slowly the code shifters could drop while A's switch is
        still closed.
      - High
-     - The detector parks the strobe shifters first and the code shifters
-       0.4 us to 0.5 us later, and releases both before rst_n.
-     - vddd_good: the parking level lies 143 mV (slow) or more above the
-       lowest VDDD at which a shifter still follows its input; over 20
-       mismatch samples at tt it parks at 0.913 V to 0.931 V. vddd_missing
-       checks the order in every dip.
+     - Open, with R21: the detector parked the strobe shifters 0.4 us to
+       0.5 us before the code shifters and at least 143 mV above the lowest
+       VDDD at which a shifter follows its input, at tt, slow and fast and
+       over 20 mismatch samples at tt, but it is not in this release.
+     - signoff/pending (vddd_missing); note "Logic-supply detector left out".
    * - R38
      - Re-centring the ladder's switch balance cannot meet a 0.2 LSB share
        at the hot low-supply corners.

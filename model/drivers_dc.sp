@@ -17,7 +17,7 @@ drivers_dc: offset of each driver against its input level
 Vvdda  vdda 0 {vdd}
 Vin    in   0 0.9
 
-XBIAS  vdda 0 ibn_main ibn_ha ibn_hb 0 vdda nw_bias
+XBIAS  vdda 0 ibn_main ibn_ha ibn_hb 0 nw_bias
 XMAIN  vdda 0 ibn_main in out_main out_main nw_main_drv
 XDRVA  vdda 0 ibn_ha   in out_a    out_a    nw_hold_drv
 XDRVB  vdda 0 ibn_hb   in out_b    out_b    nw_hold_drv

@@ -26,7 +26,7 @@ Vvdda  vdda   0 {vdd}
 Vmain  level_m 0 {level} ac 1
 Rladder level_m in_m 20k
 
-XBIAS  vdda 0 ibn_main ibn_ha ibn_hb 0 vdda nw_bias
+XBIAS  vdda 0 ibn_main ibn_ha ibn_hb 0 nw_bias
 XMAIN  vdda 0 ibn_main in_m dac_out dac_out nw_main_drv
 XHOLDA vdda 0 dac_out vdda 0    hold_a nw_hold
 XHOLDB vdda 0 dac_out 0    vdda hold_b nw_hold
@@ -59,7 +59,7 @@ Vdummy in_d   0 {level}
 Vina   in_a   0 {level} ac 1
 Vinb   in_b   0 {level} ac 1
 
-XBIAS2 vdda 0 ibn_main2 ibn_ha2 ibn_hb2 0 vdda nw_bias
+XBIAS2 vdda 0 ibn_main2 ibn_ha2 ibn_hb2 0 nw_bias
 XMAIN2 vdda 0 ibn_main2 in_d out_d out_d nw_main_drv
 XDRVA2 vdda 0 ibn_ha2 in_a out_a out_a nw_hold_drv
 XDRVB2 vdda 0 ibn_hb2 in_b out_b out_b nw_hold_drv

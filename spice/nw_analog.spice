@@ -4,7 +4,6 @@
 
 .include nw_bias.spice
 .include nw_lshift.spice
-.include nw_vddd_good.spice
 .include nw_ladder.spice
 .include nw_main_drv.spice
 .include nw_hold.spice
@@ -14,23 +13,20 @@
 + CODE2 CODE1 CODE0 SMP_A SMP_B WE_A WE_B DAC_OUT
 
 * bias, always on
-XBIAS VDDA VSS ibn_main ibn_ha ibn_hb VSS ibn_good nw_bias
-
-* logic-supply detector: parks the strobe shifters first, then the code
-XGOOD VDDA VDDD VSS ibn_good en_s en_s_n en_c en_c_n nw_vddd_good
+XBIAS VDDA VSS ibn_main ibn_ha ibn_hb VSS nw_bias
 
 * level shifters
-XLS8 VDDA VDDD VSS CODE8 b8 bb8 en_c en_c_n nw_lshift
-XLS7 VDDA VDDD VSS CODE7 b7 bb7 en_c en_c_n nw_lshift
-XLS6 VDDA VDDD VSS CODE6 b6 bb6 en_c en_c_n nw_lshift
-XLS5 VDDA VDDD VSS CODE5 b5 bb5 en_c en_c_n nw_lshift
-XLS4 VDDA VDDD VSS CODE4 b4 bb4 en_c en_c_n nw_lshift
-XLS3 VDDA VDDD VSS CODE3 b3 bb3 en_c en_c_n nw_lshift
-XLS2 VDDA VDDD VSS CODE2 b2 bb2 en_c en_c_n nw_lshift
-XLS1 VDDA VDDD VSS CODE1 b1 bb1 en_c en_c_n nw_lshift
-XLS0 VDDA VDDD VSS CODE0 b0 bb0 en_c en_c_n nw_lshift
-XLSA VDDA VDDD VSS SMP_A s_a sb_a en_s en_s_n nw_lshift
-XLSB VDDA VDDD VSS SMP_B s_b sb_b en_s en_s_n nw_lshift
+XLS8 VDDA VDDD VSS CODE8 b8 bb8 nw_lshift
+XLS7 VDDA VDDD VSS CODE7 b7 bb7 nw_lshift
+XLS6 VDDA VDDD VSS CODE6 b6 bb6 nw_lshift
+XLS5 VDDA VDDD VSS CODE5 b5 bb5 nw_lshift
+XLS4 VDDA VDDD VSS CODE4 b4 bb4 nw_lshift
+XLS3 VDDA VDDD VSS CODE3 b3 bb3 nw_lshift
+XLS2 VDDA VDDD VSS CODE2 b2 bb2 nw_lshift
+XLS1 VDDA VDDD VSS CODE1 b1 bb1 nw_lshift
+XLS0 VDDA VDDD VSS CODE0 b0 bb0 nw_lshift
+XLSA VDDA VDDD VSS SMP_A s_a sb_a nw_lshift
+XLSB VDDA VDDD VSS SMP_B s_b sb_b nw_lshift
 
 * ladder and main driver
 XLADDER VREFH VREFL VSS VDDA bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 vdac
@@ -48,19 +44,12 @@ Cw_dac   DAC_OUT VSS 150f  $ main output to both hold switches
 Cw_ibn1  ibn_main VSS 50f
 Cw_ibn2  ibn_ha   VSS 80f
 Cw_ibn3  ibn_hb   VSS 80f
-Cw_ibn4  ibn_good VSS 30f  $ bias to the detector beside the shifters
 Cw_hola  hold_a   VSS 30f
 Cw_holb  hold_b   VSS 30f
 Cw_sa    s_a      VSS 40f
 Cw_sab   sb_a     VSS 40f
 Cw_sb    s_b      VSS 40f
 Cw_sbb   sb_b     VSS 40f
-
-* detector to the shifters
-Cw_ens   en_s     VSS 30f
-Cw_ensn  en_s_n   VSS 30f
-Cw_enc   en_c     VSS 100f $ along all nine code shifters
-Cw_encn  en_c_n   VSS 100f
 
 * shifter outputs to the ladder switches; the true outputs of the code
 * shifters are left unloaded

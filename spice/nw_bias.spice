@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Junction areas assume 0.5 um of diffusion on each side of every gate.
 
-.subckt nw_bias VDDA VSS IBN_MAIN IBN_HA IBN_HB EN_N IBN_GOOD
+.subckt nw_bias VDDA VSS IBN_MAIN IBN_HA IBN_HB EN_N
 
 * ------------------------------------------------------------ core
 XM1  vbn      vbn    VSS  VSS  sg13_hv_nmos w=8u   l=10u  ng=1 ad=4p    as=4p    pd=17u ps=17u $ gm/ID 10 at L 10u: mirror accuracy
@@ -16,7 +16,6 @@ XM4  vbn      vbp    VDDA VDDA sg13_hv_pmos w=15u  l=10u  ng=1 ad=7.5p  as=7.5p 
 XM5  IBN_MAIN vbn    VSS  VSS  sg13_hv_nmos w=8u   l=10u  ng=1 ad=4p    as=4p    pd=17u ps=17u $ 1:1 with XM1
 XM6  IBN_HA   vbn    VSS  VSS  sg13_hv_nmos w=8u   l=10u  ng=1 ad=4p    as=4p    pd=17u ps=17u $ 1:1 with XM1
 XM7  IBN_HB   vbn    VSS  VSS  sg13_hv_nmos w=8u   l=10u  ng=1 ad=4p    as=4p    pd=17u ps=17u $ 1:1 with XM1
-XM24 IBN_GOOD vbn    VSS  VSS  sg13_hv_nmos w=2u   l=10u  ng=1 ad=1p    as=1p    pd=5u  ps=5u  $ a quarter of XM1: VDDD detector
 
 * ------------------------------------------------------------ start-up
 * The diode chain lifts vstart while vbn sits at VSS, and XM18 then pulls vbp

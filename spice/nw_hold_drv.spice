@@ -104,8 +104,9 @@ XSNL stage1 lim_n  VSS  VSS  sg13_hv_nmos w=6u  l=2u   ng=1 ad=3p   as=3p   pd=1
 * At the end of a large fall XM6 is in triode with drive near VSS, and stage1
 * winds up above the level that the current needs; climbing back through Cc
 * took 20 us and the output fell 5 % past its level. XAW pulls stage1 down to
-* about one threshold above drive, and is off in linear operation.
-XAW  VSS    drive  stage1 stage1 sg13_hv_pmos w=2u l=1u ng=1 ad=1p as=1p pd=5u ps=5u $ bulk on its source: own well, low threshold
+* about one threshold above drive, and is off in linear operation. At L 1u
+* its subthreshold current bent the offset near 0.35 V at fast by 74 uV.
+XAW  VSS    drive  stage1 stage1 sg13_hv_pmos w=2u l=4u ng=1 ad=1p as=1p pd=5u ps=5u $ bulk on its source: own well; L 4u: offset bends under 13 uV
 
 * ------------------------------------------------------------ isolation and compensation
 * Cc returns from OUT, beyond Riso, so the loop encloses Riso and the line

@@ -67,9 +67,7 @@ The phase accumulator has 9 integer bits, 20 fraction bits and a guard bit. The 
 
 ### 4.3 Power-up and reset
 
-The supplies may come up in either order, and VDDD may fall and return while VDDA stays up. A logic-supply detector in the VDDA domain (section 5.8) parks every level shifter while VDDD is below about 0.9 V: both hold switches are open and the ladder is at code 0, whatever the sequencer's outputs do. As VDDD falls it parks the two strobe shifters first and the nine code shifters 0.4 us to 0.5 us later, so that no switch is closed while DAC_OUT moves; as VDDD returns it releases all eleven together, at 0.93 V to 1.00 V, before rst_n may be released. Meanwhile each hold driver keeps driving its electrode from the level held on its capacitor. In the vddd_missing bench (sequencer co-simulated, A tracking code 341 when VDDD starts to fall, dips in 10 us and in 1 ms to 0 V and to 0.7 V, back after 100 us) the held levels move by at most 0.14 LSB at tt and 0.19 LSB at fast, and WE_A and WE_B by at most 0.06 LSB. At power-up the held levels are not yet defined: with both switches open, each hold capacitor rises from 0 V by about 5 % of VDDA (0.17 V at tt), coupled through the hold driver's input pair, and the outputs follow their drivers' start-up (up to 0.8 V during a 10 us VDDA ramp) until the first refresh of each channel after rst_n is released. The project row on that rise is open (signoff/pending).
-
-The detector does not replace the reset. rst_n must be held low until VDDD has reached 1.08 V and for at least two clock periods, and both switches stay open while it is low. rst_n clears the sequencer's registers asynchronously and has no synchroniser, so its release must meet recovery and removal at the registers like a synchronous input, for example from a register clocked by clk. The sequencer flow times it so (section 5.7). The bias starts by itself. In the bias_start bench (the bias block with its three drivers as loads, sign-off run at tt, slow and fast) its three output currents are within 10 % of their final values 3.1 us to 4.2 us after a 10 us VDDA ramp begins, 55 us to 72 us into a 200 us ramp and 2.8 ms to 3.6 ms into a 10 ms ramp. That is at least 57 us before rst_n may be released in every case.
+The analog part has no power-on detector, and nothing yet defines the level shifters while VDDD is missing: with VDDA up and VDDD at 0 V both outputs of every shifter sit low, so both hold switches and every ladder PMOS switch conduct and the electrodes follow DAC_OUT (review finding R21, open). VDDD must therefore be up before VDDA, or both must rise together, and VDDD must not fall while VDDA is up. rst_n must be held low until VDDD has reached 1.08 V and for at least two clock periods, and both switches stay open while it is low. rst_n clears the sequencer's registers asynchronously and has no synchroniser, so its release must meet recovery and removal at the registers like a synchronous input, for example from a register clocked by clk. The sequencer flow times it so (section 5.7). The bias starts by itself. In the bias_start bench (the bias block with its three drivers as loads, sign-off run at tt, slow and fast) its three output currents are within 10 % of their final values 3.1 us to 4.2 us after a 10 us VDDA ramp begins, 55 us to 72 us into a 200 us ramp and 2.8 ms to 3.6 ms into a 10 ms ramp. That is at least 57 us before rst_n may be released in every case.
 
 ### 4.4 References
 
@@ -81,18 +79,11 @@ A code change also draws a short spike from the references, because the switch g
 
 ### 5.1 Bias (nw_bias)
 
-A beta multiplier with an 88 kOhm rppd resistor sinks 1 uA at each of three outputs, one for each driver, and a quarter of that into the logic-supply detector (section 5.8). Its current follows the resistor corner and temperature, from 0.79 uA (slow) to 1.31 uA (fast). A start-up chain of long PMOS diodes kicks the core and is held off by a mirror of the running core; it draws 26 nA to 86 nA once the core runs. The whole block draws 5.0 uA at tt, outputs included.
+A beta multiplier with an 88 kOhm rppd resistor sinks 1 uA at each of three outputs, one for each driver. Its current follows the resistor corner and temperature, from 0.79 uA (slow) to 1.31 uA (fast). A start-up chain of long PMOS diodes kicks the core and is held off by a mirror of the running core; it draws 26 nA to 86 nA once the core runs. The whole block draws 5.0 uA at tt, outputs included.
 
 ### 5.2 Level shifter (nw_lshift)
 
-A cross-coupled hv PMOS latch with hv NMOS pull-downs driven from VDDD, followed by output inverters on VDDA. Two VDDA-gated devices park it: one in series with the input-side pull-down, which the detector turns off, and a pull-down on the other latch node, which it turns on, so that OUT is low and OUTB at VDDA. The table below gives the shifter's figures from the vddd_good bench (schematic, 1 pF on each output) at each corner.
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Largest delay into 1 pF | 5.5 ns | 6.4 ns | 5.2 ns |
-| Static current from VDDA | 1.6 pA | 0.02 pA | 186 pA |
-| Static current from VDDD | 0.11 pA | 0.001 pA | 24 pA |
-| Lowest VDDD at which it follows both edges | 0.72 V | 0.82 V | 0.74 V |
+A cross-coupled hv PMOS latch with hv NMOS pull-downs driven from VDDD, followed by output inverters on VDDA. It draws leakage only, flips down to VDDD = 0.85 V at ss and -20 C, and has delays of 2 ns to 8 ns into 1 pF at the corners.
 
 ### 5.3 Ladder (nw_ladder)
 
@@ -136,21 +127,6 @@ The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow
 | Worst setup slack, slow and fast corners | 998.8 ns |
 | Worst hold slack, slow and fast corners | 0.089 ns (fast corner) |
 | Routing and antenna violations | 0 |
-
-### 5.8 Logic-supply detector (nw_vddd_good)
-
-An hv NMOS with VDDD on its gate, long and near its zero-temperature-coefficient point, sinks against a share of the bias (a quarter unit from nw_bias); when VDDD falls below its trip level its drain rises and the detector parks the shifters. A minimum-width PMOS of 100 um length is the one load that needs no bias, so the parked state holds while VDDA and the bias are still starting. A switched quarter of the load adds hysteresis. The strobe shifters are parked at once; the code shifters follow through an RC delay of 0.4 us to 0.5 us, and both are released together. The table below gives its figures from the vddd_good bench (schematic; a slow DC fall and rise of VDDD, with nine enabled shifters holding each input state) at each corner, and over 20 mismatch samples at tt.
-
-| Figure | tt | slow | fast | tt, 20 samples |
-|---|---|---|---|---|
-| VDDD at which it parks the shifters | 0.921 V | 0.963 V | 0.887 V | 0.913 V to 0.931 V |
-| VDDD at which it releases them | 0.960 V | 0.996 V | 0.933 V | 0.950 V to 0.970 V |
-| Hysteresis | 39 mV | 33 mV | 46 mV | 37 mV to 39 mV |
-| Code shifters parked after the strobe shifters | 0.43 us | 0.50 us | 0.40 us | 0.43 us to 0.44 us |
-| Static current from VDDA, VDDD up | 0.86 uA | 0.70 uA | 1.10 uA | |
-| Static current from VDDA, parked | 0.23 uA | 0.18 uA | 0.31 uA | |
-
-It parks at least 143 mV (slow) above the lowest VDDD at which a shifter still follows its input, and releases at least 84 mV below the bottom of VDDD's range. Project rows hold the release below 1.08 V, the hysteresis at 20 mV or more, both margins at 100 mV or more and the shifter's lowest working VDDD below 1.08 V.
 
 ## 6. Electrical characteristics
 
@@ -279,7 +255,7 @@ Each hold driver limits its output current (section 5.6). The we_short bench sho
 
 Over ten mismatch samples at fast (code 511, short to VSS) the current lies between 1.35 mA and 1.49 mA. In the first 10 us of a short the current may peak at 1.7 mA while the limit takes hold. During a short the input pair of the driver is driven hard and its gate charge moves the held level by up to 3.6 LSB (fast, code 511); the next refresh restores it, and the recovery time includes the wait for it.
 
-The supply current of the whole IP, VDDA and VDDD with the sequencer running (bench current, schematic netlists), is 111.5 uA at tt and 145.3 uA at the fast corner, the worst case; each hold driver draws about 47 uA at tt and the detector 0.86 uA.
+The supply current of the whole IP, VDDA and VDDD with the sequencer running (bench current, schematic netlists), is 111.5 uA at tt and 144.2 uA at the fast corner, the worst case; each hold driver draws about 47 uA at tt.
 
 ## 7. Curves
 
