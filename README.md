@@ -7,7 +7,6 @@ Newsweep is the voltammetry waveform DAC of an implantable multi-target biosenso
     nw_seq --> nw_lshift x11 --> nw_ladder --VDAC--> nw_main_drv --DAC_OUT--+--> nw_hold A --> nw_hold_drv A --> WE_A
                                                                             +--> nw_hold B --> nw_hold_drv B --> WE_B
     nw_bias --> one reference current to each driver
-    nw_vddd_good --> parks the shifters while VDDD is missing (switches open, code 0)
 
 The datasheet is doc/datasheet.md, the design review table doc/design_review.rst, and the design failures met on the way are in doc/notes/.
 
