@@ -259,7 +259,7 @@ estimates.
        isolation resistor is rated 2.4 mA (SG13G2 Process Specification,
        section 2.8, Rppd maximum current density).
      - we_short, WE_A shorted to VSS and to VDDA through 100 Ohm for 1 ms
-       at codes 0 and 511: at most 1.15 mA (tt), 0.98 (slow), 1.41 (fast)
+       at codes 0 and 511: at most 1.15 mA (tt), 0.97 (slow), 1.41 (fast)
        against the stated 1.6 mA; recovery to 0.5 LSB at most 331 us.
    * - R33
      - A full-scale step turned back by a fifth of the step (start-up, tt,
@@ -270,8 +270,8 @@ estimates.
        up and the output fell back. The current limit keeps the slew at
        about 31 mV/us, the input filter removes the hold node's overshoot,
        and XAW clamps stage1 at the end of a fall.
-     - Move back after 90 % of the step: step_full 2.06 % (tt), 1.37 (slow),
-       2.62 (fast), 2.71 at ff, 3.0 V, 85 C; startup at most 0.21 %; rows
+     - Move back after 90 % of the step: step_full 2.30 % (tt), 1.40 (slow),
+       3.36 (fast); startup at most 0.21 %; rows
        step_back and startup_back at 5 %. Note "Hold driver: a full-scale
        step that turned back".
    * - R34
@@ -280,8 +280,8 @@ estimates.
      - Medium
      - The limit is 0.71 mA to 0.98 mA at slow and at most 1.41 mA at fast,
        sized from the first refresh's slew.
-     - startup 712 us (tt), 782 (slow), 650 (fast); step_full settles in
-       251, 285 and 224 us with a disturbance of at most 0.052 LSB.
+     - startup 714 us (tt), 782 (slow), 648 (fast); step_full settles in
+       249, 286 and 219 us with a disturbance of at most 0.042 LSB.
    * - R36
      - As VDDD sags slowly the code shifters could drop while A's switch is
        still closed.

@@ -16,19 +16,19 @@ The figures below are those of the sign-off run (`make test` in .ci/run on a cle
 
 | Row of the specification | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples | at most 0.5 LSB | 0.161 | 0.162 | 0.161 | transistors | dac_dc |
-| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples | at most 1 LSB | 0.119 | 0.117 | 0.175 | transistors | dac_dc |
-| Noise 0.1 Hz to 10 Hz at WE_A in track mode, codes 0, 256, 511 | at most 15 uV rms | 5.55 | 5.21 | 6.01 | transistors, .noise | noise |
-| The same, stretch goal (printed, not gated) | at most 8 uV rms | 5.55 | 5.21 | 6.01 | transistors, .noise | noise |
-| Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 67.3 | 72.1 | 62.3 | transistors | hold_pm |
-| Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 70.4 | 72.4 | 68.0 | transistors | main_pm |
-| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 78.4 | 80.0 | 72.8 | transistors | settle |
-| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0084 | 0.0041 | 0.099 | transistors | droop |
-| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 701 | 755 | 638 | transistors, sequencer co-simulated | startup |
-| Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.2 | | | transistors, sequencer co-simulated | current |
-| Whole circuit, A 50 codes up and 50 down, tracking error, typical corner | at most 1 LSB | 0.011 | | | transistors, sequencer co-simulated | system |
-| Whole circuit, the same at every corner | at most 1 LSB | 0.011 | 0.027 | 0.032 | transistors, sequencer co-simulated | system |
-| Model INL against the transistors, all codes, both outputs | at most 0.25 LSB | 0.0033 | 0.0032 | 0.0036 | model against transistors without mismatch | model |
+| Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples (9 at slow, see below) | at most 0.5 LSB | 0.161 | 0.162 | 0.161 | transistors | dac_dc |
+| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples (9 at slow, see below) | at most 1 LSB | 0.119 | 0.118 | 0.173 | transistors | dac_dc |
+| Noise 0.1 Hz to 10 Hz at WE_A in track mode, codes 0, 256, 511 | at most 15 uV rms | 5.55 | 5.22 | 6.01 | transistors, .noise | noise |
+| The same, stretch goal (printed, not gated) | at most 8 uV rms | 5.55 | 5.22 | 6.01 | transistors, .noise | noise |
+| Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 67.1 | 71.9 | 62.2 | transistors | hold_pm |
+| Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 86.7 | 88.7 | 84.2 | transistors | main_pm |
+| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 81.1 | 95.0 | 80.0 | transistors | settle |
+| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0027 | 0.0044 | 0.095 | transistors | droop |
+| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 714 | 782 | 648 | transistors, sequencer co-simulated | startup |
+| Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 110.7 | | | transistors, sequencer co-simulated | current |
+| Whole circuit, A 50 codes up and 50 down, tracking error, typical corner | at most 1 LSB | 0.023 | | | transistors, sequencer co-simulated | system |
+| Whole circuit, the same at every corner | at most 1 LSB | 0.023 | 0.031 | 0.032 | transistors, sequencer co-simulated | system |
+| Model INL against the transistors, all codes, both outputs | at most 0.25 LSB | 0.0033 | 0.0033 | 0.0037 | model against transistors without mismatch | model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | | RTL and model in Icarus | seq_bench |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | RTL in Icarus | seq_bench |
 | Sequencer flow, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 998.8 | | | RTL through the stock OpenROAD flow | seq_flow |
@@ -41,13 +41,19 @@ The project adds rows of its own, in the second table.
 | Row of the project | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Bias within 10 % before rst_n is released, margin, ramps of 10 us, 200 us and 10 ms | at least 0 us | 57.9 | 56.8 | 57.6 | transistors | bias_start |
-| Static current into VREFH, all codes | at most 65 uA | 54.0 | 49.6 | 59.2 | transistors | ref_current |
-| Full-scale step on A, held-level disturbance, 30 nF | at most 0.25 LSB | 0.049 | 0.044 | 0.110 | transistors, sequencer co-simulated | step_full |
-| Full-scale step on A, settling to 0.5 LSB, 30 nF | at most 1000 us | 255.3 | 285.9 | 241.4 | transistors, sequencer co-simulated | step_full |
+| Static current into VREFH, all codes | at most 65 uA | 54.1 | 49.6 | 59.2 | transistors | ref_current |
+| Full-scale step on A, held-level disturbance, 30 nF | at most 0.25 LSB | 0.034 | 0.029 | 0.042 | transistors, sequencer co-simulated | step_full |
+| Full-scale step on A, settling to 0.5 LSB, 30 nF | at most 1000 us | 248.5 | 285.5 | 218.9 | transistors, sequencer co-simulated | step_full |
+| Full-scale step on A, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.30 | 1.40 | 3.36 | transistors, sequencer co-simulated | step_full |
+| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.095 | 0.067 | 0.211 | transistors, sequencer co-simulated | startup |
+| Noise 0.1 Hz to 10 Hz in sampled operation, A's switch closed and B's open, codes 0, 256, 511 | at most 15 uV rms | 6.28 | 5.82 | 6.91 | transistors, .noise | noise |
+| The same, stretch goal (printed, not gated) | at most 8 uV rms | 6.28 | 5.82 | 6.91 | transistors, .noise | noise |
+| Current out of WE_A shorted to VSS or VDDA through 100 Ohm, codes 0 and 511 | at most 1.6 mA | 1.15 | 0.97 | 1.41 | transistors | we_short |
+| Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 331 | 330 | 331 | transistors | we_short |
 | Ramp current of the 100 s default triangle | 0.594 nA to 0.606 nA | 0.600 | 0.600 | 0.600 | sequencer RTL and model | triangle |
 | Compact ladder netlist against Magic's, INL difference | at most 0.025 LSB | 0.008 | 0.008 | 0.009 | both extracted netlists | ladder_dc (ladder configuration) |
 
-Both configurations end SIGNOFF PASS, and signoff/pending lists no open item. All four planted faults are caught: cc_before_riso by hold_pm, leg_unit by model_inl, seq_order by seq_bench and layout_dummy by the ladder's LVS. The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, and the routed sequencer 64,551 um^2 with 1,904 cells. The sign-off run took 29 minutes on 8 cores, of which the whole-circuit run took 15 to 16 minutes a corner.
+Both configurations end SIGNOFF PASS or SIGNOFF OPEN: the ladder's passes, and newsweep's rows dnl and inl stand in signoff/pending because one of the 30 mismatch samples of dac_dc (sample 7 at slow) stops with a time step too small; the other 29 give the figures above. signoff/pending also lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.3). All four planted faults are caught: cc_before_riso by hold_pm, leg_unit by model_inl, seq_order by seq_bench and layout_dummy by the ladder's LVS. The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, and the routed sequencer 64,551 um^2 with 1,904 cells. The sign-off run took 18 minutes on 8 cores and 96 CPU-minutes (`make test` in .ci/run on a clean clone).
 
 ## Tools
 

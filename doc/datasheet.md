@@ -134,39 +134,44 @@ The table below gives each row of the specification with its limit. Typ is the w
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| Endpoint DNL | all codes, both outputs, worst of 10 mismatch samples | 0.161 | 0.161 | 0.162 | LSB | at most 0.5 | dac_dc |
-| Endpoint INL | all codes, both outputs, worst of 10 mismatch samples | 0.117 | 0.119 | 0.175 | LSB | at most 1 | dac_dc |
-| Output noise, 0.1 Hz to 10 Hz | WE_A in track mode, worst of codes 0, 256, 511 | 5.21 | 5.55 | 6.01 | uV rms | at most 15 (stretch 8) | noise |
-| Hold driver phase margin | 500 pF to 30 nF of line, at 0.4 V and 1.4 V | 62.3 | 67.3 | 72.1 | deg | at least 45 | hold_pm |
-| Main driver phase margin | 0, 1 and 2 holds on, at 0.4 V and 1.4 V | 68.0 | 70.4 | 72.4 | deg | at least 45 | main_pm |
-| Settling of a 16-LSB step to 0.5 LSB | WE_A into 30 nF, both signs | 72.8 | 78.4 | 80.0 | us | at most 200 | settle |
-| Droop over a 1 ms hold | 85 C, at 0.4 V and 1.4 V | 0.0041 | 0.0084 | 0.099 | LSB | at most 0.25 | droop |
-| Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 638 | 701 | 755 | us | at most 1000 | startup |
-| Supply current, VDDA and VDDD | sequencer running, typical corner | | 108.2 | | uA | at most 150 | current |
-| Tracking error | whole circuit, A 50 codes up and 50 down, both outputs | 0.011 | 0.011 | 0.032 | LSB | at most 1 | system |
-| Model INL against the transistors | all codes, both outputs, no mismatch | 0.0032 | 0.0033 | 0.0036 | LSB | at most 0.25 | model |
+| Endpoint DNL | all codes, both outputs, worst of 10 mismatch samples (9 at slow) | 0.161 | 0.161 | 0.162 | LSB | at most 0.5 | dac_dc |
+| Endpoint INL | all codes, both outputs, worst of 10 mismatch samples (9 at slow) | 0.118 | 0.119 | 0.173 | LSB | at most 1 | dac_dc |
+| Output noise, 0.1 Hz to 10 Hz | WE_A in track mode, worst of codes 0, 256, 511 | 5.22 | 5.55 | 6.01 | uV rms | at most 15 (stretch 8) | noise |
+| Hold driver phase margin | 500 pF to 30 nF of line, at 0.4 V and 1.4 V | 62.2 | 67.1 | 71.9 | deg | at least 45 | hold_pm |
+| Main driver phase margin | 0, 1 and 2 holds on, at 0.4 V and 1.4 V | 84.2 | 86.7 | 88.7 | deg | at least 45 | main_pm |
+| Settling of a 16-LSB step to 0.5 LSB | WE_A into 30 nF, both signs | 80.0 | 81.1 | 95.0 | us | at most 200 | settle |
+| Droop over a 1 ms hold | 85 C, at 0.4 V and 1.4 V | 0.0027 | 0.0027 | 0.095 | LSB | at most 0.25 | droop |
+| Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 648 | 714 | 782 | us | at most 1000 | startup |
+| Supply current, VDDA and VDDD | sequencer running, typical corner | | 110.7 | | uA | at most 150 | current |
+| Tracking error | whole circuit, A 50 codes up and 50 down, both outputs | 0.023 | 0.023 | 0.032 | LSB | at most 1 | system |
+| Model INL against the transistors | all codes, both outputs, no mismatch | 0.0033 | 0.0033 | 0.0037 | LSB | at most 0.25 | model |
 | Failed checks of the sequencer bench | RTL with the model | | 0 | | | 0 | seq_bench |
 | Unknown output bits after reset | RTL in Icarus | | 0 | | | 0 | seq_bench |
 | Setup slack | slow and fast library corners, 5 % derate | | 998.8 | | ns | at least 0 | seq_flow |
 | Hold slack | slow and fast library corners, 5 % derate | | 0.089 | | ns | at least 0 | seq_flow |
 | Routing and antenna violations | routed sequencer | | 0 | | | 0 | seq_flow |
 
-Each hold driver draws about 47 uA, and the supply current is almost all VDDA (108.24 uA), with 2.7 nA from VDDD. The droop figure is read at WE_A, so it includes the hold driver's recovery after the switch opens as well as the hold capacitor's own droop. Every row is met, and signoff/pending lists no open item.
+Each hold driver draws about 47 uA, and the supply current is almost all VDDA. The droop figure is read at WE_A, so it includes the hold driver's recovery after the switch opens as well as the hold capacitor's own droop. Every row is met except that one of dac_dc's 30 mismatch samples (sample 7 at slow) stops with a time step too small, so the DNL and INL rows stand in signoff/pending with the figures of the other 29. signoff/pending also lists the logic-supply detector, not in this release (section 4.3).
 
 ### 6.1 Project rows
 
-The project adds rows of its own to the specification's. A full-scale code step on A, 0 to 511 and back, runs with the sequencer co-simulated and 30 nF of line beside the electrode model (step_full). Its settling time runs from the code change until WE_A stays within 0.5 LSB and includes the three clocks before the switch closes. Its disturbance is the change of HOLD_A from just after the switch opens, at the end of the refresh that takes the new code, to just before the next refresh. The bias row holds the bias currents within 10 % of their final values before rst_n may be released (section 4.3), and the reference row bounds the static reference current that section 4.4 states. The triangle row holds the mean ramp current of the 100 s default triangle (section 6.6) to 0.6 nA within 1 %, so that the sequencer's slope is checked over a whole record with both turn-rounds. The table below gives the worst figure at each corner from the sign-off run.
+The project adds rows of its own to the specification's. The move back is the largest move of WE, after it first reaches 90 % of a full-scale step, back towards where it started, in percent of the step (review finding R33); the noise and short-circuit rows are described in sections 6.3 and 6.7. A full-scale code step on A, 0 to 511 and back, runs with the sequencer co-simulated and 30 nF of line beside the electrode model (step_full). Its settling time runs from the code change until WE_A stays within 0.5 LSB and includes the three clocks before the switch closes. Its disturbance is the change of HOLD_A from just after the switch opens, at the end of the refresh that takes the new code, to just before the next refresh. The bias row holds the bias currents within 10 % of their final values before rst_n may be released (section 4.3), and the reference row bounds the static reference current that section 4.4 states. The triangle row holds the mean ramp current of the 100 s default triangle (section 6.6) to 0.6 nA within 1 %, so that the sequencer's slope is checked over a whole record with both turn-rounds. The table below gives the worst figure at each corner from the sign-off run.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Full-scale step, settling to 0.5 LSB | at most 1000 us | 255.3 | 285.9 | 241.4 | step_full |
-| Full-scale step, held-level disturbance | at most 0.25 LSB | 0.049 | 0.044 | 0.110 | step_full |
+| Full-scale step, settling to 0.5 LSB | at most 1000 us | 248.5 | 285.5 | 218.9 | step_full |
+| Full-scale step, held-level disturbance | at most 0.25 LSB | 0.034 | 0.029 | 0.042 | step_full |
+| Full-scale step, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.30 | 1.40 | 3.36 | step_full |
+| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.095 | 0.067 | 0.211 | startup |
+| Noise in sampled operation, codes 0, 256, 511 (section 6.3) | at most 15 uV (stretch 8) | 6.28 | 5.82 | 6.91 | noise |
+| Current into WE_A shorted to VSS or VDDA through 100 Ohm (section 6.7) | at most 1.6 mA | 1.15 | 0.97 | 1.41 | we_short |
+| Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 331 | 330 | 331 | we_short |
 | Bias within 10 %, margin to the release of rst_n, ramps of 10 us, 200 us and 10 ms | at least 0 us | 57.9 | 56.8 | 57.6 | bias_start |
-| Static current into VREFH, all codes | at most 65 uA | 54.0 | 49.6 | 59.2 | ref_current |
+| Static current into VREFH, all codes | at most 65 uA | 54.1 | 49.6 | 59.2 | ref_current |
 | Compact ladder netlist against Magic's, INL difference at the worst code | at most 0.025 LSB | 0.008 | 0.008 | 0.009 | ladder_dc (ladder configuration) |
 | Ramp current of the 100 s default triangle through the model | 0.594 nA to 0.606 nA | 0.600 | 0.600 | 0.600 | triangle |
 
-The startup bench prints the same disturbance for each channel after its first refresh. With 30 nF of line it is at most 0.027 LSB at tt, 0.049 LSB at slow and 0.038 LSB at fast.
+The startup bench prints the same disturbance for each channel after its first refresh.
 
 ### 6.2 Offset
 
@@ -297,4 +302,4 @@ The drawn ladder, with wells, diffusion, poly, resistor marks and the five metal
 
 ## 8. Verification status
 
-The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Two configurations are run. The ladder's own configuration signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on the extracted netlist at every corner, the compact netlist's agreement with it, and the planted fault layout_dummy (a dummy unit drawn into the MSB leg), which LVS catches. The main configuration judges the transistor benches with the compact ladder netlist, the model against the transistors at every corner, the sequencer's self-checking bench and reset test, and its routed flow. It plants three faults. In cc_before_riso the hold driver's Cc is returned on the amplifier side of Riso, and hold_pm catches it (6 of its 30 points below 45 degrees, the lowest 36.6 degrees at fast with 30 nF). In leg_unit the 2R leg of bit 6 is written with one unit in the schematic and the layout, and model_inl catches it at 30.8 LSB at every corner, because the model's single unit value cannot follow the leg. In seq_order the refresh-order bit is decoded inverted, and seq_bench catches it with 404,791 failed checks. The sign-off run took 29 minutes on 8 cores (.ci/run on a clean clone). signoff/pending, which CI prints, lists no open item.
+The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Two configurations are run. The ladder's own configuration signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on the extracted netlist at every corner, the compact netlist's agreement with it, and the planted fault layout_dummy (a dummy unit drawn into the MSB leg), which LVS catches. The main configuration judges the transistor benches with the compact ladder netlist, the model against the transistors at every corner, the sequencer's self-checking bench and reset test, and its routed flow. It plants three faults. In cc_before_riso the hold driver's Cc is returned on the amplifier side of Riso, and hold_pm catches it (at fast two of its ten points fall below 45 degrees, the lowest 36.7 degrees with 30 nF, in a run of hold_pm on a patched copy). In leg_unit the 2R leg of bit 6 is written with one unit in the schematic and the layout, and model_inl catches it at 30.8 LSB at every corner, because the model's single unit value cannot follow the leg. In seq_order the refresh-order bit is decoded inverted, and seq_bench catches it with 404,791 failed checks. The sign-off run took 18 minutes on 8 cores and 96 CPU-minutes (.ci/run on a clean clone). signoff/pending, which CI prints, lists the DNL and INL rows (one dac_dc sample at slow stops with a time step too small) and the logic-supply detector left out of this release.
