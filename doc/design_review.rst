@@ -249,7 +249,9 @@ estimates.
      - make crossings runs dac_dc with its ten samples and step_full at
        ss and ff, 3.0 V, 85 C, droop and start-up at all five crossings, and
        records the run in doc/runs/crossings.md.
-     - See the datasheet's section 6.4 and doc/runs/crossings.md.
+     - make crossings, SIGNOFF PASS: dac_dc INL with mismatch 0.341 and
+       0.364 LSB at ss and ff, 3.0 V, 85 C; step_full 285 and 221 us, move
+       back 3.41 % worst. Datasheet section 6.4, doc/runs/crossings.md.
    * - R24
      - With WE shorted near 0 V the isolation resistor carried about
        2.8 mA for as long as the short lasted.
@@ -297,4 +299,5 @@ estimates.
      - Low
      - The balance is left as it is; the plan's switch share is 0.3 LSB at
        the crossings, and dac_dc with mismatch runs there.
-     - See the datasheet's section 6.4.
+     - Ladder INL 0.284 LSB at ff, 3.0 V, 85 C; with mismatch 0.364 LSB
+       (make crossings). Datasheet section 6.4.

@@ -53,7 +53,7 @@ The project adds rows of its own, in the second table.
 | Ramp current of the 100 s default triangle | 0.594 nA to 0.606 nA | 0.600 | 0.600 | 0.600 | sequencer RTL and model | triangle |
 | Compact ladder netlist against Magic's, INL difference | at most 0.025 LSB | 0.008 | 0.008 | 0.009 | both extracted netlists | ladder_dc (ladder configuration) |
 
-Both configurations end SIGNOFF PASS or SIGNOFF OPEN: the ladder's passes, and newsweep's rows dnl and inl stand in signoff/pending because one of the 30 mismatch samples of dac_dc (sample 7 at slow) stops with a time step too small; the other 29 give the figures above. signoff/pending also lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.3). All four planted faults are caught: cc_before_riso by hold_pm, leg_unit by model_inl, seq_order by seq_bench and layout_dummy by the ladder's LVS. The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, and the routed sequencer 64,551 um^2 with 1,904 cells. The sign-off run took 18 minutes on 8 cores and 96 CPU-minutes (`make test` in .ci/run on a clean clone).
+Both configurations end SIGNOFF PASS or SIGNOFF OPEN: the ladder's passes, and newsweep's rows dnl and inl stand in signoff/pending because one of the 30 mismatch samples of dac_dc (sample 7 at slow) stops with a time step too small; the other 29 give the figures above. signoff/pending also lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.3). All four planted faults are caught: cc_before_riso by hold_pm, leg_unit by model_inl, seq_order by seq_bench and layout_dummy by the ladder's LVS. The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, and the routed sequencer 64,551 um^2 with 1,904 cells. The sign-off run took 25 minutes on 8 cores, beside a crossed-corner run, and 96 CPU-minutes (`make test` in .ci/run on a clean clone).
 
 ## Tools
 

@@ -200,18 +200,25 @@ With the filters in, the input resistor's kT/C is the largest single part of the
 
 ### 6.4 Crossed corners
 
-The shortest bench of each block was run once at five crossings of process, supply, temperature and passives by `make crossings` (corners/crossings.toml, outside CI), with the compact ladder netlist and the other blocks' schematics. The results are recorded in doc/runs/crossings.md. Every row was met. The table below gives the worst figure of each row at each crossing.
+The shortest bench of each block was run at five crossings of process, supply, temperature and passives by `make crossings` (corners/crossings.toml, outside CI), with the compact ladder netlist and the other blocks' schematics; dac_dc with its ten mismatch samples and step_full ran at the two hot low-supply crossings. The run is recorded in doc/runs/crossings.md and ended SIGNOFF PASS: every row was met. The table below gives the worst figure of each row at each crossing.
 
 | Row | Limit | ss, 3.0 V, 85 C, wcs | ff, 3.0 V, 85 C, bcs | ff, 3.6 V, -20 C, bcs | ss, 3.0 V, -20 C, bcs | ff, 3.6 V, 85 C, wcs |
 |---|---|---|---|---|---|---|
-| Bias margin to the release of rst_n (us) | at least 0 | 57.2 | 57.0 | 58.2 | 57.3 | 58.4 |
+| Bias margin to the release of rst_n (us) | at least 0 | 57.2 | 57.0 | 58.2 | 57.3 | 58.3 |
 | Ladder INL (LSB) | at most 1 | 0.257 | 0.284 | 0.137 | 0.050 | 0.071 |
-| Hold driver phase margin (deg) | at least 45 | 69.4 | 61.8 | 65.3 | 65.8 | 69.0 |
-| Main driver phase margin (deg) | at least 45 | 71.8 | 68.1 | 68.7 | 68.9 | 71.7 |
-| 16-LSB settling into 30 nF (us) | at most 200 | 90.7 | 75.4 | 64.0 | 66.3 | 88.0 |
-| Droop at 85 C (LSB) | at most 0.25 | 0.004 | 0.035 | 0.099 | 0.005 | 0.078 |
-| Noise in track mode (uV) | at most 15 | 6.39 | 6.04 | 4.88 | 5.31 | 5.87 |
-| Start-up (us) | at most 1000 | 776 | 702 | 627 | 673 | 708 |
+| DNL and INL with 10 mismatch samples (LSB) | at most 0.5 and 1 | 0.154, 0.341 | 0.153, 0.364 | | | |
+| Hold driver phase margin (deg) | at least 45 | 69.3 | 61.6 | 65.1 | 65.6 | 68.8 |
+| Main driver phase margin (deg) | at least 45 | 88.1 | 84.2 | 84.7 | 85.1 | 87.9 |
+| 16-LSB settling into 30 nF (us) | at most 200 | 93.4 | 82.8 | 69.1 | 72.0 | 90.1 |
+| Droop at 85 C (LSB) | at most 0.25 | 0.004 | 0.031 | 0.095 | 0.004 | 0.069 |
+| Noise in track mode (uV) | at most 15 | 6.40 | 6.04 | 4.89 | 5.31 | 5.88 |
+| Start-up (us) | at most 1000 | 792 | 712 | 644 | 707 | 723 |
+| Start-up, move back (%) | at most 5 | 0.056 | 0.192 | 0.218 | 0.806 | 0.099 |
+| Full-scale step: settling (us), disturbance (LSB), move back (%) | 1000, 0.25, 5 | 285, 0.042, 2.15 | 221, 0.020, 3.41 | | | |
+| Current into a short (mA) | at most 1.6 | 1.14 | 1.40 | 1.19 | 1.24 | 1.09 |
+| Recovery after a short (us) | at most 1000 | 338 | 328 | 324 | 323 | 341 |
+
+The INL with mismatch is largest at the hot low-supply crossings, where the NMOS switches have the least gate drive; it stays within the plan's switch share of 0.3 LSB plus mismatch (review findings R23 and R38).
 
 ### 6.5 Real-number model
 
@@ -302,4 +309,4 @@ The drawn ladder, with wells, diffusion, poly, resistor marks and the five metal
 
 ## 8. Verification status
 
-The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Two configurations are run. The ladder's own configuration signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on the extracted netlist at every corner, the compact netlist's agreement with it, and the planted fault layout_dummy (a dummy unit drawn into the MSB leg), which LVS catches. The main configuration judges the transistor benches with the compact ladder netlist, the model against the transistors at every corner, the sequencer's self-checking bench and reset test, and its routed flow. It plants three faults. In cc_before_riso the hold driver's Cc is returned on the amplifier side of Riso, and hold_pm catches it (at fast two of its ten points fall below 45 degrees, the lowest 36.7 degrees with 30 nF, in a run of hold_pm on a patched copy). In leg_unit the 2R leg of bit 6 is written with one unit in the schematic and the layout, and model_inl catches it at 30.8 LSB at every corner, because the model's single unit value cannot follow the leg. In seq_order the refresh-order bit is decoded inverted, and seq_bench catches it with 404,791 failed checks. The sign-off run took 18 minutes on 8 cores and 96 CPU-minutes (.ci/run on a clean clone). signoff/pending, which CI prints, lists the DNL and INL rows (one dac_dc sample at slow stops with a time step too small) and the logic-supply detector left out of this release.
+The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Two configurations are run. The ladder's own configuration signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on the extracted netlist at every corner, the compact netlist's agreement with it, and the planted fault layout_dummy (a dummy unit drawn into the MSB leg), which LVS catches. The main configuration judges the transistor benches with the compact ladder netlist, the model against the transistors at every corner, the sequencer's self-checking bench and reset test, and its routed flow. It plants three faults. In cc_before_riso the hold driver's Cc is returned on the amplifier side of Riso, and hold_pm catches it (at fast two of its ten points fall below 45 degrees, the lowest 36.7 degrees with 30 nF, in a run of hold_pm on a patched copy). In leg_unit the 2R leg of bit 6 is written with one unit in the schematic and the layout, and model_inl catches it at 30.8 LSB at every corner, because the model's single unit value cannot follow the leg. In seq_order the refresh-order bit is decoded inverted, and seq_bench catches it with 404,791 failed checks. The sign-off run took 25 minutes on 8 cores, beside a crossed-corner run, and 96 CPU-minutes (.ci/run on a clean clone). signoff/pending, which CI prints, lists the DNL and INL rows (one dac_dc sample at slow stops with a time step too small) and the logic-supply detector left out of this release.
