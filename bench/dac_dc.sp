@@ -45,8 +45,13 @@ Celb elb  0   2n
 * Code 0 puts every output near VREFL. Without this starting guess the first
 * point failed gmin and source stepping at the slow corner with one draw of
 * mismatch; the repeat of code 0 at the end caught it.
+* The bias core's two rails start near their running levels too: with
+* mismatch sample 7 at slow, gmin and source stepping failed without them, the
+* transient operating point left the main driver unsettled, and the code run
+* stopped at 93 us with a time step too small at vbn.
 .nodeset v(dac_out)=0.4 v(we_a)=0.4 v(we_b)=0.4 v(xf.xdut.vdac)=0.4
 + v(xf.xdut.hold_a)=0.4 v(xf.xdut.hold_b)=0.4
++ v(xf.xdut.xbias.vbn)=0.75 v(xf.xdut.xbias.vbp)={vdd-0.9}
 
 * ------------------------------------------------------------------------------
 * Code run
