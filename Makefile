@@ -48,6 +48,7 @@ LAYOUT := build/layout
 layout: venv
 	@mkdir -p $(LAYOUT)
 	$(PY) layout/nw_ladder.py $(LAYOUT)/nw_ladder.gds $(LAYOUT)/nw_ladder_wires.txt
+	$(PY) layout/nw_hold.py $(LAYOUT)/nw_hold.gds
 
 # Magic's extraction of the drawn ladder gives the capacitance of the compact
 # wired netlist that the whole-circuit benches take for it. It stops where the
