@@ -176,11 +176,11 @@ def draw_switch(d):
 
     # gate heads: poly out of the device, contact, via1, metal2 pad
     heads = {}
-    for name, x0, y_poly, (y0, y1) in (
-            ("XM1", 0.0, -0.18, (GATE_BOTTOM, -0.18)),
-            ("XM3", DUMMY_X, -0.18, (GATE_BOTTOM, -0.18)),
-            ("XM2", 0.0, PMOS_Y + SWITCH_P_W + 0.18, (PMOS_Y + SWITCH_P_W + 0.18, GATE_TOP)),
-            ("XM4", DUMMY_X, PMOS_Y + DUMMY_P_W + 0.18, (PMOS_Y + DUMMY_P_W + 0.18, GATE_TOP))):
+    for name, x0, (y0, y1) in (
+            ("XM1", 0.0, (GATE_BOTTOM, -0.18)),
+            ("XM3", DUMMY_X, (GATE_BOTTOM, -0.18)),
+            ("XM2", 0.0, (PMOS_Y + SWITCH_P_W + 0.18, GATE_TOP)),
+            ("XM4", DUMMY_X, (PMOS_Y + DUMMY_P_W + 0.18, GATE_TOP))):
         d.rect(GATPOLY, x0 + 0.34, y0, x0 + 0.84, y1)
         cy = GATE_BOTTOM + 0.24 if y0 == GATE_BOTTOM else GATE_TOP - 0.24
         cx = x0 + 0.59
@@ -288,7 +288,7 @@ def draw_hold_exit(d):
         d.rect(METAL2, x_ring + 0.1, g0, stack_x[1], g1)
         d.rect(VIA1, x_ring + 0.2, g0 + 0.105, x_ring + 0.39, g0 + 0.295)
         d.rect(VIA1, x_ring + 0.61, g0 + 0.105, x_ring + 0.8, g0 + 0.295)
-    return stack_x, stack_y
+    return stack_x
 
 
 # ---------------------------------------------------------------- hold capacitor
@@ -298,7 +298,12 @@ def cell_origin(column, row):
     return ARRAY_X + column * CAP_PITCH, ARRAY_Y + row * CAP_PITCH
 
 
-def draw_capacitor(d, stack_x, stack_y):
+def top_plate_left(column):
+    """Left edge of a unit's TopMetal1 plate, 0.24 um inside its MIM."""
+    return cell_origin(column, 0)[0] + 0.84
+
+
+def draw_capacitor(d, stack_x):
     unit = d.pcell("cmim", {"w": f"{CAP_W}u", "l": f"{CAP_W}u"}, "nw_hold_cmim")
     plate = CAP_W + 1.2
     for column in range(COLUMNS):
@@ -313,13 +318,12 @@ def draw_capacitor(d, stack_x, stack_y):
     d.rect(METAL5, x_lo - BORDER, y_lo - BORDER, x_hi + BORDER, y_hi + BORDER)
 
     # HOLD along the gap between the live rows, from the exit's stack to the last live column
-    top_lo = lambda column, row: cell_origin(column, row)[0] + 0.84
     gap_mid = cell_origin(0, 2)[1] - (CAP_PITCH - plate) / 2
-    x_end = top_lo(4, 1) + CAP_W - 0.48
+    x_end = top_plate_left(4) + CAP_W - 0.48
     d.rect(TOPMETAL1, stack_x[0], gap_mid - HOLD_TRACK_W / 2, x_end, gap_mid + HOLD_TRACK_W / 2)
     # stubs joining each live column's two top plates to the track
     for column in range(1, 5):
-        x = top_lo(column, 1) + (CAP_W - 0.48 - STUB_W) / 2
+        x = top_plate_left(column) + (CAP_W - 0.48 - STUB_W) / 2
         row1_top = cell_origin(column, 1)[1] + 0.84 + CAP_W - 0.48
         row2_bottom = cell_origin(column, 2)[1] + 0.84
         d.rect(TOPMETAL1, x, row1_top - 0.5, x + STUB_W, row2_bottom + 0.5)
@@ -343,7 +347,7 @@ def draw_capacitor(d, stack_x, stack_y):
                 tie = (edge if column == 0 else edge - 3.6, box[1], edge + 3.6 if column == 0 else edge, box[3])
             d.rect(TOPMETAL1, *box)
             d.vias(TOPVIA1, *tie, size=0.42, space=0.42, margin=0.42)
-    return x_lo - BORDER, y_lo - BORDER
+    return x_lo - BORDER
 
 
 def draw_ground_link(d, array_left):
@@ -368,8 +372,8 @@ def main():
     draw_gate_lines(d, heads)
     draw_supply(d)
     draw_filter(d)
-    stack_x, stack_y = draw_hold_exit(d)
-    array_left, _ = draw_capacitor(d, stack_x, stack_y)
+    stack_x = draw_hold_exit(d)
+    array_left = draw_capacitor(d, stack_x)
     draw_ground_link(d, array_left)
 
     d.library.write_gds(out)
