@@ -13,14 +13,17 @@ XMR ref_n  IBN   VDDA VDDA sg13_hv_pmos w=16u l=20u ng=2 ad=8p  as=8p  pd=33u ps
 XNR ref_n  ref_n VSS  VSS  sg13_hv_nmos w=4u  l=10u ng=1 ad=2p  as=2p  pd=9u  ps=9u  $ gm/ID 10 at L 10u: NMOS reference
 XNK bias_p ref_n VSS  VSS  sg13_hv_nmos w=4u  l=10u ng=1 ad=2p  as=2p  pd=9u  ps=9u  $ 1:1 with XNR: PMOS stack, 0.5 uA
 
-* XMS feeds the class-AB pair with 8 % of the tail current. That current enters
+* XMS feeds the class-AB pair with 1/12 of the tail current. That current enters
 * stage1 and leaves through the seventh unit of XM4, which carries the same share
-* of the tail, so noise from IBN cancels at stage1. XMS is long to keep its own
-* noise small.
-XMS1 gate_p IBN src1 VDDA sg13_hv_pmos w=5u l=20u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ four in series, W/L 1/16: 39 nA
-XMS2 src1   IBN src2 VDDA sg13_hv_pmos w=5u l=20u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ series unit of XMS1
-XMS3 src2   IBN src3 VDDA sg13_hv_pmos w=5u l=20u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ series unit of XMS1
-XMS4 src3   IBN VDDA VDDA sg13_hv_pmos w=5u l=20u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ series unit of XMS1
+* of the tail (1/6 of a half tail), so noise from IBN cancels at stage1 and the
+* first stage balances with the input pair's halves equal. XMS is long to keep
+* its own noise small. Its width is set on the offset: the stack gives 1.8 %
+* more than its W/L says, and at w = 5u (1/12.6 of the tail) the follower sat
+* 2.2 to 3.2 mV off its input; 1 % of XMS's current moves it by about 0.57 mV.
+XMS1 gate_p IBN src1 VDDA sg13_hv_pmos w=5.22u l=20u ng=1 ad=2.61p as=2.61p pd=11.44u ps=11.44u $ four in series, W/L 1/15.3: 1/12 of the tail, 41 nA
+XMS2 src1   IBN src2 VDDA sg13_hv_pmos w=5.22u l=20u ng=1 ad=2.61p as=2.61p pd=11.44u ps=11.44u $ series unit of XMS1
+XMS3 src2   IBN src3 VDDA sg13_hv_pmos w=5.22u l=20u ng=1 ad=2.61p as=2.61p pd=11.44u ps=11.44u $ series unit of XMS1
+XMS4 src3   IBN VDDA VDDA sg13_hv_pmos w=5.22u l=20u ng=1 ad=2.61p as=2.61p pd=11.44u ps=11.44u $ series unit of XMS1
 
 * ------------------------------------------------------------ input pair
 * Bulks on VDDA, not on the sources: the body effect raises VSG most at the
