@@ -28,16 +28,50 @@ XMS4 src3   IBN VDDA VDDA sg13_hv_pmos w=5.22u l=20u ng=1 ad=2.61p as=2.61p pd=1
 * ------------------------------------------------------------ input pair
 * Bulks on VDDA, not on the sources: the body effect raises VSG most at the
 * low end of the input range, where the pair would otherwise leave saturation.
-XM1 diode  INN src_n VDDA sg13_hv_pmos w=40u l=20u ng=4 ad=20p as=20p pd=81u ps=81u $ 800 um2 gate: flicker noise
-XM2 stage1 INP src_p VDDA sg13_hv_pmos w=40u l=20u ng=4 ad=20p as=20p pd=81u ps=81u $ matches XM1
-XR1 tail src_n VSS rppd w=0.5u l=1950u b=0 $ 1.0 MOhm: degeneration, gm1 about 0.6 uS
-XR2 tail src_p VSS rppd w=0.5u l=1950u b=0 $ matches XR1
+* Each side is two halves drawn A B B A, with a dummy at each end of the row;
+* the degeneration resistors are ten straight series units each (1950 um in
+* all, the value of one), drawn A B B A along their row between two dummies.
+* The dummies stand here too so that the layout matches; they carry no current.
+XM1A diode  INN src_n VDDA sg13_hv_pmos w=20u l=20u ng=2 ad=10p as=10p pd=41u ps=41u $ 800 um2 gate in both halves: flicker noise
+XM1B diode  INN src_n VDDA sg13_hv_pmos w=20u l=20u ng=2 ad=10p as=10p pd=41u ps=41u $ half of XM1
+XM2A stage1 INP src_p VDDA sg13_hv_pmos w=20u l=20u ng=2 ad=10p as=10p pd=41u ps=41u $ matches XM1A
+XM2B stage1 INP src_p VDDA sg13_hv_pmos w=20u l=20u ng=2 ad=10p as=10p pd=41u ps=41u $ matches XM1A
+XMD1 VDDA   VDDA VDDA VDDA sg13_hv_pmos w=10u l=20u ng=1 ad=5p as=5p pd=21u ps=21u $ dummy, left end of the pair
+XMD2 VDDA   VDDA VDDA VDDA sg13_hv_pmos w=10u l=20u ng=1 ad=5p as=5p pd=21u ps=21u $ dummy, right end of the pair
+XR1A tail   r1_1   VSS rppd w=0.5u l=195u b=0 $ 1.0 MOhm in ten units: degeneration, gm1 about 0.6 uS
+XR1B r1_1   r1_2   VSS rppd w=0.5u l=195u b=0 $ unit of XR1A
+XR1C r1_2   r1_3   VSS rppd w=0.5u l=195u b=0 $ unit of XR1A
+XR1D r1_3   r1_4   VSS rppd w=0.5u l=195u b=0 $ unit of XR1A
+XR1E r1_4   r1_5   VSS rppd w=0.5u l=195u b=0 $ unit of XR1A
+XR1F r1_5   r1_6   VSS rppd w=0.5u l=195u b=0 $ unit of XR1A
+XR1G r1_6   r1_7   VSS rppd w=0.5u l=195u b=0 $ unit of XR1A
+XR1H r1_7   r1_8   VSS rppd w=0.5u l=195u b=0 $ unit of XR1A
+XR1I r1_8   r1_9   VSS rppd w=0.5u l=195u b=0 $ unit of XR1A
+XR1J r1_9   src_n  VSS rppd w=0.5u l=195u b=0 $ unit of XR1A
+XR2A tail   r2_1   VSS rppd w=0.5u l=195u b=0 $ matches XR1
+XR2B r2_1   r2_2   VSS rppd w=0.5u l=195u b=0 $ unit of XR2A
+XR2C r2_2   r2_3   VSS rppd w=0.5u l=195u b=0 $ unit of XR2A
+XR2D r2_3   r2_4   VSS rppd w=0.5u l=195u b=0 $ unit of XR2A
+XR2E r2_4   r2_5   VSS rppd w=0.5u l=195u b=0 $ unit of XR2A
+XR2F r2_5   r2_6   VSS rppd w=0.5u l=195u b=0 $ unit of XR2A
+XR2G r2_6   r2_7   VSS rppd w=0.5u l=195u b=0 $ unit of XR2A
+XR2H r2_7   r2_8   VSS rppd w=0.5u l=195u b=0 $ unit of XR2A
+XR2I r2_8   r2_9   VSS rppd w=0.5u l=195u b=0 $ unit of XR2A
+XR2J r2_9   src_p  VSS rppd w=0.5u l=195u b=0 $ unit of XR2A
+XRD1 VSS VSS VSS rppd w=0.5u l=195u b=0 $ dummy, left end of XR1 and XR2
+XRD2 VSS VSS VSS rppd w=0.5u l=195u b=0 $ dummy, right end of XR1 and XR2
 
 * ------------------------------------------------------------ mirror load
 * Six units on the diode side and seven on the output side. The source resistors
 * scale the other way (seven units under XM3, six under XM4), so both sides drop
 * the same voltage. The degeneration holds the mirror's gm near gm1, which keeps
-* its noise small against the input pair's.
+* its noise small against the input pair's. Drawn 4 3 4 3 ... 4 between two
+* dummies, the resistor units interleaved the same way; the dummies stand here
+* too so that the layout matches.
+XMD3 VSS VSS VSS VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ dummy, left end of the mirror
+XMD4 VSS VSS VSS VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ dummy, right end of the mirror
+XRD3 VSS VSS VSS rppd w=0.5u l=290u b=0 $ dummy, left end of XR3 and XR4
+XRD4 VSS VSS VSS rppd w=0.5u l=290u b=0 $ dummy, right end of XR3 and XR4
 XM3A diode  diode sink_d VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ gm/ID 20 at L 20u: diode unit
 XM3B diode  diode sink_d VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
 XM3C diode  diode sink_d VSS sg13_hv_nmos w=7u l=20u ng=1 ad=3.5p as=3.5p pd=15u ps=15u $ unit of XM3A
@@ -121,10 +155,15 @@ XAW  VSS    drive  stage1 stage1 sg13_hv_pmos w=2u l=4u ng=1 ad=1p as=1p pd=5u p
 * section 2.8, Rppd).
 XRI drive OUT VSS rppd w=2u l=10u b=0 $ Riso, about 1.3 kOhm: rated 2.4 mA at w = 2 um, over the 1.6 mA limit stated
 XCC OUT comp cap_cmim w=93u l=93u $ Cc, 13 pF: unity gain near 8 kHz
-XRZ comp stage1 VSS rppd w=0.5u l=1000u b=0 $ about 520 kOhm: zero near 23 kHz
-
-* ------------------------------------------------------------ wire estimates
-Cw_out   drive  VSS 100f $ wire estimate
-Cw_gate  gate_p VSS 30f  $ wire estimate
+XRZA comp   rz_1   VSS rppd w=0.5u l=100u b=0 $ about 520 kOhm in ten units of 100 um: zero near 23 kHz
+XRZB rz_1   rz_2   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
+XRZC rz_2   rz_3   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
+XRZD rz_3   rz_4   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
+XRZE rz_4   rz_5   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
+XRZF rz_5   rz_6   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
+XRZG rz_6   rz_7   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
+XRZH rz_7   rz_8   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
+XRZI rz_8   rz_9   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
+XRZJ rz_9   stage1 VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
 
 .ends nw_hold_drv
