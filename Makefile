@@ -7,7 +7,7 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 SIM    := build/sim
 
-CONFIGS := signoff/newsweep.toml signoff/ladder.toml
+CONFIGS := signoff/newsweep.toml signoff/ladder.toml signoff/hold_drv.toml
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
@@ -39,15 +39,17 @@ seq-bench:
 	@mkdir -p $(SIM)/seq_bench
 	SIGNOFF_DIR=$(SIM)/seq_bench sh tb/seq_bench.sh
 
-# ---------------------------------------------------------------- ladder layout
+# ---------------------------------------------------------------- layouts
 
-# The GDS is redrawn on every call: the script takes seconds, and a planted fault
-# in it must reach the GDS whatever the files' times.
+# The GDS are redrawn on every call: the scripts take seconds to a minute and a
+# half (one KLayout call for each PCell), and a planted fault in them must reach
+# the GDS whatever the files' times.
 LAYOUT := build/layout
 
 layout: venv
 	@mkdir -p $(LAYOUT)
 	$(PY) layout/nw_ladder.py $(LAYOUT)/nw_ladder.gds $(LAYOUT)/nw_ladder_wires.txt
+	$(PY) layout/nw_hold_drv.py $(LAYOUT)/nw_hold_drv.gds
 
 # Magic's extraction of the drawn ladder gives the capacitance of the compact
 # wired netlist that the whole-circuit benches take for it. It stops where the
@@ -59,9 +61,10 @@ compact: layout
 	$(PY) layout/ladder_compact.py spice/nw_ladder.spice $(LAYOUT)/nw_ladder_wires.txt \
 	  build/extracted/nw_ladder.spice $(LAYOUT)/nw_ladder_compact_check.spice nw_ladder_compact
 
-# The datasheet's picture of the layout.
+# The datasheet's pictures of the layouts.
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT)/nw_ladder.gds -rd png=doc/img/ladder_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT)/nw_hold_drv.gds -rd png=doc/img/hold_drv_layout.png
 
 # ---------------------------------------------------------------- sequencer flow
 

@@ -136,8 +136,10 @@ ROWS = [
                          pmos("XMD2", "VDDA", "VDDA", "VDDA", 10, 20)])]),
 ]
 
-# Cc: top plate first, as the kit's LVS has it; a cap_cmim of 93 um by 93 um.
-CC = ("XCC", "OUT", "comp", 93.0)
+# Cc: top plate first, as the kit's LVS has it; two cap_cmim of 65.76 um square
+# side by side (the kit allows at most 5625 um2 a MIM), 13 pF in all.
+CC = ("XCC", "OUT", "comp", 65.76)
+CC_GAP = 3.0
 
 PORTS = ["VDDA", "VSS", "IBN", "INP", "INN", "OUT"]
 
@@ -313,7 +315,7 @@ class Row:
             for device in devices:
                 x = (self.mos if device[0] in ("nmos", "pmos") else self.resistor)(x, device) + GAP
             spans.append((well, start, x - GAP + 0.6, devices[0][0] == "rppd"))
-            x += 3.0   # wells of different nets apart
+            x += 4.5   # wells of different nets apart
         self.right = max(s[2] for s in spans)
 
         # ties below and above each group, and its n-well
@@ -330,10 +332,11 @@ class Row:
             self.terminals.append(Terminal(net, x0 + 0.2, x0 + 0.7, tie_low[0] + 0.16, tie_low[1] - 0.16, True))
             self.terminals.append(Terminal(net, x0 + 0.2, x0 + 0.7, tie_high[0] + 0.16, tie_high[1] - 0.16, False))
             if well:
-                self.c.rect(NWELL, x0 - 0.5, tie_low[0] - 0.5, x1 + 0.5, tie_high[1] + 0.5)
+                # 0.62 round a tie in thick oxide (NW.e1)
+                self.c.rect(NWELL, x0 - 1.0, tie_low[0] - 1.0, x1 + 1.0, tie_high[1] + 1.0)
             if not resistors:
-                self.c.rect(THICKGATEOX, x0 - 1.0, tie_low[0] - 1.0, x1 + 1.0, tie_high[1] + 1.0)
-        self.bottom, self.top = tie_low[0] - 1.0, tie_high[1] + 1.0
+                self.c.rect(THICKGATEOX, x0 - 1.5, tie_low[0] - 1.5, x1 + 1.5, tie_high[1] + 1.5)
+        self.bottom, self.top = tie_low[0] - 1.5, tie_high[1] + 1.5
 
 
 # ---------------------------------------------------------------- channels
@@ -434,22 +437,23 @@ def main():
 
     # Cc right of the trunks, near the output rows
     name, top_net, bottom_net, side = CC
-    cap = d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, "nw_cmim_93")
+    cap = d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, "nw_cmim_half")
     out_rows = [r for r in rows if r.name in ("nout", "res_out", "pout")]
     xm = trunks_right + 8.0
     ym = snap(sum(t.y0 for r in out_rows for t in r.terminals[:1]) / len(out_rows) - side / 2)
     ym = max(ym, 0.0)
     top.place(cap, xm, ym)
+    top.place(cap, xm + side + CC_GAP, ym)
     stubs = {bottom_net: (ym + 10.0, ym + 13.0), top_net: (ym + side - 13.0, ym + side - 10.0)}
     # bottom plate: metal5 from the trunk into the plate
     y0, y1 = stubs[bottom_net]
-    top.rect(METAL5, trunk_x[bottom_net][0], y0, xm + 1.0, y1)
+    top.rect(METAL5, trunk_x[bottom_net][0], y0, xm + side + CC_GAP + 1.0, y1)
     # top plate: metal5 to a landing, TopVia1 up, TopMetal1 onto the plate
     y0, y1 = stubs[top_net]
     landing = (xm - 9.0, xm - 3.0)
     top.rect(METAL5, trunk_x[top_net][0], y0 - 1.5, landing[1], y1 + 1.5)
     top.vias(TOPVIA1, landing[0], y0 - 1.5, landing[1], y1 + 1.5, size=0.42, space=0.6, margin=0.45)
-    top.rect(TOPMETAL1, landing[0], y0 - 1.5, xm + 20.0, y1 + 1.5)
+    top.rect(TOPMETAL1, landing[0], y0 - 1.5, xm + side + CC_GAP + 20.0, y1 + 1.5)
     for net, (y0, y1) in stubs.items():
         tracks.setdefault(net, []).append((y0, y1))
         top.vias(VIA4, trunk_x[net][0], y0, trunk_x[net][1], y1, margin=0.1)

@@ -154,7 +154,8 @@ XAW  VSS    drive  stage1 stage1 sg13_hv_pmos w=2u l=4u ng=1 ad=1p as=1p pd=5u p
 * 1.2 mA per um of width for 11 years at 105 C (SG13G2 Process Specification,
 * section 2.8, Rppd).
 XRI drive OUT VSS rppd w=2u l=10u b=0 $ Riso, about 1.3 kOhm: rated 2.4 mA at w = 2 um, over the 1.6 mA limit stated
-XCC OUT comp cap_cmim w=93u l=93u $ Cc, 13 pF: unity gain near 8 kHz
+XCCA OUT comp cap_cmim w=65.76u l=65.76u $ Cc in two halves, 13 pF: unity gain near 8 kHz; the kit allows 5625 um2 a MIM
+XCCB OUT comp cap_cmim w=65.76u l=65.76u $ half of Cc
 XRZA comp   rz_1   VSS rppd w=0.5u l=100u b=0 $ about 520 kOhm in ten units of 100 um: zero near 23 kHz
 XRZB rz_1   rz_2   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
 XRZC rz_2   rz_3   VSS rppd w=0.5u l=100u b=0 $ unit of XRZA
