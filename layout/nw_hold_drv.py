@@ -7,10 +7,11 @@
 # below it (sources, gates, lower resistor heads) and one above it (drains,
 # upper resistor heads). A terminal drops on metal2 to its net's metal3 track
 # in the channel; a net found in more than one channel joins its tracks by a
-# metal4 trunk right of the rows. Cc is a cap_cmim right of the trunks, its
-# bottom plate on comp and its top plate on OUT, reached on metal5 and
-# TopMetal1 from their trunks. Every group of devices has a substrate or well
-# tie below it and above it. All sizes are in um.
+# metal4 trunk. The trunks stand between two stacks of rows: the left stack
+# reaches them on metal3, the right one (the long resistors) on metal5. Cc is
+# two cap_cmim above the right stack, bottom plates on comp and top plates on
+# OUT, reached on metal5 and TopMetal1 from their trunks. Every group of
+# devices has a substrate or well tie below it and above it. All sizes in um.
 
 import json
 import os
@@ -33,7 +34,8 @@ GRID = 0.005
 
 # ---------------------------------------------------------------- the circuit
 
-# The rows from the bottom up. A MOS is (kind, name, drain, gate, source, w, l, ng)
+# The rows from the bottom up (RIGHT below names the right stack). A MOS is
+# (kind, name, drain, gate, source, w, l, ng)
 # with w the total width; a resistor unit is ("rppd", name, lower, upper, w, l).
 # A group shares one well (its net, or None on the substrate) and its ties.
 # Dummies have every terminal on their group's supply.
@@ -150,6 +152,10 @@ WIDE = {"VDDA", "VSS", "drive", "OUT"}
 WIDE_DEVICES = {"XM6", "XM7", "XRI"}
 TRACK_W, WIDE_TRACK_W, TRACK_GAP = 0.5, 3.0, 0.6
 TRUNK_W, WIDE_TRUNK_W, TRUNK_GAP = 0.6, 3.0, 0.8
+ENTRY_W = 1.5      # metal4 under the via3 and via4 where a track right of the trunks rises
+
+# Rows right of the trunks; the others stand left of them, right-aligned.
+RIGHT = {"res_in"}
 
 
 def snap(value):
@@ -344,8 +350,9 @@ class Row:
 class Channel:
     """The tracks between a row and its neighbour. Tracks stack away from the row."""
 
-    def __init__(self, terminals, trunk_nets):
+    def __init__(self, terminals, trunk_nets, entry=None):
         self.terminals = terminals
+        self.entry = entry   # right of the trunks: where the tracks rise to metal5
         nets = {}
         for t in terminals:
             nets.setdefault(t.net, []).append(t)
@@ -363,7 +370,10 @@ class Channel:
             x0, x1 = self.span(net)
             width = WIDE_TRACK_W if net in WIDE else TRACK_W
             if net in self.trunk_nets:
-                x1 = trunk_x[net][1]
+                if self.entry is None:
+                    x1 = max(x1, trunk_x[net][1])
+                else:
+                    x0 = self.entry
                 self.levels.append([width, [(net, x0, x1)]])
                 continue
             for level in self.levels:
@@ -376,14 +386,23 @@ class Channel:
         self.levels.sort(key=lambda level: level[1][0][0] in self.trunk_nets)
         return sum(level[0] + TRACK_GAP for level in self.levels) + TRACK_GAP
 
-    def draw(self, c, edge, sign, tracks):
-        """Tracks from edge (next to the row) away from it, sign -1 for a channel below."""
+    def draw(self, c, edge, sign, tracks, trunk_x):
+        """Tracks from edge (next to the row) away from it, sign -1 for a channel below.
+        Right of the trunks a track rises at its left end to metal5, which crosses
+        the other trunks to its own."""
         y = edge + sign * TRACK_GAP
         for width, nets in self.levels:
             y0, y1 = sorted((y, y + sign * width))
             for net, x0, x1 in nets:
                 c.rect(METAL3, x0, y0, x1, y1)
-                tracks.setdefault(net, []).append((y0, y1))
+                if self.entry is not None and net in self.trunk_nets:
+                    c.rect(METAL4, x0, y0, x0 + ENTRY_W, y1)
+                    c.vias(VIA3, x0, y0, x0 + ENTRY_W, y1, margin=0.05)
+                    c.vias(VIA4, x0, y0, x0 + ENTRY_W, y1, margin=0.05)
+                    c.rect(METAL5, trunk_x[net][0], y0, x0 + ENTRY_W, y1)
+                    tracks.setdefault(net, []).append((y0, y1, VIA4))
+                else:
+                    tracks.setdefault(net, []).append((y0, y1, VIA3))
                 for t in self.nets[net]:
                     # the drop, its via1 on the landing and via2 on the track
                     top, bottom = (t.y1, y0) if sign < 0 else (y1, t.y0)
@@ -412,8 +431,9 @@ def main():
             reach.setdefault(t.net, set()).add((i, t.down))
     trunk_nets = [n for n in reach if len(reach[n]) > 1 or n in PORTS or n in CC[1:3]]
 
-    # trunks right of the widest row, wide nets first
-    x = max(row.right for row in rows) + 4.0
+    # trunks between the two stacks of rows, wide nets first
+    x = max(row.right for row in rows if row.name not in RIGHT) + 4.0
+    trunks_left = x
     trunk_x = {}
     for net in sorted(trunk_nets, key=lambda n: (n not in WIDE, n)):
         width = WIDE_TRUNK_W if net in WIDE else TRUNK_W
@@ -421,53 +441,55 @@ def main():
         x += width + TRUNK_GAP
     trunks_right = x
 
-    # rows and channels from the bottom up
-    tracks, y = {}, 0.0
+    # rows and channels from the bottom up, in each stack
+    tracks, heights = {}, {False: 0.0, True: 0.0}
     for row in rows:
-        below = Channel([t for t in row.terminals if t.down], trunk_nets)
-        above = Channel([t for t in row.terminals if not t.down], trunk_nets)
+        right = row.name in RIGHT
+        ox = trunks_right + 3.0 + ENTRY_W if right else trunks_left - 4.0 - row.right
+        entry = trunks_right + 2.0 if right else None
+        y = heights[right]
+        for t in row.terminals:
+            t.x0, t.x1 = t.x0 + ox, t.x1 + ox
+        below = Channel([t for t in row.terminals if t.down], trunk_nets, entry)
+        above = Channel([t for t in row.terminals if not t.down], trunk_nets, entry)
         depth = below.assign(trunk_x)
         base = y + depth - row.bottom
         for t in row.terminals:
             t.y0, t.y1 = t.y0 + base, t.y1 + base
-        top.place(row.cell, 0.0, base)
-        below.draw(top, base + row.bottom, -1, tracks)
-        y = above.draw(top, base + row.top, +1, tracks) if above.assign(trunk_x) else base + row.top
-        y += 2.0
+        top.place(row.cell, ox, base)
+        below.draw(top, base + row.bottom, -1, tracks, trunk_x)
+        y = above.draw(top, base + row.top, +1, tracks, trunk_x) if above.assign(trunk_x) else base + row.top
+        heights[right] = y + 2.0
 
-    # Cc right of the trunks, near the output rows
+    # Cc right of the trunks, above the right stack
     name, top_net, bottom_net, side = CC
     cap = d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, "nw_cmim_half")
-    out_rows = [r for r in rows if r.name in ("nout", "res_out", "pout")]
-    xm = trunks_right + 8.0
-    ym = snap(sum(t.y0 for r in out_rows for t in r.terminals[:1]) / len(out_rows) - side / 2)
-    ym = max(ym, 0.0)
+    xm = trunks_right + 12.0
+    ym = heights[True] + 4.0
     top.place(cap, xm, ym)
     top.place(cap, xm + side + CC_GAP, ym)
-    stubs = {bottom_net: (ym + 10.0, ym + 13.0), top_net: (ym + side - 13.0, ym + side - 10.0)}
-    # bottom plate: metal5 from the trunk into the plate
+    stubs = {bottom_net: (ym + 10.0, ym + 13.0), top_net: (ym + side - 14.5, ym + side - 8.5)}
+    # bottom plate: metal5 from the trunk into the plates
     y0, y1 = stubs[bottom_net]
     top.rect(METAL5, trunk_x[bottom_net][0], y0, xm + side + CC_GAP + 1.0, y1)
-    # top plate: metal5 to a landing, TopVia1 up, TopMetal1 onto the plate
+    # top plate: metal5 to a landing, TopVia1 up, TopMetal1 onto the plates
     y0, y1 = stubs[top_net]
     landing = (xm - 9.0, xm - 3.0)
-    top.rect(METAL5, trunk_x[top_net][0], y0 - 1.5, landing[1], y1 + 1.5)
-    top.vias(TOPVIA1, landing[0], y0 - 1.5, landing[1], y1 + 1.5, size=0.42, space=0.6, margin=0.45)
-    top.rect(TOPMETAL1, landing[0], y0 - 1.5, xm + side + CC_GAP + 20.0, y1 + 1.5)
+    top.rect(METAL5, trunk_x[top_net][0], y0, landing[1], y1)
+    top.vias(TOPVIA1, landing[0], y0, landing[1], y1, size=0.42, space=0.6, margin=0.45)
+    top.rect(TOPMETAL1, landing[0], y0, xm + side + CC_GAP + 20.0, y1)
     for net, (y0, y1) in stubs.items():
-        tracks.setdefault(net, []).append((y0, y1))
-        top.vias(VIA4, trunk_x[net][0], y0, trunk_x[net][1], y1, margin=0.1)
+        tracks.setdefault(net, []).append((y0, y1, VIA4))
 
-    # trunks, their via3 on every track, and the ports' labels and pins at their tops
+    # trunks, their vias on every track or metal5 run, and the ports' labels and pins at their tops
     for net, (x0, x1) in trunk_x.items():
         spans = tracks[net]
         y0, y1 = min(s[0] for s in spans), max(s[1] for s in spans)
         if net in PORTS:
             y1 += 4.0
         top.rect(METAL4, x0, y0, x1, y1)
-        for s0, s1 in spans:
-            if (s0, s1) not in [stubs.get(net)]:
-                top.vias(VIA3, x0, s0, x1, s1, margin=0.05)
+        for s0, s1, via in spans:
+            top.vias(via, x0, s0, x1, s1, margin=0.05 if via == VIA3 else 0.1)
         if net in PORTS:
             top.rect(METAL4, x0, y1 - 2.0, x1, y1, datatype=PIN)
             top.label(METAL4, net, (x0 + x1) / 2, y1 - 1.0)
