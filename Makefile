@@ -7,11 +7,11 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 SIM    := build/sim
 
-CONFIGS := signoff/newsweep.toml signoff/ladder.toml
+CONFIGS := signoff/newsweep.toml signoff/ladder.toml signoff/hold.toml signoff/hold_drv.toml
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
-.PHONY: all venv cosim seq-bench layout compact layout-plot flow gmid gmid-check unit system model triangle plots signoff crossings test clean
+.PHONY: all venv cosim seq-bench layout layout-ladder layout-hold layout-drv compact layout-plot flow gmid gmid-check unit system model triangle plots signoff crossings test clean
 
 all: venv cosim layout compact
 
@@ -39,30 +39,43 @@ seq-bench:
 	@mkdir -p $(SIM)/seq_bench
 	SIGNOFF_DIR=$(SIM)/seq_bench sh tb/seq_bench.sh
 
-# ---------------------------------------------------------------- ladder layout
+# ---------------------------------------------------------------- layouts
 
-# The GDS is redrawn on every call: the script takes seconds, and a planted fault
-# in it must reach the GDS whatever the files' times.
+# The GDS are redrawn on every call: the scripts take seconds to a minute and a
+# half (one KLayout call for each PCell), and a planted fault in them must reach
+# the GDS whatever the files' times.
 LAYOUT := build/layout
 
-layout: venv
+layout: layout-ladder layout-hold layout-drv
+
+# One target a block, so that a planted fault redraws only its own block.
+layout-ladder: venv
 	@mkdir -p $(LAYOUT)
 	$(PY) layout/nw_ladder.py $(LAYOUT)/nw_ladder.gds $(LAYOUT)/nw_ladder_wires.txt
+
+layout-hold: venv
+	@mkdir -p $(LAYOUT)
 	$(PY) layout/nw_hold.py $(LAYOUT)/nw_hold.gds
+
+layout-drv: venv
+	@mkdir -p $(LAYOUT)
+	$(PY) layout/nw_hold_drv.py $(LAYOUT)/nw_hold_drv.gds
 
 # Magic's extraction of the drawn ladder gives the capacitance of the compact
 # wired netlist that the whole-circuit benches take for it. It stops where the
 # layout does not match the schematic.
-compact: layout
+compact: layout-ladder
 	signoff extract signoff/ladder.toml nw_ladder
 	$(PY) layout/ladder_compact.py spice/nw_ladder.spice $(LAYOUT)/nw_ladder_wires.txt \
 	  build/extracted/nw_ladder.spice $(LAYOUT)/nw_ladder_compact.spice
 	$(PY) layout/ladder_compact.py spice/nw_ladder.spice $(LAYOUT)/nw_ladder_wires.txt \
 	  build/extracted/nw_ladder.spice $(LAYOUT)/nw_ladder_compact_check.spice nw_ladder_compact
 
-# The datasheet's picture of the layout.
+# The datasheet's pictures of the layouts.
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT)/nw_ladder.gds -rd png=doc/img/ladder_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT)/nw_hold.gds -rd png=doc/img/hold_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT)/nw_hold_drv.gds -rd png=doc/img/hold_drv_layout.png
 
 # ---------------------------------------------------------------- sequencer flow
 
