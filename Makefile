@@ -51,13 +51,16 @@ layout: venv
 
 # Magic's extraction of the drawn ladder gives the capacitance of the compact
 # wired netlist that the whole-circuit benches take for it. It stops where the
-# layout does not match the schematic.
+# layout does not match the schematic. ladder_dc runs the compact and a renamed
+# copy of the schematic beside Magic's netlist.
 compact: layout
 	signoff extract signoff/ladder.toml nw_ladder
 	$(PY) layout/ladder_compact.py spice/nw_ladder.spice $(LAYOUT)/nw_ladder_wires.txt \
 	  build/extracted/nw_ladder.spice $(LAYOUT)/nw_ladder_compact.spice
 	$(PY) layout/ladder_compact.py spice/nw_ladder.spice $(LAYOUT)/nw_ladder_wires.txt \
 	  build/extracted/nw_ladder.spice $(LAYOUT)/nw_ladder_compact_check.spice nw_ladder_compact
+	sed -E 's/^(\.subckt|\.ends)([[:space:]]+)nw_ladder\b/\1\2nw_ladder_schematic/' spice/nw_ladder.spice \
+	  > $(LAYOUT)/nw_ladder_schematic_check.spice
 
 # The datasheet's picture of the layout.
 layout-plot: layout

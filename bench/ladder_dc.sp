@@ -8,8 +8,11 @@ ladder_dc: R-2R ladder alone, endpoint INL and DNL over all codes
 .include ../spice/nw_ladder.spice
 
 * The compact wired netlist that the whole-circuit benches take for the drawn
-* ladder, built by make layout, runs beside the ladder on its own references.
+* ladder and a renamed copy of the schematic, both built by make compact, run
+* beside the ladder (Magic's extraction in the ladder's configuration), each on
+* its own references, so that all three come from this run at this corner.
 .include $ROOT/build/layout/nw_ladder_compact_check.spice
+.include $ROOT/build/layout/nw_ladder_schematic_check.spice
 
 * --------------------------------------------------------------------- sources
 
@@ -49,6 +52,16 @@ Xcompact  vrefhc vreflc 0 vdda
 + vdacc nw_ladder_compact
 Cdriverc  vdacc     0         2p
 
+* schematic beside it
+Vrefhs    refhs_src 0         1.4
+Rrefhs    refhs_src vrefhs    1
+Vrefls    refls_src 0         0.4
+Rrefls    refls_src vrefls    1
+Xschem    vrefhs vrefls 0 vdda
++ bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
++ vdacs nw_ladder_schematic
+Cdrivers  vdacs     0         2p
+
 * ------------------------------------------------------------------ code sweep
 
 * Each code is set by alter on the bit sources and solved by op, all in one parse,
@@ -57,13 +70,14 @@ Cdriverc  vdacc     0         2p
 
 .control
 set num_threads=1
-save vdac vdacc
+save vdac vdacc vdacs
 
 let supply  = @vvdda[dc]
 let failed  = 0
 setplot const
 let vdac_code = vector(513)
 let vdacc_code = vector(513)
+let vdacs_code = vector(513)
 
 let step = 0
 while step < 513
@@ -85,6 +99,7 @@ while step < 513
   end
   let const.vdac_code[step] = v(vdac)
   let const.vdacc_code[step] = v(vdacc)
+  let const.vdacs_code[step] = v(vdacs)
   destroy $curplot
   setplot const
   let step = step + 1
@@ -108,6 +123,12 @@ let inlc  = (vdacc_code[0,511] - vdacc_code[0]) / lsbc - vector(512)
 let compact_inl_lsb = vecmax(abs(inlc))
 let compact_err_lsb = vecmax(abs(inlc - inl))
 
+* the schematic, and what the compact recovers of the wires' effect
+let lsbs  = (vdacs_code[511] - vdacs_code[0]) / 511
+let inls  = (vdacs_code[0,511] - vdacs_code[0]) / lsbs - vector(512)
+let schematic_inl_lsb = vecmax(abs(inls))
+let wire_shift_lsb    = vecmax(abs(inl - inls))
+
 * The figures are withheld when a code fails to solve or code 0 does not repeat to
 * within 1 uV, so the row fails rather than passing on stale values.
 if failed = 1
@@ -118,7 +139,15 @@ else
     echo "error: code 0 does not repeat"
   else
     print inl_lsb dnl_lsb offset_mv gain_err_lsb
-    print compact_inl_lsb compact_err_lsb
+    print schematic_inl_lsb wire_shift_lsb compact_inl_lsb compact_err_lsb
+    * The ratio needs wires to judge: with the schematic in the ladder's place
+    * (--schematic) there is none, and the figure is withheld.
+    if wire_shift_lsb < 1e-4
+      echo "Error: the ladder does not differ from its schematic; no compact_ratio"
+    else
+      let compact_ratio = compact_err_lsb / wire_shift_lsb
+      print compact_ratio
+    end
   end
 end
 .endc

@@ -6,50 +6,45 @@
 # Magic's extraction of the ladder with resistance has about 2,000 wire resistors
 # down to milliohms and 1,200 coupling capacitors. In the whole-circuit benches it
 # made every Newton iteration about fifteen times slower than the schematic, so
-# those benches take this netlist instead: the schematic's devices, one wire
-# resistor for each stretch of the wire budget that layout/nw_ladder.py computes
-# from the drawn geometry, and Magic's capacitance summed net by net. The ladder's
-# own configuration compares its INL with that of Magic's netlist.
+# those benches take this netlist instead: the schematic's devices, each net's wire
+# as the few resistors between its ends that layout/nw_ladder.py reduces from the
+# drawn shapes (the wire budget), and Magic's capacitance summed net by net. The
+# units carry postsim=1 as in Magic's netlist: their contact bars are in the wire.
+# The ladder's own configuration compares its INL with that of Magic's netlist.
 
 import collections
 import re
 import sys
 
 BITS = ["8", "7", "6", "5", "4", "3", "2", "1", "0", "term"]
+PORTS = ("VDAC", "VREFH", "VREFL")
 
 
 # ---------------------------------------------------------------- inputs
 
 def read_wires(path):
-    """Leg, series and rail resistances from the wire budget, in Ohm."""
-    legs, series, rails = {}, {}, {}
-    section = None
+    """{net: [(end, end, ohm)]} from the wire budget."""
+    nets = collections.defaultdict(list)
     with open(path) as stream:
         for number, text in enumerate(stream, 1):
             fields = text.split()
-            if not fields or text.startswith("#"):
-                continue
-            if fields[0] in ("leg", "series", "rail"):
-                section = fields[0]
+            if not fields or text.startswith("#") or fields == ["net", "end", "end", "ohm"]:
                 continue
             try:
-                if section == "leg" and len(fields) == 5:
-                    legs[fields[0]] = tuple(float(value) for value in fields[1:4])
-                elif section == "series" and len(fields) == 2:
-                    series[fields[0]] = float(fields[1])
-                elif section == "rail" and len(fields) == 3:
-                    rails[(fields[0], fields[1])] = float(fields[2])
-                else:
+                if len(fields) != 4:
+                    raise ValueError
+                ohm = float(fields[3])
+                if not ohm > 0:
                     raise ValueError
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a line of the wire budget: {text.strip()}") from None
-    missing = [bit for bit in BITS if bit not in legs]
-    missing += [f"series {k}" for k in "76543210" if k not in series]
-    missing += [f"VREFH {bit}" for bit in BITS[:-1] if ("VREFH", bit) not in rails]
-    missing += [f"VREFL {bit}" for bit in BITS if ("VREFL", bit) not in rails]
+            nets[fields[0]].append((fields[1], fields[2], ohm))
+    if not nets:
+        raise ValueError(f"{path}: the wire budget is empty")
+    missing = [net for net in PORTS if net not in nets]
     if missing:
         raise ValueError(f"{path}: the wire budget has no {', '.join(missing)}")
-    return legs, series, rails
+    return nets
 
 
 def read_subckt(path, name):
@@ -70,8 +65,20 @@ def read_subckt(path, name):
 
 def capacitance_by_net(path, nets):
     """Magic's capacitors summed for each pair of nets. A piece NET__x counts to
-    NET; a net that the schematic does not name (a unit's body) counts as ground."""
+    NET. A net that the schematic does not name counts as ground if it is a
+    unit's body (no device terminal and no wire resistor on it), and is an error
+    otherwise: its capacitance would go to the wrong node."""
     _, body = read_subckt(path, "nw_ladder")
+    wired = set()
+    for line in body:
+        fields = line.split()
+        if fields[0].upper().startswith("X"):
+            wired.update(node.split("__")[0] for node in fields[1:] if "=" not in node)
+        elif fields[0].upper().startswith("R") and not fields[0].startswith("Rfloat"):
+            wired.update(node.split("__")[0] for node in fields[1:3])
+    unknown = sorted(net for net in wired if net not in nets)
+    if unknown:
+        raise ValueError(f"{path}: Magic's netlist has nets that the schematic does not name: {', '.join(unknown)}")
     pairs = collections.defaultdict(float)
     for line in body:
         fields = line.split()
@@ -95,58 +102,60 @@ def leg_name(bit, half):
     return f"XRterm{half}" if bit == "term" else f"XRleg{bit}{half}"
 
 
-def wire(header, body, legs, series, rails):
-    """The schematic's lines with its nodes split by the wire resistors."""
-    lines, resistors = [], []
+def wire(header, body, budget):
+    """The schematic's lines with each budget net split into its ends, the wire
+    resistors between them, and the node that takes each net's capacitance."""
+    body = [line.split("$")[0].split() for line in body]
+    names = {fields[0] for fields in body}
+    node = {}
+    for net, resistors in budget.items():
+        for a, b, _ in resistors:
+            for end in (a, b):
+                node[(net, end)] = net if end == "port" else f"{net}__{end}"
 
-    def add(a, b, ohm):
-        resistors.append(f"Rw{len(resistors)} {a} {b} {ohm:.4g}")
+    # A leg written with one unit (its second unit shorted in the layout) gets
+    # the mid net's wire at the unit's far end, joined to the switch side.
+    moved, single = {}, set()
+    for bit in BITS:
+        a, b = leg_name(bit, "a"), leg_name(bit, "b")
+        mid, leg = ("midterm", "legterm") if bit == "term" else (f"mid{bit}", f"leg{bit}")
+        if a in names and b not in names and (mid, b) in node and (leg, b) in node:
+            node[(mid, b)] = node[(leg, b)]
+            moved[(a, leg)] = (mid, a)
+            single |= {(mid, b), (leg, b)}
 
-    def leg_of(name):
-        found = re.match(r"XR(leg(\d)|term)([ab])$", name)
-        return (found[2] or "term", found[3]) if found else (None, None)
-
-    # A leg written with one unit gets its mid and switch-side wires at the
-    # unit's far end.
-    names = {line.split()[0] for line in body}
-    single = {bit for bit in BITS if leg_name(bit, "a") in names and leg_name(bit, "b") not in names}
-
-    for line in body:
-        fields = line.split()
+    lines, used = [], set()
+    for fields in body:
         name = fields[0]
-        bit, half = leg_of(name)
-        if bit is not None:
-            tap_ohm, mid_ohm, switch_ohm = legs[bit]
-            if bit in single:
-                add(fields[1], f"top_{bit}", tap_ohm)
-                add(f"bottom_{bit}", fields[2], mid_ohm + switch_ohm)
-                fields[1:3] = [f"top_{bit}", f"bottom_{bit}"]
-            elif half == "a":
-                add(fields[1], f"top_{bit}", tap_ohm)
-                add(f"{fields[2]}_a", f"{fields[2]}_b", mid_ohm)
-                fields[1:3] = [f"top_{bit}", f"{fields[2]}_a"]
-            else:
-                add(f"bottom_{bit}", fields[2], switch_ohm)
-                fields[1:3] = [f"{fields[1]}_b", f"bottom_{bit}"]
-        elif re.match(r"XRseries\d$", name):
-            k = name[-1]
-            add(f"series_{k}", fields[2], series[k])
-            fields[2] = f"series_{k}"
-        elif re.match(r"XM[NP](\d|term)$", name):
-            bit = name[3:]
-            rail = "VREFL" if name[2] == "N" else "VREFH"
-            node = f"{rail.lower()}_{bit}"
-            add(rail, node, rails[(rail, bit)])
-            fields = [node if field == rail else field for field in fields]
+        terminals = [i for i, field in enumerate(fields[1:], 1) if "=" not in field][:-1]
+        for i in terminals:
+            net = fields[i]
+            if net not in budget:
+                continue
+            if name.upper().startswith("XM") and i == 4 and net == fields[3].split("__")[0]:
+                fields[i] = fields[3]     # a switch's body on its source
+                continue
+            key = moved.get((name, net), (net, name))
+            if key not in node:
+                raise ValueError(f"the wire budget has no end {name} on net {net}")
+            fields[i] = node[key]
+            used.add(key)
+        if "rppd" in fields:
+            fields.append("postsim=1")
         lines.append(" ".join(fields))
 
-    wired = {leg_name(bit, half) for bit in BITS for half in "ab" if not (bit in single and half == "b")}
-    wired |= {f"XRseries{k}" for k in range(8)}
-    wired |= {f"XM{kind}{bit}" for kind in "NP" for bit in BITS[:-1]} | {"XMNterm"}
-    seen = {line.split()[0] for line in body}
-    if wired - seen:
-        raise ValueError(f"the schematic has no {', '.join(sorted(wired - seen))}")
-    return lines, resistors
+    unused = sorted(key for key in node if key[1] != "port" and key not in used and key not in single)
+    if unused:
+        raise ValueError("the schematic has no " + ", ".join(f"{end} on {net}" for net, end in unused))
+
+    resistors = []
+    for net in sorted(budget):
+        for a, b, ohm in budget[net]:
+            resistors.append(f"Rw{len(resistors)} {node[(net, a)]} {node[(net, b)]} {ohm:.6g}")
+    # each net's capacitance on its port, or else on its first end
+    anchor = {net: node[(net, "port")] if (net, "port") in node
+              else node[(net, min(end for n, end in node if n == net))] for net in budget}
+    return lines, resistors, anchor
 
 
 def nets_of(lines, header):
@@ -169,10 +178,9 @@ def main(argv):
     name = argv[5] if len(argv) == 6 else "nw_ladder"
     try:
         header, body = read_subckt(schematic, "nw_ladder")
-        legs, series, rails = read_wires(wires)
-        lines, resistors = wire(header, body, legs, series, rails)
-        schematic_nets = nets_of(body, header)
-        pairs = capacitance_by_net(magic, schematic_nets)
+        budget = read_wires(wires)
+        lines, resistors, anchor = wire(header, body, budget)
+        pairs = capacitance_by_net(magic, nets_of(body, header))
     except (OSError, ValueError) as problem:
         print(f"error: {problem}")
         return 1
@@ -184,7 +192,7 @@ def main(argv):
         stream.write("\n".join(lines) + "\n")
         stream.write("\n".join(resistors) + "\n")
         for index, ((a, b), farad) in enumerate(sorted(pairs.items())):
-            stream.write(f"Cw{index} {a} {b} {farad:.4g}\n")
+            stream.write(f"Cw{index} {anchor.get(a, a)} {anchor.get(b, b)} {farad:.4g}\n")
         stream.write(f".ends {name}\n")
     total = sum(pairs.values())
     print(f"{out}: {len(resistors)} wire resistors, {len(pairs)} capacitors, {total * 1e15:.0f} fF")

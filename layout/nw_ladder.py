@@ -14,12 +14,15 @@
 # um; y runs away from the row's centre on each side, and the bottom side is the
 # top side mirrored.
 
+import collections
 import json
+import math
 import os
 import subprocess
 import sys
 
 import gdstk
+import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 KLAYOUT = os.environ.get("KLAYOUT", "klayout")
@@ -29,14 +32,18 @@ KLAYOUT = os.environ.get("KLAYOUT", "klayout")
 ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5 = 1, 5, 6, 8, 10, 30, 50, 67
 VIA1, VIA2, VIA3, VIA4 = 19, 29, 49, 66
 NWELL, THICKGATEOX = 31, 44
-LABEL = 25
+LABEL, PIN = 25, 2     # text and pin datatypes of a metal
 
 # ---------------------------------------------------------------- kit resistances
 
 # Typical sheet and cut resistances from the kit's Magic extraction rules, used for
-# the wire budget only.
+# the wire budget only. Magic charges a contact bar by the cuts that it would draw
+# in it: 0.16 um squares 0.18 um apart.
 SHEET = {METAL1: 0.110, METAL2: 0.088, METAL3: 0.088, METAL4: 0.088, METAL5: 0.088}
 CUT = {VIA1: 9.0, VIA2: 9.0, VIA3: 9.0, VIA4: 9.0}
+DIFF_CUT = 17.0       # a diffusion contact
+POLY_CUT = 15.0       # a poly contact: the resistor heads
+BAR_CUT, BAR_SPACE = 0.16, 0.18
 
 # ---------------------------------------------------------------- floorplan
 
@@ -163,6 +170,11 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=LABEL))
 
+    def pin(self, layer, text, x0, y0, x1, y1):
+        """A port: its pin shape on the metal's pin datatype, the label at its centre."""
+        self.rect(layer, x0, y0, x1, y1, datatype=PIN)
+        self.label(layer, text, (x0 + x1) / 2, (y0 + y1) / 2)
+
     def pcell(self, name, parameters, cell_name):
         """A kit PCell, drawn afresh by KLayout into the build folder, one at a time."""
         if cell_name not in self.cells:
@@ -195,6 +207,9 @@ class Drawing:
             for j in range(rows):
                 cx, cy = snap(left + i * pitch), snap(bottom + j * pitch)
                 self.rect(via, cx, cy, cx + size, cy + size)
+        # the cuts' columns and rows, for the wire budget
+        self.cut_columns = [left + i * pitch + size / 2 for i in range(columns)]
+        self.cut_rows = [bottom + j * pitch + size / 2 for j in range(rows)]
         return columns * rows
 
 
@@ -217,6 +232,9 @@ class Side:
 
     def label(self, layer, text, x, y):
         self.d.label(layer, text, x, self.y(y))
+
+    def pin(self, layer, text, x0, y0, x1, y1):
+        self.d.pin(layer, text, x0, self.y(y0), x1, self.y(y1))
 
     def place(self, cell, x, y):
         self.d.place(cell, x, self.y(y), mirror=self.sign < 0)
@@ -297,6 +315,10 @@ def draw_heads(side, budget):
         side.rect(METAL2, x + 0.02, inner + 0.37, x + 3.48, outer)
         head_cuts = side.vias(VIA1, x + 0.02, inner + 0.37, x + 3.48, outer)
         middle = (inner + 0.37 + outer) / 2
+        # the unit's contact bar, and metal1 from it to the via1 cuts
+        bar = head(column) - 0.43 + 0.28
+        unit, node = unit_name(column), f"head {side.name} {column}"
+        budget.add(net, unit, node, POLY_CUT / bar_cuts(3.36) + SHEET[METAL1] * (middle - bar) / 3.46)
         if net in direct:
             # straight drop onto the switch pair's drain strap
             left, right = drain_span(direct[net])
@@ -305,14 +327,14 @@ def draw_heads(side, budget):
                 raise ValueError(f"{net}: column {column} misses its switch slot")
             top = bank + B_DRAIN[1]
             side.rect(METAL2, x0, inner + 0.37, x1, top)
-            budget.drops[(side.name, column)] = (CUT[VIA1] / head_cuts
-                                                 + SHEET[METAL2] * (bank + sum(B_DRAIN) / 2 - middle) / (x1 - x0))
+            budget.add(net, node, budget.at(net, "strap metal2", (x0 + x1) / 2),
+                       CUT[VIA1] / head_cuts + SHEET[METAL2] * (bank + sum(B_DRAIN) / 2 - middle) / (x1 - x0))
         else:
             y0, y1 = tracks[net]
             side.rect(METAL2, x + 0.02, inner + 0.37, x + 3.48, y1)
             cuts = side.vias(VIA2, x + 0.02, y0, x + 3.48, y1)
-            budget.drops[(side.name, column)] = (CUT[VIA1] / head_cuts + CUT[VIA2] / cuts
-                                                 + SHEET[METAL2] * ((y0 + y1) / 2 - middle) / 3.46)
+            budget.add(net, node, budget.at(net, "track", x + 1.75),
+                       CUT[VIA1] / head_cuts + CUT[VIA2] / cuts + SHEET[METAL2] * ((y0 + y1) / 2 - middle) / 3.46)
 
     # dummies: metal1 bridges to the substrate ring
     for run, ring in ((range(0, 16), (RING_X[0] + 0.08, RING_X[1] - 0.08)), (range(31, 15, -1), (RING_X[2] + 0.08, RING_X[3] - 0.08))):
@@ -335,15 +357,24 @@ def draw_tracks(side, budget):
             continue
         y0, y1 = tracks[net]
         x0, x1 = column_x(min(columns)) + 0.02, column_x(max(columns)) + 3.48
+        # metal3 and metal4 side by side, tied by via3 along the row
+        budget.line(net, "track", SHEET[METAL3] / 2 / (y1 - y0))
         if net == "VDAC":
             x0 = VDAC_PIN_X
-            side.label(METAL3, "VDAC", VDAC_PIN_X + 1.0, (y0 + y1) / 2)
+            side.pin(METAL3, "VDAC", VDAC_PIN_X, y0, VDAC_PIN_X + 2.0, y1)
+            # the stub out to the port is metal3 alone
+            start = column_x(min(columns)) + 1.75
+            budget.add(net, "port", budget.at(net, "track", start),
+                       SHEET[METAL3] * (start - VDAC_PIN_X - 1.0) / (y1 - y0))
+        else:
+            # a name for Magic's netlist: the mid nets join resistors only, and
+            # LVS merges the units in series, so they get no name from the schematic
+            side.label(METAL3, net, (x0 + x1) / 2, (y0 + y1) / 2)
         side.rect(METAL3, x0, y0, x1, y1)
         # metal4 doubles the track over the row, but not where VDAC passes under the VREFL rail
         x0 = column_x(min(columns)) + 0.02
         side.rect(METAL4, x0, y0, x1, y1)
         side.vias(VIA3, x0, y0, x1, y1, space=0.5)
-        budget.tracks[net] = y1 - y0
 
 
 # ---------------------------------------------------------------- switch banks
@@ -381,6 +412,13 @@ def draw_bank(side, budget):
     ntap = d.pcell("ntap1", {"w": f"{right - left - 2.0:.3f}u", "l": "1u"}, "nw_ntap_bank")
     side.place(ntap, left + 1.0, base + B_NTAP[0])
     rect(METAL1, left + 1.0, B_VREFH[0], right - 1.0, B_VREFH[1])
+    # Magic takes the n-tap's diffusion as a conductor: through its contacts it
+    # joins the whole VREFH bus, and the budget does the same.
+    columns = collections.Counter(round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                                  for p in ntap.get_polygons(layer=CONT, datatype=0))
+    for x, cuts in sorted(columns.items()):
+        budget.add("VREFH", budget.at("VREFH", f"bus {side.name}", left + 1.0 + x), f"ntap {side.name}",
+                   DIFF_CUT / cuts)
     rect(NWELL, left + 0.2, B_NWELL[0], right - 0.2, B_NWELL[1])
     rect(THICKGATEOX, left - 0.5, B_PTAP[0] - 0.3, right + 0.5, B_TOP)
 
@@ -396,10 +434,15 @@ def draw_bank(side, budget):
         side.place(nmos, device, base + B_NMOS)
         for k in range(n_fingers + 1):
             x = device + k * NMOS_PITCH
+            stripe = budget.stripe(nmos, k * NMOS_PITCH, NMOS_FINGER_W)
             if k % 2 == 0:
                 rect(METAL1, x + 0.07, B_VREFL[1], x + 0.23, B_NMOS)
+                budget.add("VREFL", budget.at("VREFL", f"bus {side.name}", x + 0.15), f"XMN{bit}",
+                           SHEET[METAL1] * (B_NMOS - B_VREFL[1]) / 0.16 + stripe)
             else:
                 rect(METAL1, x + 0.07, B_NMOS + NMOS_FINGER_W, x + 0.23, B_DRAIN[0])
+                budget.add(net, budget.at(net, "strap metal1", x + 0.15), f"XMN{bit}",
+                           SHEET[METAL1] * (B_DRAIN[0] - B_NMOS - NMOS_FINGER_W) / 0.16 + stripe)
         strap = (B_NMOS - 0.9, B_NMOS - 0.5)
         for k in range(n_fingers):
             x = device + 0.34 + k * NMOS_PITCH
@@ -415,10 +458,15 @@ def draw_bank(side, budget):
             side.place(pmos, device, base + B_PMOS)
             for k in range(p_fingers + 1):
                 x = device + k * PMOS_PITCH
+                stripe = budget.stripe(pmos, k * PMOS_PITCH, PMOS_FINGER_W)
                 if k % 2 == 0:
                     rect(METAL1, x + 0.07, B_PMOS + PMOS_FINGER_W, x + 0.23, B_VREFH[0])
+                    budget.add("VREFH", budget.at("VREFH", f"bus {side.name}", x + 0.15), f"XMP{bit}",
+                               SHEET[METAL1] * (B_VREFH[0] - B_PMOS - PMOS_FINGER_W) / 0.16 + stripe)
                 else:
                     rect(METAL1, x + 0.07, B_DRAIN[1], x + 0.23, B_PMOS)
+                    budget.add(net, budget.at(net, "strap metal1", x + 0.15), f"XMP{bit}",
+                               SHEET[METAL1] * (B_PMOS - B_DRAIN[1]) / 0.16 + stripe)
             strap = (B_PSTRAP, B_PSTRAP + 0.4)
             for k in range(p_fingers):
                 x = device + 0.34 + k * PMOS_PITCH
@@ -428,20 +476,29 @@ def draw_bank(side, budget):
 
         # gate line out to the bank's edge
         rect(METAL2, xs + 0.3, B_NMOS - 0.9, xs + 0.7, gate_top)
-        side.label(METAL2, gate, xs + 0.5, base + gate_top - 0.3)
+        side.pin(METAL2, gate, xs + 0.3, base + gate_top - 0.6, xs + 0.7, base + gate_top)
         gates.append((xs + 0.3, xs + 0.7))
 
         # shared drain strap, metal1 under metal2
         rect(METAL1, span[0], B_DRAIN[0], span[1], B_DRAIN[1])
         rect(METAL2, span[0], B_DRAIN[0], span[1], B_DRAIN[1])
-        vias(VIA1, span[0], B_DRAIN[0], span[1], B_DRAIN[1])
-        budget.slots[bit] = (side.name, device, span[1])
+        cuts = vias(VIA1, span[0], B_DRAIN[0], span[1], B_DRAIN[1])
+        height = B_DRAIN[1] - B_DRAIN[0]
+        for metal in (METAL1, METAL2):
+            budget.line(net, f"strap metal{1 if metal == METAL1 else 2}", SHEET[metal] / height)
+        for x in d.cut_columns:
+            budget.add(net, budget.at(net, "strap metal1", x), budget.at(net, "strap metal2", x),
+                       CUT[VIA1] / (cuts / len(d.cut_columns)))
 
     # reference rails, tied to the buses clear of the drops and gate lines
-    for x0, x1, (y0, y1) in ((VREFL_SIDE[0], right, RAIL_VREFL), (left, VREFH_SIDE[1], RAIL_VREFH)):
+    for rail, x0, x1, (y0, y1), feed in (("VREFL", VREFL_SIDE[0], right, RAIL_VREFL, VREFL_SIDE),
+                                         ("VREFH", left, VREFH_SIDE[1], RAIL_VREFH, VREFH_SIDE)):
         rect(METAL4, x0, y0, x1, y1)
         rect(METAL5, x0, y0, x1, y1)
-        vias(VIA4, x0, y0, x1, y1, space=2.0, margin=0.1)
+        cuts = vias(VIA4, x0, y0, x1, y1, space=2.0, margin=0.1)
+        budget.rail(side.name, rail, y1 - y0, sum(feed) / 2, d.cut_columns, cuts / len(d.cut_columns))
+    for bus, name in ((B_VREFL, "VREFL"), (B_VREFH, "VREFH")):
+        budget.line(name, f"bus {side.name}", SHEET[METAL1] / (bus[1] - bus[0]))
     rail_stacks(side, base, B_VREFL, drop_columns(side.name), budget, "VREFL")
     rail_stacks(side, base, B_VREFH, gates, budget, "VREFH", start=left + 1.0, stop=right - 1.0)
     return base
@@ -468,110 +525,194 @@ def rail_stacks(side, base, bus, keep_out, budget, net, start=None, stop=None):
     width, x = 2.0, left + 0.5
     while x + width <= right - 0.5:
         if all(x + width + 0.4 <= a or x >= b + 0.4 for a, b in keep_out):
+            ohm = 0.0
             for via, metal in ((VIA1, METAL2), (VIA2, METAL3), (VIA3, None)):
-                side.vias(via, x, base + bus[0], x + width, base + bus[1])
+                ohm += CUT[via] / side.vias(via, x, base + bus[0], x + width, base + bus[1])
                 if metal:
                     side.rect(metal, x, base + bus[0], x + width, base + bus[1])
-            budget.stacks.setdefault((side.name, net), []).append(x + width / 2)
+            budget.add(net, budget.at(net, f"bus {side.name}", x + width / 2),
+                       budget.at(net, f"metal4 {side.name}", x + width / 2), ohm)
         x += 3.0
 
 
 # ---------------------------------------------------------------- ring and rails
 
-def draw_ring(d, bases):
+def draw_ring(d, bases, budget):
     top, bottom = bases["top"], bases["bottom"]
     height = top + bottom - 1.6
     for x0, x1 in ((RING_X[0], RING_X[1]), (RING_X[2], RING_X[3])):
         strip = d.pcell("ptap1", {"w": "1u", "l": f"{height:.3f}u"}, "nw_ptap_ring")
         d.place(strip, x0, -bottom + 0.8)
         d.rect(METAL1, x0 + 0.08, -bottom - B_PTAP[1] + 0.11, x1 - 0.08, top + B_PTAP[1] - 0.11)
-    d.label(METAL1, "VSS", RING_X[0] + 0.5, 0.0)
+    d.pin(METAL1, "VSS", RING_X[0] + 0.08, -1.0, RING_X[1] - 0.08, 1.0)
 
     # side rails joining the banks; their via4 stop short of the banks' own
-    for (x0, x1), (y0, y1) in ((VREFL_SIDE, RAIL_VREFL), (VREFH_SIDE, RAIL_VREFH)):
+    for rail, (x0, x1), (y0, y1) in (("VREFL", VREFL_SIDE, RAIL_VREFL), ("VREFH", VREFH_SIDE, RAIL_VREFH)):
         d.rect(METAL4, x0, -bottom - y1, x1, top + y1)
         d.rect(METAL5, x0, -bottom - y1, x1, top + y1)
-        d.vias(VIA4, x0, -bottom - y0 + 0.5, x1, top + y0 - 0.5, space=2.0, margin=0.1)
-    d.label(METAL4, "VREFL", (VREFL_SIDE[0] + VREFL_SIDE[1]) / 2, top + (RAIL_VREFL[0] + RAIL_VREFL[1]) / 2)
-    d.label(METAL4, "VREFH", (VREFH_SIDE[0] + VREFH_SIDE[1]) / 2, top + (RAIL_VREFH[0] + RAIL_VREFH[1]) / 2)
+        cuts = d.vias(VIA4, x0, -bottom - y0 + 0.5, x1, top + y0 - 0.5, space=2.0, margin=0.1)
+        budget.side_rail(rail, x1 - x0, (x0 + x1) / 2, d.cut_rows, cuts / len(d.cut_rows),
+                         top + (y0 + y1) / 2, -bottom - (y0 + y1) / 2)
+    # Each reference enters at the top end of its side rail, beside the top bank.
+    d.pin(METAL4, "VREFL", VREFL_SIDE[0], top + RAIL_VREFL[0], VREFL_SIDE[1], top + RAIL_VREFL[1])
+    d.pin(METAL4, "VREFH", VREFH_SIDE[0], top + RAIL_VREFH[0], VREFH_SIDE[1], top + RAIL_VREFH[1])
 
 
 # ---------------------------------------------------------------- wire budget
 
 class Budget:
-    """Wire and via resistance along each leg, series unit and rail, from the drawn
-    geometry at the kit's typical values. A tap's current is taken to enter a
-    track at its series unit, and a rail's at its port's label."""
+    """Each net's wire as a resistor network from the drawn shapes, at the kit's
+    typical sheet and cut values: heads, drops and vias as resistors, tracks,
+    straps, buses and rails as lines with a node wherever something joins them.
+    Each net is then reduced to its ends: the device terminals (a unit's head, a
+    switch's drain or source fingers taken together) and the port."""
 
     def __init__(self):
-        self.drops = {}   # (side, column): head via1, metal2 drop, and via2 or drain strap
-        self.tracks = {}  # net: width
-        self.slots = {}   # bit: (side, device left, drain right)
-        self.stacks = {}  # (side, rail): x of each via stack
-        self.bases = {}
+        self.resistors = {}  # net: [(node, node, ohm)]
+        self.lines = {}      # (net, line): [ohm per um, {x}]
+        self.stripes = {}    # (cell, x): ohm
 
-    def track(self, net, a, b):
-        return SHEET[METAL3] / 2 * abs(column_x(a) - column_x(b)) / self.tracks[net]
+    def add(self, net, a, b, ohm):
+        self.resistors.setdefault(net, []).append((a, b, ohm))
 
-    def leg(self, bit):
-        """(tap side, mid, switch side) of a leg, in Ohm."""
-        tap_side = "top" if bit in (8, 6, 4, 2, 0, "term") else "bottom"
-        mid_side = "bottom" if tap_side == "top" else "top"
-        tap = "VDAC" if bit == 8 else "tap0" if bit == "term" else f"tap{bit}"
-        index = 1 if tap_side == "top" else 0
-        a = [c for c, nets in COLUMNS.items() if nets[index] == tap and c not in SERIES.values()]
-        b = [c for c, nets in COLUMNS.items() if nets[index] == f"leg{bit}"]
-        a = [c for c in a if COLUMNS[c][1 - index] == COLUMNS[b[0]][1 - index]][0]
-        b, mid = b[0], COLUMNS[b[0]][1 - index]
-        series = [c for c, nets in COLUMNS.items() if nets[index] == tap and c in SERIES.values()]
-        entry = min(series, key=lambda c: abs(c - a))
-        return (self.track(tap, entry, a) + self.drops[(tap_side, a)],
-                self.drops[(mid_side, a)] + self.track(mid, a, b) + self.drops[(mid_side, b)],
-                self.drops[(tap_side, b)])
+    def line(self, net, name, ohm_per_um):
+        self.lines.setdefault((net, name), [None, set()])[0] = ohm_per_um
 
-    def series(self, k):
-        """Both drops of series unit k and the track run to the next unit down."""
-        column = SERIES[k]
-        found = self.drops[("top", column)] + self.drops[("bottom", column)]
-        if k > 0:
-            below = SERIES[k - 1]
-            shared = [side for side, index in (("top", 1), ("bottom", 0)) if COLUMNS[column][index] == COLUMNS[below][index]]
-            found += self.track(COLUMNS[column][1 if shared[0] == "top" else 0], column, below)
+    def at(self, net, name, x):
+        """The node of a line at x."""
+        x = round(x, 3)
+        self.lines.setdefault((net, name), [None, set()])[1].add(x)
+        return f"{name} {x:.3f}"
+
+    def stripe(self, cell, x, finger):
+        """A source or drain finger: its metal1 stripe over a row of diffusion
+        contacts, as a line with the contacts spread along it."""
+        if (cell.name, x) not in self.stripes:
+            cuts = sum(1 for polygon in cell.get_polygons(layer=CONT, datatype=0)
+                       if x <= polygon.bounding_box()[0][0] and polygon.bounding_box()[1][0] <= x + 0.3)
+            if cuts == 0:
+                raise ValueError(f"{cell.name}: no contact in the finger at {x}")
+            metal = SHEET[METAL1] / 0.16          # Ohm per um along the stripe
+            contact = cuts / (DIFF_CUT * finger)  # S per um into the diffusion
+            length = finger * math.sqrt(metal * contact)
+            self.stripes[(cell.name, x)] = math.sqrt(metal / contact) / math.tanh(length)
+        return self.stripes[(cell.name, x)]
+
+    def rail(self, side, rail, width, corner, columns, per_column):
+        """A bank's reference rail: metal4 and metal5 joined by via4 columns."""
+        for layer in (4, 5):
+            self.line(rail, f"metal{layer} {side}", SHEET[METAL4] / width)
+            self.at(rail, f"metal{layer} {side}", corner)
+        for x in columns:
+            self.add(rail, self.at(rail, f"metal4 {side}", x), self.at(rail, f"metal5 {side}", x), CUT[VIA4] / per_column)
+        if side == "top":
+            # the port's label, on metal4 over the corner with the side rail
+            self.add(rail, "port", self.at(rail, "metal4 top", corner), SHORT)
+
+    def side_rail(self, rail, width, corner, rows, per_row, top, bottom):
+        """The side rail joining the two banks' rails at their corners."""
+        for layer in (4, 5):
+            name = f"metal{layer} side"
+            self.line(rail, name, SHEET[METAL4] / width)
+            self.add(rail, self.at(rail, name, top), self.at(rail, f"metal{layer} top", corner), SHORT)
+            self.add(rail, self.at(rail, name, bottom), self.at(rail, f"metal{layer} bottom", corner), SHORT)
+        for y in rows:
+            self.add(rail, self.at(rail, "metal4 side", y), self.at(rail, "metal5 side", y), CUT[VIA4] / per_row)
+
+    def network(self, net):
+        """The net's resistors with its lines cut into segments."""
+        found = list(self.resistors.get(net, []))
+        for (owner, name), (ohm_per_um, xs) in self.lines.items():
+            if owner != net:
+                continue
+            if ohm_per_um is None:
+                raise ValueError(f"{net}: line {name} has nodes but no resistance")
+            xs = sorted(xs)
+            for a, b in zip(xs, xs[1:]):
+                found.append((f"{name} {a:.3f}", f"{name} {b:.3f}", ohm_per_um * (b - a)))
         return found
 
-    def rail(self, rail, bit):
-        """From the port's label to the source bus of a bit's switch."""
-        side, left, right = self.slots[bit]
-        width = (RAIL_VREFL[1] - RAIL_VREFL[0]) if rail == "VREFL" else (RAIL_VREFH[1] - RAIL_VREFH[0])
-        feed = sum(VREFL_SIDE) / 2 if rail == "VREFL" else sum(VREFH_SIDE) / 2
-        found = SHEET[METAL4] / 2 * abs((left + right) / 2 - feed) / width
-        if side == "bottom":
-            height = self.bases["top"] + self.bases["bottom"]
-            rail_side = VREFL_SIDE if rail == "VREFL" else VREFH_SIDE
-            found += SHEET[METAL4] / 2 * height / (rail_side[1] - rail_side[0])
-        near = [x for x in self.stacks[(side, rail)] if left - 2.0 <= x <= right + 2.0]
-        return found + 3 * CUT[VIA1] / 16 / max(len(near), 1)
+    def reduced(self, net):
+        """The net reduced to its ends: [(end, end, ohm)]."""
+        return reduce_network(self.network(net), is_end)
+
+    def nets(self):
+        return sorted({net for net in self.resistors} | {net for net, _ in self.lines})
 
     def write(self, path):
-        bits = [8, 7, 6, 5, 4, 3, 2, 1, 0, "term"]
         with open(path, "w") as out:
-            out.write("# Generated by layout/nw_ladder.py: wire and via resistance from the drawn geometry\n"
-                      "# at the kit's typical sheet and cut values, in Ohm. A leg's switch side ends on its\n"
-                      "# drain strap; a rail ends on the source bus, through the via stacks over the slot.\n"
-                      "# The units' own contact bars are in the rppd model.\n")
-            out.write(f"{'leg':>5} {'tap side':>9} {'mid':>7} {'switch':>7} {'total':>7}\n")
-            for bit in bits:
-                parts = self.leg(bit)
-                out.write(f"{bit:>5} {parts[0]:9.2f} {parts[1]:7.2f} {parts[2]:7.2f} {sum(parts):7.2f}\n")
-            out.write(f"{'series':>6} {'wire':>7}\n")
-            for k in range(7, -1, -1):
-                out.write(f"{k:>6} {self.series(k):7.2f}\n")
-            out.write(f"{'rail':>5} {'bit':>5} {'ohm':>7}\n")
-            for rail in ("VREFH", "VREFL"):
-                for bit in bits:
-                    if rail == "VREFH" and bit == "term":
-                        continue
-                    out.write(f"{rail:>5} {bit:>5} {self.rail(rail, bit):7.2f}\n")
+            out.write("# Generated by layout/nw_ladder.py: the wire of each net of the drawn ladder, from the\n"
+                      "# drawn shapes at the kit's typical sheet, cut and contact values, reduced to the\n"
+                      "# net's ends: a unit's head (its contact bar included, as in Magic's netlist, whose\n"
+                      "# units carry postsim=1), a switch's drain or source fingers together, and the port.\n"
+                      "# Each line is one resistor between two ends, in Ohm.\n")
+            out.write(f"{'net':<8} {'end':<10} {'end':<10} {'ohm':>10}\n")
+            for net in self.nets():
+                for a, b, ohm in self.reduced(net):
+                    out.write(f"{net:<8} {a:<10} {b:<10} {ohm:10.4f}\n")
+
+
+SHORT = 1e-6   # Ohm: a join with no resistance of its own
+
+
+def is_end(node):
+    return node == "port" or node.startswith("XR") or node.startswith("XM")
+
+
+def reduce_network(resistors, end):
+    """Kron reduction of a resistor network onto the nodes that end() accepts."""
+    nodes = sorted({n for a, b, _ in resistors for n in (a, b)})
+    ends = [n for n in nodes if end(n)]
+    inner = [n for n in nodes if not end(n)]
+    index = {n: i for i, n in enumerate(ends + inner)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in resistors:
+        i, j = index[a], index[b]
+        g[i, i] += 1 / ohm
+        g[j, j] += 1 / ohm
+        g[i, j] -= 1 / ohm
+        g[j, i] -= 1 / ohm
+    e = len(ends)
+    reduced = g[:e, :e] - g[:e, e:] @ np.linalg.solve(g[e:, e:], g[e:, :e]) if inner else g
+    found = []
+    for i in range(e):
+        for j in range(i + 1, e):
+            if -reduced[i, j] > 1e-6:
+                found.append((ends[i], ends[j], -1 / reduced[i, j]))
+    return found
+
+
+def two_point(resistors, a, b):
+    """Resistance between two nodes of a network."""
+    nodes = sorted({n for x, y, _ in resistors for n in (x, y)})
+    index = {n: i for i, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for x, y, ohm in resistors:
+        i, j = index[x], index[y]
+        g[i, i] += 1 / ohm
+        g[j, j] += 1 / ohm
+        g[i, j] -= 1 / ohm
+        g[j, i] -= 1 / ohm
+    keep = [i for i in range(len(nodes)) if i != index[b]]
+    rhs = np.zeros(len(keep))
+    rhs[keep.index(index[a])] = 1.0
+    return np.linalg.solve(g[np.ix_(keep, keep)], rhs)[keep.index(index[a])]
+
+
+def unit_name(column):
+    """The schematic's name of the unit in a column."""
+    for k, found in SERIES.items():
+        if found == column:
+            return f"XRseries{k}"
+    nets = set(COLUMNS[column])
+    mid = [net for net in nets if net.startswith("mid")][0][3:]
+    half = "b" if any(net.startswith("leg") for net in nets) else "a"
+    return f"XRterm{half}" if mid == "term" else f"XRleg{mid}{half}"
+
+
+def bar_cuts(length):
+    """The cuts that Magic counts in a contact bar of this length."""
+    return int((length + BAR_SPACE) / (BAR_CUT + BAR_SPACE) + 1e-9)
 
 
 # ---------------------------------------------------------------- main
@@ -589,8 +730,7 @@ def main():
         draw_heads(side, budget)
         draw_tracks(side, budget)
         bases[name] = draw_bank(side, budget)
-    draw_ring(d, bases)
-    budget.bases = bases
+    draw_ring(d, bases, budget)
 
     d.library.write_gds(out)
     budget.write(wires)
