@@ -49,42 +49,39 @@ class Wiring(unittest.TestCase):
         self.status, self.output, self.netlist = build()
         self.assertEqual(self.status, 0, self.output)
 
-    def test_leg_gets_its_three_stretches(self):
-        # leg 7 is the second row of the case: 1.1, 2.1 and 3.1 Ohm
-        self.assertEqual(device(self.netlist, "XRleg7a")[1:3], ["top_7", "mid7_a"])
-        self.assertEqual(device(self.netlist, "XRleg7b")[1:3], ["mid7_b", "bottom_7"])
-        self.assertAlmostEqual(resistor(self.netlist, "tap7", "top_7"), 1.1)
-        self.assertAlmostEqual(resistor(self.netlist, "mid7_a", "mid7_b"), 2.1)
-        self.assertAlmostEqual(resistor(self.netlist, "bottom_7", "leg7"), 3.1)
+    def test_units_end_on_their_nets(self):
+        self.assertEqual(device(self.netlist, "XRleg7a")[1:3], ["tap7__XRleg7a", "mid7__XRleg7a"])
+        self.assertEqual(device(self.netlist, "XRleg7b")[1:3], ["mid7__XRleg7b", "leg7__XRleg7b"])
+        self.assertEqual(device(self.netlist, "XRseries7")[1:3], ["VDAC__XRseries7", "tap7__XRseries7"])
 
-    def test_msb_and_terminator_ends(self):
-        self.assertAlmostEqual(resistor(self.netlist, "VDAC", "top_8"), 1.0)
-        self.assertAlmostEqual(resistor(self.netlist, "tap0", "top_term"), 1.9)
-        self.assertAlmostEqual(resistor(self.netlist, "bottom_term", "legterm"), 3.9)
+    def test_units_carry_postsim(self):
+        # their contact bars are in the wire, as in Magic's netlist
+        for name in ("XRleg8a", "XRseries0", "XRdummy1"):
+            self.assertIn("postsim=1", device(self.netlist, name))
 
-    def test_series_units_in_order(self):
-        self.assertEqual(device(self.netlist, "XRseries7")[1:3], ["VDAC", "series_7"])
-        self.assertAlmostEqual(resistor(self.netlist, "series_7", "tap7"), 4.7)
-        self.assertAlmostEqual(resistor(self.netlist, "series_0", "tap0"), 4.0)
+    def test_budget_resistors_between_ends(self):
+        self.assertAlmostEqual(resistor(self.netlist, "VDAC__XRleg8a", "VDAC__XRseries7"), 0.1)
+        self.assertAlmostEqual(resistor(self.netlist, "VDAC__XRseries7", "VDAC"), 0.2)
+        self.assertAlmostEqual(resistor(self.netlist, "mid6__XRleg6a", "mid6__XRleg6b"), 4.7)
+        self.assertAlmostEqual(resistor(self.netlist, "leg6__XMP6", "leg6__XRleg6b"), 3.5)
 
-    def test_rails_reach_each_switch(self):
+    def test_switches_on_their_rails(self):
         pmos = device(self.netlist, "XMP3")
-        self.assertEqual(pmos[3:5], ["vrefh_3", "vrefh_3"])
-        self.assertAlmostEqual(resistor(self.netlist, "VREFH", "vrefh_3"), 5.5)
-        self.assertEqual(device(self.netlist, "XMN3")[3], "vrefl_3")
-        self.assertAlmostEqual(resistor(self.netlist, "VREFL", "vrefl_3"), 6.5)
-        self.assertAlmostEqual(resistor(self.netlist, "VREFL", "vrefl_term"), 6.9)
+        self.assertEqual(pmos[1], "leg3__XMP3")
+        self.assertEqual(pmos[3:5], ["VREFH__XMP3", "VREFH__XMP3"])
+        nmos = device(self.netlist, "XMNterm")
+        self.assertEqual([nmos[1], nmos[3], nmos[4]], ["legterm__XMNterm", "VREFL__XMNterm", "VSS"])
+        self.assertAlmostEqual(resistor(self.netlist, "VREFL__XMNterm", "VREFL"), 2.1)
 
-    def test_every_stretch_once(self):
-        # ten legs of three, eight series units, nine VREFH and ten VREFL feeds
+    def test_every_resistor_once(self):
         count = sum(1 for line in self.netlist.splitlines() if line.startswith("Rw"))
-        self.assertEqual(count, 30 + 8 + 9 + 10)
+        self.assertEqual(count, 66)
 
     def test_capacitance_by_net(self):
         caps = {tuple(sorted(f[1:3])): float(f[3]) for f in
                 (line.split() for line in self.netlist.splitlines()) if f and f[0].startswith("Cw")}
-        # two pieces of VREFH to VSS add up; a body counts as ground; a capacitor
-        # inside tap3 drops out
+        # two pieces of VREFH to VSS add up on the port; a body counts as ground;
+        # a capacitor inside tap3 drops out
         self.assertAlmostEqual(caps[("VREFH", "VSS")], 5e-15)
         self.assertAlmostEqual(caps[("0", "VSS")], 1e-13)
         self.assertAlmostEqual(caps[("BB0", "BB2")], 1e-16)
@@ -99,8 +96,8 @@ class Wiring(unittest.TestCase):
 
 class OneUnitLeg(unittest.TestCase):
 
-    def test_wires_at_both_ends(self):
-        # leg 7 rewritten as one unit from tap7 to leg7
+    def test_mid_wire_at_the_far_end(self):
+        # leg 7 rewritten as one unit from tap7 to leg7, its second unit shorted
         text = SCHEMATIC.read_text()
         text, count = re.subn(r"^XRleg7a\s+tap7\s+mid7(.*)\n^XRleg7b .*\n", r"XRleg7a tap7 leg7\1\n", text, flags=re.M)
         self.assertEqual(count, 1)
@@ -108,10 +105,10 @@ class OneUnitLeg(unittest.TestCase):
         schematic.write_text(text)
         status, output, netlist = build(schematic=schematic)
         self.assertEqual(status, 0, output)
-        self.assertEqual(device(netlist, "XRleg7a")[1:3], ["top_7", "bottom_7"])
-        self.assertAlmostEqual(resistor(netlist, "tap7", "top_7"), 1.1)
-        self.assertAlmostEqual(resistor(netlist, "bottom_7", "leg7"), 2.1 + 3.1)
-        self.assertNotIn("XRleg7b", netlist)
+        self.assertEqual(device(netlist, "XRleg7a")[1:3], ["tap7__XRleg7a", "mid7__XRleg7a"])
+        # the mid net's far end is the switch side's unit end
+        self.assertAlmostEqual(resistor(netlist, "mid7__XRleg7a", "leg7__XRleg7b"), 4.8)
+        self.assertFalse(any(line.startswith("XRleg7b ") for line in netlist.splitlines()))
 
 
 class BadInput(unittest.TestCase):
@@ -124,7 +121,29 @@ class BadInput(unittest.TestCase):
     def test_missing_rail_fails(self):
         status, output, _ = build(wires="ladder_wires_no_rail.txt")
         self.assertEqual(status, 1)
-        self.assertIn("VREFL 3", output)
+        self.assertIn("VREFL", output)
+
+    def test_end_missing_from_budget_fails(self):
+        text = (CASES / "ladder_wires_good.txt").read_text()
+        text = re.sub(r"^leg6 +XMP6 +XRleg6b .*\n", "", text, flags=re.M)
+        path = Path(tempfile.mkdtemp()) / "wires.txt"
+        path.write_text(text)
+        status, output, _ = build(wires=str(path))
+        self.assertEqual(status, 1)
+        self.assertIn("no end XRleg6b on net leg6", output)
+
+    def test_end_missing_from_schematic_fails(self):
+        path = Path(tempfile.mkdtemp()) / "wires.txt"
+        path.write_text((CASES / "ladder_wires_good.txt").read_text() + "tap7     XRleg9a    XRleg7a        1.0\n")
+        status, output, _ = build(wires=str(path))
+        self.assertEqual(status, 1)
+        self.assertIn("XRleg9a on tap7", output)
+
+    def test_unnamed_net_fails(self):
+        status, output, _ = build(magic="ladder_magic_unnamed.spice")
+        self.assertEqual(status, 1)
+        self.assertIn("net_35_n135_43", output)
+        self.assertNotIn("net_30_n135,", output)
 
     def test_magic_without_capacitors_fails(self):
         status, output, _ = build(magic="ladder_magic_no_caps.spice")
@@ -135,3 +154,7 @@ class BadInput(unittest.TestCase):
         status, output, _ = build(magic="no_such_file.spice")
         self.assertEqual(status, 1)
         self.assertIn("error:", output)
+
+
+if __name__ == "__main__":
+    unittest.main()
