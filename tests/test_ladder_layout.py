@@ -1,5 +1,5 @@
 # =============================================================================
-# test_ladder_layout.py: placement rules of the ladder layout
+# test_ladder_layout.py: ladder placement and wire budget against Magic
 # =============================================================================
 
 import collections
@@ -7,8 +7,6 @@ import itertools
 import sys
 import unittest
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
