@@ -11,9 +11,9 @@ CONFIGS := signoff/newsweep.toml signoff/ladder.toml signoff/hold.toml signoff/h
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
-.PHONY: all venv cosim seq-bench layout layout-ladder layout-hold layout-drv compact layout-plot flow gmid gmid-check unit system model triangle plots signoff crossings test clean
+.PHONY: all venv cosim seq-bench layout layout-ladder layout-hold layout-drv compact pex pex-hold pex-drv layout-plot flow gmid gmid-check unit system model triangle plots signoff crossings test clean
 
-all: venv cosim layout compact
+all: venv cosim layout compact pex
 
 # ---------------------------------------------------------------- tools
 
@@ -73,6 +73,19 @@ compact: layout-ladder
 	  build/extracted/nw_ladder.spice $(LAYOUT)/nw_ladder_compact_check.spice nw_ladder_compact
 	sed -E 's/^(\.subckt|\.ends)([[:space:]]+)nw_ladder\b/\1\2nw_ladder_schematic/' spice/nw_ladder.spice \
 	  > $(LAYOUT)/nw_ladder_schematic_check.spice
+
+# The whole-circuit benches of newsweep take Magic's netlists of the hold
+# channel and the hold driver with the resistor bodies on VSS (see
+# layout/body_caps.py); hold.toml and hold_drv.toml judge Magic's own.
+pex: pex-hold pex-drv
+
+pex-hold: layout-hold
+	signoff extract signoff/hold.toml nw_hold
+	$(PY) layout/body_caps.py build/extracted/nw_hold.spice $(LAYOUT)/nw_hold_pex.spice
+
+pex-drv: layout-drv
+	signoff extract signoff/hold_drv.toml nw_hold_drv
+	$(PY) layout/body_caps.py build/extracted/nw_hold_drv.spice $(LAYOUT)/nw_hold_drv_pex.spice
 
 # The datasheet's pictures of the layouts.
 layout-plot: layout

@@ -417,7 +417,9 @@ class Channel:
 
 def main():
     out = sys.argv[1]
-    build = os.path.join(os.path.dirname(os.path.abspath(out)), "pcells")
+    # each block its own device folder, so that two blocks drawn at once
+    # never remove or read each other's device files
+    build = os.path.join(os.path.dirname(os.path.abspath(out)), "pcells_" + os.path.splitext(os.path.basename(out))[0])
     os.makedirs(build, exist_ok=True)
     d = Drawing(build)
     top = Canvas(d.top)

@@ -719,7 +719,9 @@ def bar_cuts(length):
 
 def main():
     out, wires = sys.argv[1], sys.argv[2]
-    build = os.path.join(os.path.dirname(os.path.abspath(out)), "pcells")
+    # each block its own device folder, so that two blocks drawn at once
+    # never remove or read each other's device files
+    build = os.path.join(os.path.dirname(os.path.abspath(out)), "pcells_" + os.path.splitext(os.path.basename(out))[0])
     os.makedirs(build, exist_ok=True)
     d, budget = Drawing(build), Budget()
 
