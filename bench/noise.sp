@@ -37,6 +37,15 @@ XF vdda vddd 0 refh refl d8 d7 d6 d5 d4 d3 d2 d1 d0 dsa dsb we_a we_b dac_out
 .nodeset v(dac_out)={level} v(we_a)={level} v(we_b)={level} v(xf.xdut.vdac)={level}
 + v(xf.xdut.hold_a)={level} v(xf.xdut.hold_b)={level}
 
+* B holds the code's level in operation, refreshed every frame. With B's switch
+* open HOLD_B has no DC path of its own, and the operating point would leave
+* it where its leakage goes (4.5 mV at tt, code 0, on the drawn blocks), far
+* from any level it holds. A noiseless 1 GOhm to the level stands for the
+* refresh: 20 ms with the hold capacitor, and 0.05 % of HOLD_B's tiny
+* difference from DAC_OUT while the switch is closed.
+Rbrest xf.xdut.hold_b brest 1g noisy=0
+Vbrest brest 0 {level}
+
 * electrode models
 Rela we_a ela 1k
 Cela ela  0   2n
@@ -79,16 +88,21 @@ wrdata noise_density.txt onoise_spectrum
 * Sampled operation, an estimate
 * ------------------------------------------------------------------------------
 
-* With B's switch open HOLD_B has no DC path, and the operating point fails
-* without the 1 TOhm shunts on every node; HOLD_B then rests where its
-* leakage leaves it. The noise above the Nyquist frequency is spread evenly
+* With B's switch open HOLD_B rests at the level through Rbrest; the 1 TOhm
+* shunts on every node keep the other open nodes defined. The noise above the Nyquist frequency is spread evenly
 * over 0 Hz to 1024 Hz, and the share in 0.1 Hz to 10 Hz is added in power
 * to the band at WE_A.
-alter vsb dc=0
+* The shunts alone move WE_A by about 100 uV on the drawn hold driver (tt,
+* code 0), so the level that the open switch is judged against is taken with
+* the shunts in and B's switch still closed.
 option rshunt=1e12
 op
+let level_shunted = v(we_a)
+set level_shunted = "$&level_shunted"
+alter vsb dc=0
+op
 print v(we_a) v(xf.xdut.hold_b)
-let level_moved_uv = abs(v(we_a) - $level_track)*1e6
+let level_moved_uv = abs(v(we_a) - $level_shunted)*1e6
 echo "level_moved_uv = $&level_moved_uv"
 if level_moved_uv > 100
   echo "Error: WE_A moved by $&level_moved_uv uV when B's switch opened, so the operating point is unsound"

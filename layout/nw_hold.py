@@ -106,13 +106,16 @@ class Drawing:
 
     def pcell(self, name, parameters, cell_name):
         """A kit PCell, drawn afresh by KLayout into the build folder, one at a time."""
+        # The kit's PCell library writes its preprocessed modules under a fixed
+        # name in the temporary folder and removes them, so KLayout runs at once
+        # in two projects' copies raced there: each call gets this block's folder.
         if cell_name not in self.cells:
             path = os.path.join(self.build, cell_name + ".gds")
             if os.path.exists(path):
                 os.remove(path)
             subprocess.run([KLAYOUT, "-zz", "-r", os.path.join(HERE, "pcell.py"), "-rd", f"name={name}",
                             "-rd", f"parameters={json.dumps(parameters)}", "-rd", f"cell={cell_name}", "-rd", f"out={path}"],
-                           check=True)
+                           check=True, env=dict(os.environ, TMPDIR=self.build))
             cell = [c for c in gdstk.read_gds(path).cells if c.name == cell_name][0]
             self.library.add(cell)
             self.cells[cell_name] = cell
