@@ -7,9 +7,9 @@ through it. The twelve findings R1 to R12 were folded into the plan. R13 to R15
 come from a second review of the plan, and R16 to R20 from a review of the
 first circuit, its sign-off run and its runs at crossed corners. R21 to R38
 come from a review of the first complete release and of the plan for the
-next; the lines below answer R21 to R24, R33, R34, R36 and R38 (R21 and R36
-still open), and the rest
-go with the drawn hold channel and the second profile. No limit was
+next; the lines below answer R21 to R26, R32 to R34 and R36 to R38 (R21 and
+R36 still open), and the rest (R27 to R31 and R35) go with the second
+profile. No limit was
 eased. Each line names the test or run that shows the fix and what it shows
 today. Unless a line says otherwise, figures are from the sign-off run
 (`make test` on a clean clone) with the drawn ladder's compact wired netlist
@@ -263,6 +263,45 @@ estimates.
      - we_short, WE_A shorted to VSS and to VDDA through 100 Ohm for 1 ms
        at codes 0 and 511: at most 1.15 mA (tt), 0.97 (slow), 1.41 (fast)
        against the stated 1.6 mA; recovery to 0.5 LSB at most 331 us.
+   * - R25
+     - Linearity in sampled operation was not measured: dac_dc runs with
+       both switches closed.
+     - Medium
+     - bench pedestal: 32 codes from 0 to 511, each sampled by a strobe
+       through a kit buffer and the level shifter, from its own operating
+       point; the pedestal is the held level 20 us after the strobe less
+       the tracked level; a project row holds its change with code to at
+       most 0.1 LSB, on the drawn hold channel.
+     - pedestal, extracted channel and driver: 0.069 LSB (tt), 0.059
+       (slow), 0.081 (fast). The pedestal is almost a straight line in
+       the code (a gain term); what is left about the line through its
+       ends is at most 0.0037 LSB.
+   * - R26
+     - The compact ladder netlist's row could not fail: a netlist without
+       wires met it.
+     - Medium
+     - The wire budget is built from the drawn shapes (every cut counted,
+       via4, diffusion contacts at 17 Ohm, contact bars, shared rails) and
+       reduced to each net's ends; every track is labelled and the mapping
+       stops on an unnamed net; compact_inl judges the compact's error as a
+       share of Magic's difference from the schematic (at most 0.3),
+       compact_err keeps the 0.025 LSB bound; planted fault
+       compact_no_wires.
+     - ladder configuration: compact_inl 0.106 at every corner,
+       compact_err at most 0.0013 LSB, compact_no_wires caught at about
+       1.0; all 165 budget stretches within 0.1 Ohm of Magic's two-point
+       resistance (unit test). Note "Compact ladder netlist: the wire
+       budget missed what Magic charges".
+   * - R32
+     - Ladder ports had no pin shapes, and the reference entry points were
+       not stated.
+     - Low
+     - A pin shape under every label of the ladder, the hold channel and
+       the hold driver; the datasheet's section 5.3 states where VREFH and
+       VREFL enter and what feeding a rail's other end costs.
+     - DRC and LVS of the three configurations; about 1 Ohm on each switch
+       and 0.011 to about 0.025 LSB of wire INL for a rail fed at its other
+       end (linear DC model of the ladder on Magic's netlist).
    * - R33
      - A full-scale step turned back by a fifth of the step (start-up, tt,
        30 nF: 18.2 %).
@@ -293,6 +332,17 @@ estimates.
        VDDD at which a shifter follows its input, at tt, slow and fast and
        over 20 mismatch samples at tt, but it is not in this release.
      - signoff/pending (vddd_missing); note "Logic-supply detector left out".
+   * - R37
+     - cc_before_riso patched only the schematic, so against a drawn driver
+       LVS would catch it and hold_pm would run the unpatched layout.
+     - Medium
+     - The patch moves Cc in the schematic and in layout/nw_hold_drv.py
+       alike; LVS matches and hold_pm fails. It runs in the hold_drv
+       configuration (Magic's netlist) and in newsweep (the netlist of make
+       pex-drv).
+     - hold_drv: cc_before_riso caught by hold_pm (36.3 degrees at fast,
+       30 nF, 0.4 V, against 61.8 degrees unpatched). The README lists the
+       check that catches each fault.
    * - R38
      - Re-centring the ladder's switch balance cannot meet a 0.2 LSB share
        at the hot low-supply corners.

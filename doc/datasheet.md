@@ -91,7 +91,9 @@ A cross-coupled hv PMOS latch with hv NMOS pull-downs driven from VDDD, followed
 
 The ladder is drawn by layout/nw_ladder.py, shown in section 7. The 32 units stand in one row. Each leg's two units sit at mirrored places about the row's centre, so that a linear gradient cancels in every leg, and the eight series units fill the middle with the four long ones placed symmetrically. Two dummies at each end have both terminals on the substrate ring (VSS). The switch pairs of bits 8, 6, 4, 2, 0 and the terminator lie in a bank above the row and those of bits 7, 5, 3 and 1 in a bank below it, each over the unit that it switches, with every PMOS n-well on VREFH. The reference rails are metal4 under metal5, 7 um (VREFL) and 14 um (VREFH) wide along each bank and 16 um wide up the sides. The cell is 206.5 um by 408.4 um, 84,338 um^2 (the sign-off figure nw_ladder.area_um2).
 
-The layout script also adds up the wire and via resistance of the drawn geometry at the kit's typical sheet and cut values. Each leg carries 6.1 Ohm (MSB) to 8.2 Ohm (terminator), against 2.8 Ohm to 3.4 Ohm for each series unit, and each switch's source lies 0.3 Ohm to 3.6 Ohm from its reference pin.
+The layout script also builds a wire budget from the drawn shapes at the kit's typical sheet, cut and contact values: each net's metal, every via cut counted as drawn (via4 included), each unit's contact bar and each switch finger's diffusion contacts (17 Ohm a contact, as Magic charges them), reduced to one resistor between each pair of the net's ends (build/layout/nw_ladder_wires.txt). A unit test compares every one of its 165 stretches with the two-point resistance solved on Magic's netlist with resistance, and all lie within 0.1 Ohm (limit 0.5 Ohm). Magic takes diffusion as a conductor, so the n-tap under the VREFH bus joins that bus through its contacts; the budget does the same, to follow Magic, although the n-tap's own path is some 10 kOhm and carries nothing in silicon.
+
+Every port of the ladder has a pin shape under its label (review finding R32). VREFL enters on a metal4 pin at the top end of the left side rail and VREFH on a metal4 pin at the top end of the right side rail, both beside the top switch bank. From those pins the wire to each switch's sources is 0.93 Ohm (bit 8) to 4.07 Ohm (bit 1) for VREFL and 0.40 Ohm (bit 8) to 2.80 Ohm (bit 3) for VREFH (wire budget). A reference fed at the bottom end of its side rail instead adds about 1 Ohm (1.01 Ohm VREFL, 1.09 Ohm VREFH) to each switch of the top bank (bits 8, 6, 4, 2, 0 and the terminator) and takes as much from each of the bottom bank (bits 7, 5, 3, 1), which moves the INL due to wires from 0.011 LSB to about 0.025 LSB. That last figure is an estimate from a linear DC model of the ladder with fixed switch resistances, not an ngspice run; on Magic's netlist that model agrees with ladder_dc within 1 %.
 
 The table below gives the ladder's endpoint INL and DNL from ladder_dc in LSB, on the schematic and on the netlist that Magic extracts from the layout with wire resistance and capacitance (2,077 wire resistors, 1,245 capacitors, 142 transistor fingers and 32 units on 587 nodes). The extracted figures are those of the ladder configuration's sign-off run, the schematic ones of `signoff sim --schematic` at each corner.
 
@@ -100,7 +102,7 @@ The table below gives the ladder's endpoint INL and DNL from ladder_dc in LSB, o
 | schematic | 0.027 | 0.008 | 0.048 | 0.046 | 0.096 | 0.058 |
 | extracted | 0.038 | 0.011 | 0.049 | 0.047 | 0.102 | 0.058 |
 
-Magic's netlist makes every Newton iteration of the whole-circuit benches about fifteen times slower than the schematic. Those benches therefore take a compact wired netlist of the ladder, built by `make compact` (layout/ladder_compact.py): the schematic's devices, one resistor for each stretch of the wire budget above (57 in all) and Magic's capacitance summed net by net. ladder_dc runs it beside Magic's netlist, and its INL follows Magic's within 0.009 LSB at every corner (row compact_inl of the ladder configuration, at most 0.025 LSB).
+Magic's netlist makes every Newton iteration of the whole-circuit benches about fifteen times slower than the schematic. Those benches therefore take a compact wired netlist of the ladder, built by `make compact` (layout/ladder_compact.py): the schematic's devices, one resistor for each stretch of the wire budget above and Magic's capacitance summed net by net; the mapping stops on any wired net that Magic leaves unnamed, and every track carries a label so that Magic names it. ladder_dc runs the compact, Magic's netlist and a renamed copy of the schematic in one run. Because the wires move the INL by only about 0.011 LSB, the row compact_inl judges the compact's INL error against Magic's as a share of Magic's own difference from the schematic, at most 0.3 (review finding R26), and the row compact_err keeps the earlier bound of 0.025 LSB on the error itself. A compact without wires scores about 1.0 and fails (the planted fault compact_no_wires).
 
 The switch resistance matters most at low VDDA and high temperature, where the NMOS switches have the least gate drive. At ff and at ss with VDDA = 3.0 V and 85 C the ladder's INL is 0.28 LSB and 0.26 LSB, against 0.10 LSB at the fast corner (make crossings, section 6.4).
 
@@ -110,11 +112,28 @@ A two-stage Miller amplifier used as a unity-gain follower: a PMOS input pair of
 
 ### 5.5 Hold channel (nw_hold)
 
-A 500 kOhm rppd ahead of the switch, which with the hold capacitor puts a pole near 16 kHz (10 us at tt, about twelve time constants in the 122 us track window) and limits what each sample folds into the band (section 6.3). A transmission gate with a half-size dummy switch on the hold side, driven by the opposite phase, and a 20 pF cap_cmim hold capacitor of eight units. The PMOS of the switch is 0.6 um wide, because gate-induced drain leakage of the PMOS in hold is the largest leakage at 85 C.
+A 500 kOhm rppd ahead of the switch (thirteen straight units of 74 um in series, 496 kOhm at tt), which with the hold capacitor puts a pole near 16 kHz (10 us at tt, about twelve time constants in the 122 us track window) and limits what each sample folds into the band (section 6.3). A transmission gate with a half-size dummy switch on the hold side, driven by the opposite phase, and a 20 pF cap_cmim hold capacitor of eight units. The PMOS of the switch is 0.6 um wide, because gate-induced drain leakage of the PMOS in hold is the largest leakage at 85 C.
+
+The channel is drawn by layout/nw_hold.py (section 7) in 327.1 um by 190.0 um, 62,149 um^2 (nw_hold.area_um2 of the hold configuration). The switch and its half-size dummy stand side by side with the same orientation inside a substrate ring, NMOS below and PMOS above, joined by one short metal1 strap on HOLD; the diffusion on HOLD is the least that holds a contact row. S and SB leave to the left, HOLD to the right between two VSS guard lines. The 20 pF are eight 2.5 pF cap_cmim units in the middle of a six-by-four array whose sixteen outer units are dummies with both plates on VSS; HOLD is every live unit's top plate. Each of the six ports has a pin shape under its label. The extracted HOLD carries 124 fF of wiring to VSS and couples 0.08 fF to S and 0.07 fF to SB.
+
+The table below gives the droop of the channel alone over a 1 ms hold at 85 C, its input moved to the far end of the range after the switch opens and the hold driver's input as its load (bench hold_droop of the hold configuration, in LSB), on Magic's netlist in the sign-off run and on the schematic (`signoff sim --schematic`).
+
+| Level | Netlist | tt | slow | fast |
+|---|---|---|---|---|
+| 0.4 V | extracted | 0.0089 | 0.0053 | 0.0375 |
+| 0.4 V | schematic | 0.0130 | 0.0056 | 0.1024 |
+| 1.4 V | extracted | 0.0041 | 0.0026 | 0.0082 |
+| 1.4 V | schematic | 0.0072 | 0.0046 | 0.0179 |
+
+The extracted figure at fast is the lower one because Magic gives the dummy NMOS, whose two diffusions are both on HOLD, a junction of 3.4 um^2 and 32.9 um of perimeter on its other terminal (about the area of HOLD's metal1, against 0.68 um^2 of drawn diffusion), whose leakage pulls down against the PMOS's GIDL; the schematic's figure is the one to design against.
 
 ### 5.6 Hold driver (nw_hold_drv)
 
 The same two-stage Miller topology as the main driver, sized for 500 pF to 30 nF of line and the electrode model: an input pair degenerated by 1 MOhm per side (gm1 about 0.6 uS), a class-AB output stage whose NMOS common-source device has a PMOS partner set by two translinear loops with an output current limit, a 1.3 kOhm isolation resistor, and a 13 pF Cc returning from the output beyond it through a 520 kOhm zero resistor. The loop's unity-gain frequency is 7.7 kHz to 8.7 kHz at tt. It draws about 47 uA at tt. The zero resistor is an addition to the plain Cc return: at 62 to 67 degrees of margin a 16-LSB step overshot by about 5 %, past the settling band. A 1/100 sense copy of each output device carries a share of the output current against a 1 uA reference taken from the driver's bias, and the excess pulls the output device's gate back, so the limit follows the bias current. It holds the output current of a full-scale step near 1 mA, which keeps the output slewing at about 31 mV/us into 32 nF, slow enough that the first stage does not wind up through Cc; a clamp (XAW) holds stage1 at the end of a fall. Without the limit a full-scale step turned back by a fifth of the step before settling. The isolation resistor is rated 2.4 mA (SG13G2 Process Specification, section 2.8, Rppd maximum current density, 1.2 mA per um of width), above the limit. The unity-gain frequency sets the start-up time, because the driver settles its first full-scale step almost linearly, and it sets how far the driver is from its final level when the hold switch opens, which moves the held level through the input pair's gate capacitance.
+
+The first stage is balanced: XM2's half of the tail and the class-AB pair's feed from XMS (1/12 of the tail, XMS1 to XMS4 at 5.22 um) add up to the 7/6 of the diode side's current that the 6:7 mirror takes, so the systematic offset without mismatch is 68 uV and 0.2 uV at 0.4 V and 1.4 V at tt, -7 uV and -104 uV at slow and 198 uV and 133 uV at fast (the model bench's block runs on the schematic; before the balance it was 2.2 mV to 3.2 mV). One percent of XMS's current moves the offset by about 0.57 mV.
+
+The driver is drawn by layout/nw_hold_drv.py (section 7) in 655 um by 414 um, 271,350 um^2 (nw_hold_drv.area_um2 of the hold_drv configuration). Its devices stand in rows with a routing channel below and above each; terminals drop on metal2 to metal3 tracks, which join metal4 trunks between two stacks of rows. The input pair is drawn ABBA, each device in two halves, with dummies at both ends, and its degeneration resistors (ten 195 um units each) ABBA between dummies; the mirror load and its degeneration resistors alternate 4-3-4 with dummies. The translinear devices and the floating pair stand side by side. The isolation resistor, the zero resistor (ten 100 um units) and Cc, drawn as two 6.5 pF cap_cmim because the kit allows 5,625 um^2 a device, sit beside the output rows, and Cc's top plate is reached from the OUT trunk beyond the isolation resistor. Nets that carry the output current have 2 um drops and straps and 3 um tracks and trunks, for the 1.6 mA that the limit allows. Substrate and well ties run below and above every group. Each port has a pin shape under its label.
 
 ### 5.7 Sequencer (nw_seq)
 
