@@ -10,11 +10,13 @@ come from a review of the first complete release and of the plan for the
 next; the lines below answer R21 to R26, R32 to R34 and R36 to R38 (R21 and
 R36 still open), and the rest (R27 to R31 and R35) go with the second
 profile. No limit was
-eased. Each line names the test or run that shows the fix and what it shows
-today. Unless a line says otherwise, figures are from the sign-off run
-(`make test` on a clean clone) with the drawn ladder's compact wired netlist
-and the other blocks' schematic netlists, with junction areas and wire
-estimates.
+eased. Each line names the test or run that shows the fix. Unless a line says
+otherwise, figures up to R24 and those of R33, R34, R36 and R38 are from the
+previous release's sign-off run (`make test` on a clean clone), with the drawn
+ladder's compact wired netlist and the other blocks' schematic netlists; those
+of R25, R26, R32 and R37 are from this release's runs, with the hold channels
+and hold drivers extracted from their layouts. The README and the datasheet
+give every row's present figure.
 
 .. list-table::
    :header-rows: 1

@@ -12,48 +12,65 @@ The datasheet is doc/datasheet.md, the design review table doc/design_review.rst
 
 ## Results
 
-The figures below are those of the sign-off run (`make test` in .ci/run on a clean clone), by the bench named, at the typical corner (tt, 3.3 V, 27 C), the slow corner (ss, 3.0 V, -20 C, passives wcs) and the fast corner (ff, 3.6 V, 85 C, passives bcs). The source column says what each figure is computed on. Transistors means the kit's models with the ladder as the compact wired netlist of its layout (wire resistance from the drawn geometry, Magic's capacitance) and the other blocks as schematic netlists with junction areas and estimated wire loads. Noise is an estimate from .noise. The first table holds the specification's rows, each the worst of its conditions at the corner.
+The figures below are those of the sign-off run (`make test` in .ci/run on a clean clone), by the bench named, at the typical corner (tt, 3.3 V, 27 C), the slow corner (ss, 3.0 V, -20 C, passives wcs) and the fast corner (ff, 3.6 V, 85 C, passives bcs). The source column says what each figure is computed on. Transistors means the kit's models with the drawn blocks extracted from their layouts and the others as schematic netlists: the ladder as the compact wired netlist of its layout (wire resistance from the drawn geometry, Magic's capacitance), the hold channels and hold drivers as Magic's capacitance extraction with each resistor body's floating net on VSS (make pex), and the bias, level shifters and main driver as schematics with junction areas and estimated wire loads. Noise is an estimate from .noise. The first table holds the specification's rows, each the worst of its conditions at the corner.
 
 | Row of the specification | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples (9 at slow, see below) | at most 0.5 LSB | 0.161 | 0.162 | 0.161 | transistors | dac_dc |
-| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples (9 at slow, see below) | at most 1 LSB | 0.119 | 0.118 | 0.173 | transistors | dac_dc |
-| Noise 0.1 Hz to 10 Hz at WE_A in track mode, codes 0, 256, 511 | at most 15 uV rms | 5.55 | 5.22 | 6.01 | transistors, .noise | noise |
-| The same, stretch goal (printed, not gated) | at most 8 uV rms | 5.55 | 5.22 | 6.01 | transistors, .noise | noise |
-| Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 67.1 | 71.9 | 62.2 | transistors | hold_pm |
-| Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 86.7 | 88.7 | 84.2 | transistors | main_pm |
-| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 81.1 | 95.0 | 80.0 | transistors | settle |
-| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0027 | 0.0044 | 0.095 | transistors | droop |
-| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 714 | 782 | 648 | transistors, sequencer co-simulated | startup |
-| Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 110.7 | | | transistors, sequencer co-simulated | current |
-| Whole circuit, A 50 codes up and 50 down, tracking error, typical corner | at most 1 LSB | 0.023 | | | transistors, sequencer co-simulated | system |
-| Whole circuit, the same at every corner | at most 1 LSB | 0.023 | 0.031 | 0.032 | transistors, sequencer co-simulated | system |
-| Model INL against the transistors, all codes, both outputs | at most 0.25 LSB | 0.0033 | 0.0033 | 0.0037 | model against transistors without mismatch | model |
+| Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples (9 at tt, see below) | at most 0.5 LSB | 0.165 | 0.165 | 0.165 | transistors | dac_dc |
+| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples (9 at tt, see below) | at most 1 LSB | 0.124 | 0.115 | 0.180 | transistors | dac_dc |
+| Noise 0.1 Hz to 10 Hz at WE_A in track mode, codes 0, 256, 511 | at most 15 uV rms | 5.56 | 5.22 | 6.02 | transistors, .noise | noise |
+| The same, stretch goal (printed, not gated) | at most 8 uV rms | 5.56 | 5.22 | 6.02 | transistors, .noise | noise |
+| Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 66.7 | 71.4 | 61.8 | transistors (driver extracted) | hold_pm |
+| Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 86.7 | 88.7 | 84.3 | transistors | main_pm |
+| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 86.8 | 94.5 | 82.7 | transistors | settle |
+| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0021 | 0.0063 | 0.028 | transistors | droop |
+| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 713 | 784 | 649 | transistors, sequencer co-simulated | startup |
+| Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.0 | | | transistors, sequencer co-simulated | current |
+| Whole circuit, A 50 codes up and 50 down, tracking error, typical corner | at most 1 LSB | 0.016 | | | transistors, sequencer co-simulated | system |
+| Whole circuit, the same at every corner | at most 1 LSB | 0.016 | 0.030 | 0.033 | transistors, sequencer co-simulated | system |
+| Model INL against the transistors, all codes, both outputs | at most 0.25 LSB | 0.011 | 0.011 | 0.011 | model against transistors without mismatch | model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | | RTL and model in Icarus | seq_bench |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | RTL in Icarus | seq_bench |
 | Sequencer flow, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 998.8 | | | RTL through the stock OpenROAD flow | seq_flow |
 | Sequencer flow, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.089 | | | RTL through the stock OpenROAD flow | seq_flow |
 | Sequencer flow, routing and antenna violations | 0 | 0 | | | routed sequencer | seq_flow |
 | Drawn ladder alone, INL | at most 1 LSB | 0.038 | 0.049 | 0.102 | Magic's extraction with resistance | ladder_dc (ladder configuration) |
+| Drawn hold channel alone, droop over 1 ms at 85 C, input at the far end, 0.4 V and 1.4 V | at most 0.25 LSB | 0.0091 | 0.0054 | 0.038 | Magic's extraction | hold_droop (hold configuration) |
+| Drawn hold driver alone, phase margin, 500 pF to 30 nF, 0.4 V and 1.4 V | at least 45 deg | 66.7 | 71.4 | 61.8 | Magic's extraction | hold_pm (hold_drv configuration) |
 
 The project adds rows of its own, in the second table.
 
 | Row of the project | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Bias within 10 % before rst_n is released, margin, ramps of 10 us, 200 us and 10 ms | at least 0 us | 57.9 | 56.8 | 57.6 | transistors | bias_start |
-| Static current into VREFH, all codes | at most 65 uA | 54.1 | 49.6 | 59.2 | transistors | ref_current |
-| Full-scale step on A, held-level disturbance, 30 nF | at most 0.25 LSB | 0.034 | 0.029 | 0.042 | transistors, sequencer co-simulated | step_full |
-| Full-scale step on A, settling to 0.5 LSB, 30 nF | at most 1000 us | 248.5 | 285.5 | 218.9 | transistors, sequencer co-simulated | step_full |
-| Full-scale step on A, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.30 | 1.40 | 3.36 | transistors, sequencer co-simulated | step_full |
-| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.095 | 0.067 | 0.211 | transistors, sequencer co-simulated | startup |
-| Noise 0.1 Hz to 10 Hz in sampled operation, A's switch closed and B's open, codes 0, 256, 511 | at most 15 uV rms | 6.28 | 5.82 | 6.91 | transistors, .noise | noise |
-| The same, stretch goal (printed, not gated) | at most 8 uV rms | 6.28 | 5.82 | 6.91 | transistors, .noise | noise |
-| Current out of WE_A shorted to VSS or VDDA through 100 Ohm, codes 0 and 511 | at most 1.6 mA | 1.15 | 0.97 | 1.41 | transistors | we_short |
-| Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 331 | 330 | 331 | transistors | we_short |
+| Static current into VREFH, all codes | at most 65 uA | 54.0 | 49.6 | 59.2 | transistors | ref_current |
+| Full-scale step on A, held-level disturbance, 30 nF | at most 0.25 LSB | 0.043 | 0.040 | 0.024 | transistors, sequencer co-simulated | step_full |
+| Full-scale step on A, settling to 0.5 LSB, 30 nF | at most 1000 us | 250.1 | 283.3 | 223.0 | transistors, sequencer co-simulated | step_full |
+| Full-scale step on A, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.53 | 1.57 | 3.64 | transistors, sequencer co-simulated | step_full |
+| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.135 | 0.078 | 0.351 | transistors, sequencer co-simulated | startup |
+| Noise 0.1 Hz to 10 Hz in sampled operation, A's switch closed and B's open, codes 0, 256, 511 | at most 15 uV rms | 6.28 | 5.81 | 6.90 | transistors, .noise | noise |
+| The same, stretch goal (printed, not gated) | at most 8 uV rms | 6.28 | 5.81 | 6.90 | transistors, .noise | noise |
+| Current out of WE_A shorted to VSS or VDDA through 100 Ohm, codes 0 and 511 | at most 1.6 mA | 1.15 | 0.98 | 1.41 | transistors | we_short |
+| Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 336 | 337 | 332 | transistors | we_short |
+| Change of hold A's pedestal with code, 32 codes, each sampled by a strobe through a kit buffer and the level shifter | at most 0.1 LSB | 0.069 | 0.059 | 0.081 | transistors | pedestal |
 | Ramp current of the 100 s default triangle | 0.594 nA to 0.606 nA | 0.600 | 0.600 | 0.600 | sequencer RTL and model | triangle |
-| Compact ladder netlist against Magic's, INL difference | at most 0.025 LSB | 0.008 | 0.008 | 0.009 | both extracted netlists | ladder_dc (ladder configuration) |
+| Compact ladder netlist, INL error against Magic's as a share of Magic's difference from the schematic | at most 0.3 | 0.106 | 0.106 | 0.106 | both extracted netlists and the schematic | ladder_dc (ladder configuration) |
+| Compact ladder netlist against Magic's, INL difference | at most 0.025 LSB | 0.0012 | 0.0011 | 0.0013 | both extracted netlists | ladder_dc (ladder configuration) |
+| Hold driver alone, offset without mismatch, 0.4 V and 1.4 V | at most 500 uV | 68 | 104 | 197 | Magic's extraction | hold_offset (hold_drv configuration) |
+| Hold driver alone, offset over ten mismatch samples at tt (printed, not gated) | at most 5000 uV | 794 | | | Magic's extraction | hold_offset (hold_drv configuration) |
 
-Both configurations end SIGNOFF PASS or SIGNOFF OPEN: the ladder's passes, and newsweep's rows dnl and inl stand in signoff/pending because one of the 30 mismatch samples of dac_dc (sample 7 at slow) stops with a time step too small; the other 29 give the figures above. signoff/pending also lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.3). All four planted faults are caught: cc_before_riso by hold_pm, leg_unit by model_inl, seq_order by seq_bench and layout_dummy by the ladder's LVS. The offset at code 0 is untrimmed and lies between 1.6 mV and 5.4 mV over the 30 mismatch samples of dac_dc. The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, and the routed sequencer 64,551 um^2 with 1,904 cells. The sign-off run took 25 minutes on 8 cores, beside a crossed-corner run, and 96 CPU-minutes (`make test` in .ci/run on a clean clone).
+Four configurations are signed off: newsweep (the whole IP), ladder, hold and hold_drv (each drawn block alone: DRC, LVS, its rows on Magic's netlist). The hold and hold_drv configurations end SIGNOFF PASS, and the ladder's too (helper's and lead's runs before the final CI; the CI run below says which verdict each had). newsweep's rows dnl and inl stand in signoff/pending, because one of dac_dc's 30 mismatch samples (sample 1 at tt) stops with a time step too small on the drawn blocks; the other 29 give the figures above. signoff/pending also lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.3). The offset at code 0 is untrimmed and lies between -1.2 mV and 2.2 mV over the 30 mismatch samples of dac_dc, now that the hold driver's first stage is balanced (section 5.6 of the datasheet). The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, the hold channel 327.1 um by 190.0 um and the hold driver 655 um by 414 um; the routed sequencer is 64,551 um^2 with 1,904 cells.
+
+The table below lists the planted faults, each a patch that the sign-off applies to a copy of the project, and the check that catches it.
+
+| Fault | Configuration | What it plants | Caught by |
+|---|---|---|---|
+| cc_before_riso | hold_drv and newsweep | the hold driver's Cc returned on the amplifier side of Riso, in the schematic and the layout script alike | hold_pm (LVS matches) |
+| hold_dummy_full | hold | the hold switch's dummy drawn at full size | LVS |
+| layout_dummy | ladder | a dummy unit drawn into the MSB leg | LVS |
+| compact_no_wires | ladder | the compact ladder netlist written without its wires | compact_inl |
+| leg_unit | newsweep | the 2R leg of bit 6 written with one unit, in the schematic and the layout | model_inl |
+| seq_order | newsweep | the sequencer's refresh-order bit decoded inverted | seq_bench |
 
 ## Tools
 

@@ -116,13 +116,13 @@ A 500 kOhm rppd ahead of the switch (thirteen straight units of 74 um in series,
 
 The channel is drawn by layout/nw_hold.py (section 7) in 327.1 um by 190.0 um, 62,149 um^2 (nw_hold.area_um2 of the hold configuration). The switch and its half-size dummy stand side by side with the same orientation inside a substrate ring, NMOS below and PMOS above, joined by one short metal1 strap on HOLD; the diffusion on HOLD is the least that holds a contact row. S and SB leave to the left, HOLD to the right between two VSS guard lines. The 20 pF are eight 2.5 pF cap_cmim units in the middle of a six-by-four array whose sixteen outer units are dummies with both plates on VSS; HOLD is every live unit's top plate. Each of the six ports has a pin shape under its label. The extracted HOLD carries 124 fF of wiring to VSS and couples 0.08 fF to S and 0.07 fF to SB.
 
-The table below gives the droop of the channel alone over a 1 ms hold at 85 C, its input moved to the far end of the range after the switch opens and the hold driver's input as its load (bench hold_droop of the hold configuration, in LSB), on Magic's netlist in the sign-off run and on the schematic (`signoff sim --schematic`).
+The table below gives the droop of the channel alone over a 1 ms hold at 85 C, its input moved to the far end of the range after the switch opens and the hold driver's input as its load (bench hold_droop of the hold configuration, in LSB), on Magic's netlist in the sign-off run of the hold configuration and on the schematic (`signoff sim --schematic`, run while the block was drawn).
 
 | Level | Netlist | tt | slow | fast |
 |---|---|---|---|---|
-| 0.4 V | extracted | 0.0089 | 0.0053 | 0.0375 |
+| 0.4 V | extracted | 0.0091 | 0.0054 | 0.0377 |
 | 0.4 V | schematic | 0.0130 | 0.0056 | 0.1024 |
-| 1.4 V | extracted | 0.0041 | 0.0026 | 0.0082 |
+| 1.4 V | extracted | 0.0046 | 0.0031 | 0.0092 |
 | 1.4 V | schematic | 0.0072 | 0.0046 | 0.0179 |
 
 The extracted figure at fast is the lower one because Magic gives the dummy NMOS, whose two diffusions are both on HOLD, a junction of 3.4 um^2 and 32.9 um of perimeter on its other terminal (about the area of HOLD's metal1, against 0.68 um^2 of drawn diffusion), whose leakage pulls down against the PMOS's GIDL; the schematic's figure is the one to design against.
@@ -149,28 +149,28 @@ The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow
 
 ## 6. Electrical characteristics
 
-The table below gives each row of the specification with its limit. Typ is the worst figure of the row's conditions at the typical corner (tt, 3.3 V, 27 C). Min and Max are the least and the greatest of the worst figures at the typical, slow (ss, 3.0 V, -20 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs) corners. The figures come from the sign-off run (`make test` on a clean clone), in which the transistor benches take the drawn ladder's compact wired netlist (section 5.3) and the schematic netlists of the other blocks, with junction areas and estimated wire loads. The supply current is specified at the typical corner only, and noise figures are estimates from .noise. The sequencer's rows have one figure each, because its bench runs on the RTL and the model and its flow times its own library corners.
+The table below gives each row of the specification with its limit. Typ is the worst figure of the row's conditions at the typical corner (tt, 3.3 V, 27 C). Min and Max are the least and the greatest of the worst figures at the typical, slow (ss, 3.0 V, -20 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs) corners. The figures come from the sign-off run (`make test` on a clean clone), in which the transistor benches take the drawn blocks extracted: the ladder's compact wired netlist (section 5.3), and Magic's capacitance extraction of the hold channels and hold drivers with each resistor body's floating net on VSS (`make pex`, layout/body_caps.py). The bias, the level shifters and the main driver are schematic netlists with junction areas and estimated wire loads. The supply current is specified at the typical corner only, and noise figures are estimates from .noise. The sequencer's rows have one figure each, because its bench runs on the RTL and the model and its flow times its own library corners.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| Endpoint DNL | all codes, both outputs, worst of 10 mismatch samples (9 at slow) | 0.161 | 0.161 | 0.162 | LSB | at most 0.5 | dac_dc |
-| Endpoint INL | all codes, both outputs, worst of 10 mismatch samples (9 at slow) | 0.118 | 0.119 | 0.173 | LSB | at most 1 | dac_dc |
-| Output noise, 0.1 Hz to 10 Hz | WE_A in track mode, worst of codes 0, 256, 511 | 5.22 | 5.55 | 6.01 | uV rms | at most 15 (stretch 8) | noise |
-| Hold driver phase margin | 500 pF to 30 nF of line, at 0.4 V and 1.4 V | 62.2 | 67.1 | 71.9 | deg | at least 45 | hold_pm |
-| Main driver phase margin | 0, 1 and 2 holds on, at 0.4 V and 1.4 V | 84.2 | 86.7 | 88.7 | deg | at least 45 | main_pm |
-| Settling of a 16-LSB step to 0.5 LSB | WE_A into 30 nF, both signs | 80.0 | 81.1 | 95.0 | us | at most 200 | settle |
-| Droop over a 1 ms hold | 85 C, at 0.4 V and 1.4 V | 0.0027 | 0.0027 | 0.095 | LSB | at most 0.25 | droop |
-| Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 648 | 714 | 782 | us | at most 1000 | startup |
-| Supply current, VDDA and VDDD | sequencer running, typical corner | | 110.7 | | uA | at most 150 | current |
-| Tracking error | whole circuit, A 50 codes up and 50 down, both outputs | 0.023 | 0.023 | 0.032 | LSB | at most 1 | system |
-| Model INL against the transistors | all codes, both outputs, no mismatch | 0.0033 | 0.0033 | 0.0037 | LSB | at most 0.25 | model |
+| Endpoint DNL | all codes, both outputs, worst of 10 mismatch samples (9 at tt) | 0.165 | 0.165 | 0.165 | LSB | at most 0.5 | dac_dc |
+| Endpoint INL | all codes, both outputs, worst of 10 mismatch samples (9 at tt) | 0.115 | 0.124 | 0.180 | LSB | at most 1 | dac_dc |
+| Output noise, 0.1 Hz to 10 Hz | WE_A in track mode, worst of codes 0, 256, 511 | 5.22 | 5.56 | 6.02 | uV rms | at most 15 (stretch 8) | noise |
+| Hold driver phase margin | 500 pF to 30 nF of line, at 0.4 V and 1.4 V, extracted driver | 61.8 | 66.7 | 71.4 | deg | at least 45 | hold_pm |
+| Main driver phase margin | 0, 1 and 2 holds on, at 0.4 V and 1.4 V | 84.3 | 86.7 | 88.7 | deg | at least 45 | main_pm |
+| Settling of a 16-LSB step to 0.5 LSB | WE_A into 30 nF, both signs | 82.7 | 86.8 | 94.5 | us | at most 200 | settle |
+| Droop over a 1 ms hold | 85 C, at 0.4 V and 1.4 V | 0.0021 | 0.0021 | 0.028 | LSB | at most 0.25 | droop |
+| Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 649 | 713 | 784 | us | at most 1000 | startup |
+| Supply current, VDDA and VDDD | sequencer running, typical corner | | 108.0 | | uA | at most 150 | current |
+| Tracking error | whole circuit, A 50 codes up and 50 down, both outputs | 0.016 | 0.016 | 0.033 | LSB | at most 1 | system |
+| Model INL against the transistors | all codes, both outputs, no mismatch | 0.0105 | 0.0111 | 0.0115 | LSB | at most 0.25 | model |
 | Failed checks of the sequencer bench | RTL with the model | | 0 | | | 0 | seq_bench |
 | Unknown output bits after reset | RTL in Icarus | | 0 | | | 0 | seq_bench |
 | Setup slack | slow and fast library corners, 5 % derate | | 998.8 | | ns | at least 0 | seq_flow |
 | Hold slack | slow and fast library corners, 5 % derate | | 0.089 | | ns | at least 0 | seq_flow |
 | Routing and antenna violations | routed sequencer | | 0 | | | 0 | seq_flow |
 
-Each hold driver draws about 47 uA, and the supply current is almost all VDDA. The droop figure is read at WE_A, so it includes the hold driver's recovery after the switch opens as well as the hold capacitor's own droop. Every row is met except that one of dac_dc's 30 mismatch samples (sample 7 at slow) stops with a time step too small, so the DNL and INL rows stand in signoff/pending with the figures of the other 29. signoff/pending also lists the logic-supply detector, not in this release (section 4.3).
+Each hold driver draws about 47 uA, and the supply current is almost all VDDA. The droop figure is read at WE_A, so it includes the hold driver's recovery after the switch opens as well as the hold capacitor's own droop. Every row is met except that one of dac_dc's 30 mismatch samples (sample 1 at tt, on the drawn hold blocks) stops with a time step too small 3.84 s into its code run, so the DNL and INL rows stand in signoff/pending with the figures of the other 29. (Sample 7 at slow, which stopped the same way before, now runs: the bench starts the bias core's rails near their running levels.) signoff/pending also lists the logic-supply detector, not in this release (section 4.3).
 
 ### 6.1 Project rows
 
@@ -178,42 +178,45 @@ The project adds rows of its own to the specification's. The move back is the la
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Full-scale step, settling to 0.5 LSB | at most 1000 us | 248.5 | 285.5 | 218.9 | step_full |
-| Full-scale step, held-level disturbance | at most 0.25 LSB | 0.034 | 0.029 | 0.042 | step_full |
-| Full-scale step, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.30 | 1.40 | 3.36 | step_full |
-| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.095 | 0.067 | 0.211 | startup |
-| Noise in sampled operation, codes 0, 256, 511 (section 6.3) | at most 15 uV (stretch 8) | 6.28 | 5.82 | 6.91 | noise |
-| Current into WE_A shorted to VSS or VDDA through 100 Ohm (section 6.7) | at most 1.6 mA | 1.15 | 0.97 | 1.41 | we_short |
-| Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 331 | 330 | 331 | we_short |
+| Full-scale step, settling to 0.5 LSB | at most 1000 us | 250.1 | 283.3 | 223.0 | step_full |
+| Full-scale step, held-level disturbance | at most 0.25 LSB | 0.043 | 0.040 | 0.024 | step_full |
+| Full-scale step, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.53 | 1.57 | 3.64 | step_full |
+| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.135 | 0.078 | 0.351 | startup |
+| Noise in sampled operation, codes 0, 256, 511 (section 6.3) | at most 15 uV (stretch 8) | 6.28 | 5.81 | 6.90 | noise |
+| Current into WE_A shorted to VSS or VDDA through 100 Ohm (section 6.7) | at most 1.6 mA | 1.15 | 0.98 | 1.41 | we_short |
+| Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 336 | 337 | 332 | we_short |
+| Change of hold A's pedestal with code, 32 codes each sampled by a strobe through a kit buffer and the level shifter (R25) | at most 0.1 LSB | 0.069 | 0.059 | 0.081 | pedestal |
 | Bias within 10 %, margin to the release of rst_n, ramps of 10 us, 200 us and 10 ms | at least 0 us | 57.9 | 56.8 | 57.6 | bias_start |
-| Static current into VREFH, all codes | at most 65 uA | 54.1 | 49.6 | 59.2 | ref_current |
-| Compact ladder netlist against Magic's, INL difference at the worst code | at most 0.025 LSB | 0.008 | 0.008 | 0.009 | ladder_dc (ladder configuration) |
+| Static current into VREFH, all codes | at most 65 uA | 54.0 | 49.6 | 59.2 | ref_current |
+| Compact ladder netlist, its INL error against Magic's as a share of Magic's difference from the schematic (section 5.3) | at most 0.3 | 0.106 | 0.106 | 0.106 | ladder_dc (ladder configuration) |
+| Compact ladder netlist against Magic's, INL difference at the worst code | at most 0.025 LSB | 0.0012 | 0.0011 | 0.0013 | ladder_dc (ladder configuration) |
+| Hold driver alone, offset without mismatch, at 0.4 V and 1.4 V, extracted | at most 500 uV | 68 | 104 | 197 | hold_offset (hold_drv configuration) |
 | Ramp current of the 100 s default triangle through the model | 0.594 nA to 0.606 nA | 0.600 | 0.600 | 0.600 | triangle |
 
 The startup bench prints the same disturbance for each channel after its first refresh.
 
 ### 6.2 Offset
 
-The offset is untrimmed. The table below gives each output's offset at code 0 over the ten mismatch samples of dac_dc at each corner, from the sign-off run. Without mismatch the offset at tt is 2.58 mV at both outputs (dac_dc with `--samples 0`).
+The offset is untrimmed. The table below gives each output's offset at code 0 over the mismatch samples of dac_dc at each corner (ten, nine at tt), from the sign-off run. Without mismatch the hold driver alone is 68 uV and 0.2 uV off its input at 0.4 V and 1.4 V at tt, and at most 197 uV at fast (hold_offset on the extracted driver); before its first stage was balanced the outputs sat 2.2 mV to 3.2 mV high at every corner (section 5.6). Over ten mismatch samples at tt the extracted driver alone lies within 0.79 mV (hold_offset, printed row).
 
 | Output | tt | slow | fast |
 |---|---|---|---|
-| WE_A | 2.18 mV to 4.55 mV | 1.84 mV to 3.99 mV | 2.71 mV to 5.41 mV |
-| WE_B | 1.88 mV to 4.50 mV | 1.62 mV to 3.97 mV | 2.27 mV to 5.31 mV |
+| WE_A | -0.92 mV to 1.85 mV | -1.19 mV to 1.60 mV | -1.00 mV to 2.23 mV |
+| WE_B | -1.13 mV to 1.22 mV | -1.18 mV to 1.16 mV | -1.17 mV to 1.34 mV |
 
 ### 6.3 Noise in sampled operation
 
 The noise row is taken in track mode, with both hold switches closed. In operation each 20 pF hold capacitor takes a sample of the main driver's output once a frame, at 2048 Hz, so whatever HOLD carries above the 1024 Hz Nyquist frequency folds into the band. Two filters limit what it can fold: the 500 kOhm rppd ahead of each hold switch (section 5.5) and the filter on the main driver's bias line (section 5.4).
 
-The noise bench estimates sampled operation with A's switch closed and B's open, as in operation, by two more .noise runs. The first takes the band, 0.1 Hz to 10 Hz, at WE_A. The second takes HOLD_A from 1024 Hz to 1 GHz, which includes the kT/C noise that the input resistor leaves on the hold capacitor (14 uV rms at 27 C). That wideband noise is spread evenly over 0 Hz to 1024 Hz, and its share in 0.1 Hz to 10 Hz is added in power to the band at WE_A. The row vn_sampled holds the result to at most 15 uV at every corner, and a stretch row prints it against 8 uV. The model bench derives the same figure from its fitted noise parameters, 0.1 % to 1.5 % below the noise bench at every code. These are estimates, because ngspice has no periodic noise analysis. The table below gives the worst of codes 0, 256 and 511 from the sign-off run.
+The noise bench estimates sampled operation with A's switch closed and B's open, as in operation, by two more .noise runs. The first takes the band, 0.1 Hz to 10 Hz, at WE_A. The second takes HOLD_A from 1024 Hz to 1 GHz, which includes the kT/C noise that the input resistor leaves on the hold capacitor (14 uV rms at 27 C). That wideband noise is spread evenly over 0 Hz to 1024 Hz, and its share in 0.1 Hz to 10 Hz is added in power to the band at WE_A. The row vn_sampled holds the result to at most 15 uV at every corner, and a stretch row prints it against 8 uV. The model bench derives the same figure from its fitted noise parameters, 0.1 % to 1.5 % below the noise bench at every code. These are estimates, because ngspice has no periodic noise analysis. With B's switch open the bench holds HOLD_B at the code's level through a noiseless 1 GOhm, standing for the refresh, and judges the open switch against an operating point taken with the same 1 TOhm shunts on every node (the shunts alone move WE_A by about 100 uV on the drawn driver). The table below gives the worst of codes 0, 256 and 511 from the noise bench of the final configuration at each corner (`signoff sim` on main at a8d388d, the same netlists as the sign-off run).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Track mode, 0.1 Hz to 10 Hz (row noise) | 5.55 uV | 5.22 uV | 6.01 uV |
-| Noise at HOLD_A above 1024 Hz, B open | 29.9 uV | 26.2 uV | 34.6 uV |
-| Its folded share in 0.1 Hz to 10 Hz | 2.94 uV | 2.58 uV | 3.40 uV |
-| Estimate in sampled operation (row vn_sampled) | 6.28 uV | 5.82 uV | 6.91 uV |
-| Model's estimate from its fitted parameters (bench model) | 6.20 uV | 5.73 uV | 6.81 uV |
+| Track mode, 0.1 Hz to 10 Hz (row noise) | 5.56 uV | 5.22 uV | 6.02 uV |
+| Noise at HOLD_A above 1024 Hz, B open | 29.7 uV | 26.0 uV | 34.3 uV |
+| Its folded share in 0.1 Hz to 10 Hz | 2.92 uV | 2.56 uV | 3.37 uV |
+| Estimate in sampled operation (row vn_sampled) | 6.28 uV | 5.81 uV | 6.90 uV |
+| Model's estimate from its fitted parameters (bench model) | 6.19 uV | 5.72 uV | 6.80 uV |
 
 With the filters in, the input resistor's kT/C is the largest single part of the wideband noise at HOLD_A (13.6 of 29.7 uV at tt, code 256). The main driver's resistors and input pair make most of the rest, and no bias-core device contributes more than 2.1 uV. Before the filters the estimate was 13.1 uV at fast, with 119 uV above 1 kHz at HOLD_A.
 
@@ -248,14 +251,14 @@ The model (model/nw_dac_model.sv, real-number SystemVerilog run in Icarus) solve
 | Unit resistance, 270 um and 280.8 um units | 20.01 kOhm, 20.81 kOhm | 21.85 kOhm, 22.73 kOhm | 18.21 kOhm, 18.94 kOhm |
 | MSB switch, NMOS and PMOS | 99.1 Ohm, 96.9 Ohm | 95.5 Ohm, 98.6 Ohm | 106.0 Ohm, 97.7 Ohm |
 | Main driver offset at 0.4 V and 1.4 V | 4.3 uV, 0.2 uV | 2.4 uV, -0.8 uV | 8.2 uV, 1.9 uV |
-| Hold driver offset at 0.4 V and 1.4 V | 2.572 mV, 2.580 mV | 2.182 mV, 2.165 mV | 3.161 mV, 3.184 mV |
+| Hold driver offset at 0.4 V and 1.4 V | 68 uV, 0.2 uV | -7 uV, -104 uV | 198 uV, 134 uV |
 | Main driver noise with its input filter, white floor and flicker corner | 190 nV/rtHz, 60 Hz | 184 nV/rtHz, 54 Hz | 196 nV/rtHz, 68 Hz |
-| Hold driver noise, white floor and flicker corner | 373 nV/rtHz, 29 Hz | 364 nV/rtHz, 27 Hz | 382 nV/rtHz, 32 Hz |
-| Transistor INL, both outputs | 0.0313 LSB | 0.0434 LSB | 0.0979 LSB |
-| Model INL, both outputs | 0.0284 LSB | 0.0423 LSB | 0.0973 LSB |
-| Worst difference at one code (row model_inl) | 0.0033 LSB | 0.0032 LSB | 0.0036 LSB |
+| Hold driver noise, white floor and flicker corner | 374 nV/rtHz, 28 Hz | 365 nV/rtHz, 27 Hz | 383 nV/rtHz, 31 Hz |
+| Transistor INL, both outputs | 0.0405 LSB | 0.0409 LSB | 0.1000 LSB |
+| Model INL, both outputs | 0.0298 LSB | 0.0398 LSB | 0.0955 LSB |
+| Worst difference at one code (row model_inl) | 0.0111 LSB | 0.0105 LSB | 0.0115 LSB |
 
-The model has no hold pedestal or droop, no ladder noise and no wire resistance of the drawn ladder. The DC comparison, in track mode, does not test the first two. The model's offsets are those of the drivers without mismatch, so it predicts the untrimmed offset of section 6.2 only at its nominal value.
+The model has no hold pedestal or droop, no ladder noise and no wire resistance of the drawn ladder; the transistor sweep has them (the compact ladder netlist and the extracted hold blocks), which is most of the worst difference, 0.011 LSB. The DC comparison, in track mode, does not test the first two. The model's offsets are those of the drivers without mismatch, so it predicts the untrimmed offset of section 6.2 only at its nominal value.
 
 ### 6.6 The default triangle through the model
 
@@ -290,7 +293,7 @@ The supply current of the whole IP, VDDA and VDDD with the sequencer running (be
 
 ## 7. Curves
 
-The plots are drawn by `make plots` (scripts/plot_datasheet.py) from the runs of the sign-off run of configuration newsweep, in which the ladder is the compact netlist of the drawn ladder and the other blocks are schematic. Each plot names its bench and run folder in its footer.
+The plots are drawn by `make plots` (scripts/plot_datasheet.py) from the runs of a sign-off run of configuration newsweep. The curves below are still those of the previous release's sign-off run, in which the ladder was the compact netlist of the drawn ladder and the other blocks were schematic, with the hold driver's offset not yet balanced; they were not redrawn from this release's run. Each plot names its bench and run folder in its footer.
 
 Endpoint INL and DNL at WE_A over all codes at the three corners, from the transistor sweep of bench model without mismatch, with the model's INL dotted beside each corner:
 
@@ -326,6 +329,14 @@ The drawn ladder, with wells, diffusion, poly, resistor marks and the five metal
 
 ![Ladder layout](img/ladder_layout.png)
 
+The drawn hold channel (layout/nw_hold.py): filter units at the left, the switch and its dummy in their substrate ring, and the 20 pF array with its ring of dummy units (made by `make layout-plot`):
+
+![Hold channel layout](img/hold_layout.png)
+
+The drawn hold driver (layout/nw_hold_drv.py), its two stacks of device rows beside the metal4 trunks (made by `make layout-plot`):
+
+![Hold driver layout](img/hold_drv_layout.png)
+
 ## 8. Verification status
 
-The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Two configurations are run. The ladder's own configuration signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on the extracted netlist at every corner, the compact netlist's agreement with it, and the planted fault layout_dummy (a dummy unit drawn into the MSB leg), which LVS catches. The main configuration judges the transistor benches with the compact ladder netlist, the model against the transistors at every corner, the sequencer's self-checking bench and reset test, and its routed flow. It plants three faults. In cc_before_riso the hold driver's Cc is returned on the amplifier side of Riso, and hold_pm catches it (at fast two of its ten points fall below 45 degrees, the lowest 36.7 degrees with 30 nF, in a run of hold_pm on a patched copy). In leg_unit the 2R leg of bit 6 is written with one unit in the schematic and the layout, and model_inl catches it at 30.8 LSB at every corner, because the model's single unit value cannot follow the leg. In seq_order the refresh-order bit is decoded inverted, and seq_bench catches it with 404,791 failed checks. The sign-off run took 25 minutes on 8 cores, beside a crossed-corner run, and 96 CPU-minutes (.ci/run on a clean clone). signoff/pending, which CI prints, lists the DNL and INL rows (one dac_dc sample at slow stops with a time step too small) and the logic-supply detector left out of this release.
+The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Four configurations are run side by side. The ladder's signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on it at every corner, the compact netlist's rows compact_inl and compact_err, and the planted faults layout_dummy (a dummy unit drawn into the MSB leg, caught by LVS) and compact_no_wires (the compact without its wires, caught by compact_inl). The hold configuration signs off the drawn hold channel: DRC, LVS, hold_droop on Magic's netlist, and the fault hold_dummy_full (the dummy drawn at full size, caught by LVS). The hold_drv configuration signs off the drawn hold driver: DRC, LVS, hold_pm and the offset without mismatch on Magic's netlist, and the fault cc_before_riso, which moves Cc to the amplifier side of Riso in the schematic and the layout script alike so that LVS matches and hold_pm catches it (36.3 degrees at fast, 30 nF, 0.4 V). The main configuration judges the transistor benches on the drawn blocks' netlists, the model against the transistors at every corner, the sequencer's self-checking bench and reset test, and its routed flow. It plants three faults: cc_before_riso again, on the netlist of `make pex-drv`, caught by hold_pm; leg_unit, the 2R leg of bit 6 written with one unit in the schematic and the layout, caught by model_inl at 30.8 LSB; and seq_order, the refresh-order bit decoded inverted, caught by seq_bench with 404,791 failed checks. signoff/pending, which CI prints, lists the DNL and INL rows (dac_dc's sample 1 at tt stops with a time step too small) and the logic-supply detector left out of this release. The README gives the run time of the last sign-off run.
