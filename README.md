@@ -59,7 +59,7 @@ The project adds rows of its own, in the second table.
 | Hold driver alone, offset without mismatch, 0.4 V and 1.4 V | at most 500 uV | 68 | 104 | 197 | Magic's extraction | hold_offset (hold_drv configuration) |
 | Hold driver alone, offset over ten mismatch samples at tt (printed, not gated) | at most 5000 uV | 794 | | | Magic's extraction | hold_offset (hold_drv configuration) |
 
-Four configurations are signed off: newsweep (the whole IP), ladder, hold and hold_drv (each drawn block alone: DRC, LVS, its rows on Magic's netlist). In the sign-off run the ladder, hold and hold_drv configurations end SIGNOFF PASS. newsweep's rows dnl and inl stand in signoff/pending, because one of dac_dc's 30 mismatch samples (sample 1 at tt) stops with a time step too small on the drawn blocks; the other 29 give the figures above. signoff/pending also lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.3). The offset at code 0 is untrimmed and lies between -1.2 mV and 2.2 mV over the 30 mismatch samples of dac_dc, now that the hold driver's first stage is balanced (section 5.6 of the datasheet). The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, the hold channel 327.1 um by 190.0 um and the hold driver 655 um by 414 um; the routed sequencer is 64,551 um^2 with 1,904 cells.
+Four configurations are signed off: newsweep (the whole IP), ladder, hold and hold_drv (each drawn block alone: DRC, LVS, its rows on Magic's netlist). In the sign-off run the ladder, hold and hold_drv configurations end SIGNOFF PASS. newsweep's rows dnl and inl stand in signoff/pending, because one of dac_dc's 30 mismatch samples (sample 1 at tt) stops with a time step too small on the drawn blocks; the other 29 give the figures above. signoff/pending also lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.3). The offset at code 0 is untrimmed and lies between -1.2 mV and 2.2 mV over the 30 mismatch samples of dac_dc, now that the hold driver's first stage is balanced (section 5.6 of the datasheet). The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, the hold channel 327.1 um by 190.0 um and the hold driver 655 um by 414 um; the routed sequencer is 64,551 um^2 with 1,904 cells. The sign-off run (`make test` in .ci/run on a clean clone of cbe34d3, empty HOME) exited 0 after 42.4 minutes on 8 cores and 231 CPU-minutes, over the project's aim of 30 minutes and 150 CPU-minutes: on the drawn hold driver the whole-circuit system bench takes 13 to 20 CPU-minutes a corner (5 to 7 on the schematic), and it started 17 minutes into the run; the benches are now listed so that the longest start first, which that run did not yet have.
 
 The table below lists the planted faults, each a patch that the sign-off applies to a copy of the project, and the check that catches it.
 
