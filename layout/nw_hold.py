@@ -17,22 +17,10 @@
 #
 # All sizes are in um, from the lower left corner of XM1's active area.
 
-import json
-import os
-import subprocess
 import sys
 
-import gdstk
-
-HERE = os.path.dirname(os.path.abspath(__file__))
-KLAYOUT = os.environ.get("KLAYOUT", "klayout")
-
-# ---------------------------------------------------------------- kit layers
-
-ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1 = 1, 5, 6, 8, 10, 30, 50, 67, 126
-VIA1, VIA2, VIA3, VIA4, TOPVIA1 = 19, 29, 49, 66, 125
-NWELL, THICKGATEOX = 31, 44
-PIN, LABEL = 2, 25
+from drawing import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, THICKGATEOX, TOPMETAL1, TOPVIA1,
+                     VIA1, VIA2, Drawing)
 
 # ---------------------------------------------------------------- devices
 
@@ -76,81 +64,6 @@ ARRAY_X = RING_IN[2] + RING_W + 3.6 + 1.3 + BORDER   # first bottom plate: 1.3 o
 ARRAY_Y = HOLD_Y - 2 * CAP_PITCH + (CAP_PITCH - CAP_W - 1.2) / 2   # row gap 1/2 centred on HOLD
 HOLD_TRACK_W = 2.0
 STUB_W = 10.0
-
-GRID = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    """The top cell and the PCells that it places."""
-
-    def __init__(self, build):
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.top = gdstk.Cell("nw_hold")
-        self.library.add(self.top)
-        self.build = build
-        self.cells = {}
-
-    def rect(self, layer, x0, y0, x1, y1, datatype=0):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
-
-    def port(self, layer, text, x0, y0, x1, y1):
-        """A port: its label on metal, over a pin shape of the same metal."""
-        self.rect(layer, x0, y0, x1, y1, datatype=PIN)
-        self.top.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer, texttype=LABEL))
-
-    def pcell(self, name, parameters, cell_name):
-        """A kit PCell, drawn afresh by KLayout into the build folder, one at a time."""
-        # The kit's PCell library writes its preprocessed modules under a fixed
-        # name in the temporary folder and removes them, so KLayout runs at once
-        # in two projects' copies raced there: each call gets this block's folder.
-        if cell_name not in self.cells:
-            path = os.path.join(self.build, cell_name + ".gds")
-            if os.path.exists(path):
-                os.remove(path)
-            subprocess.run([KLAYOUT, "-zz", "-r", os.path.join(HERE, "pcell.py"), "-rd", f"name={name}",
-                            "-rd", f"parameters={json.dumps(parameters)}", "-rd", f"cell={cell_name}", "-rd", f"out={path}"],
-                           check=True, env=dict(os.environ, TMPDIR=self.build))
-            cell = [c for c in gdstk.read_gds(path).cells if c.name == cell_name][0]
-            self.library.add(cell)
-            self.cells[cell_name] = cell
-        return self.cells[cell_name]
-
-    def place(self, cell, x, y):
-        self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
-
-    def vias(self, via, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06):
-        """Cuts filling a rectangle, at least margin inside it."""
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        pitch = size + space
-        columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
-        rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for a via {via} in {x0},{y0} {x1},{y1}")
-        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
-        for i in range(columns):
-            for j in range(rows):
-                cx, cy = snap(left + i * pitch), snap(bottom + j * pitch)
-                self.rect(via, cx, cy, cx + size, cy + size)
-
-    def stack(self, x0, y0, x1, y1, low, high):
-        """Metal pads and cuts from metal level low up to level high (1 = metal1, 6 = TopMetal1)."""
-        metals = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
-        cuts = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
-        for level in range(low, high + 1):
-            self.rect(metals[level - 1], x0, y0, x1, y1)
-        for level in range(low, high):
-            if cuts[level - 1] == TOPVIA1:
-                self.vias(TOPVIA1, x0, y0, x1, y1, size=0.42, space=0.42, margin=0.42)
-            else:
-                self.vias(cuts[level - 1], x0, y0, x1, y1, space=0.29, margin=0.1)
 
 
 # ---------------------------------------------------------------- switch and dummy
@@ -218,7 +131,7 @@ def draw_ring(d):
     d.rect(METAL1, x0 - w + 0.08, y0 - w + 0.08, x0 - 0.08, y1 + w - 0.08)
     d.rect(METAL1, x1 + 0.08, y0 - w + 0.08, x1 + w - 0.08, y1 + w - 0.08)
     d.rect(THICKGATEOX, x0 - w - 0.3, y0 - w - 0.3, x1 + w + 0.3, y1 + w + 0.3)
-    d.port(METAL1, "VSS", x0 - w + 0.1, 1.0, x0 - 0.1, 1.6)
+    d.pin(METAL1, "VSS", x0 - w + 0.1, 1.0, x0 - 0.1, 1.6)
 
 
 def draw_gate_lines(d, heads):
@@ -232,7 +145,7 @@ def draw_gate_lines(d, heads):
         d.rect(VIA2, column[0] + 0.105, row[0] + 0.105, column[0] + 0.295, row[0] + 0.295)
     for net, column, row in (("S", S_COLUMN, S_TOP), ("SB", SB_COLUMN, SB_TOP)):
         d.rect(METAL3, column[0], GATE_PIN_Y, column[1], row[1])
-        d.port(METAL3, net, column[0], GATE_PIN_Y, column[1], GATE_PIN_Y + 0.6)
+        d.pin(METAL3, net, column[0], GATE_PIN_Y, column[1], GATE_PIN_Y + 0.6)
 
 
 def draw_supply(d):
@@ -243,7 +156,7 @@ def draw_supply(d):
     d.vias(VIA1, cx - 0.27, cy - 0.3, cx + 0.27, cy + 0.3, space=0.29, margin=0.05)
     top = S_TOP[1] + 1.0
     d.rect(METAL2, cx - 0.3, cy - 0.3, cx + 0.3, top)
-    d.port(METAL2, "VDDA", cx - 0.3, top - 0.6, cx + 0.3, top)
+    d.pin(METAL2, "VDDA", cx - 0.3, top - 0.6, cx + 0.3, top)
 
 
 # ---------------------------------------------------------------- input filter
@@ -263,7 +176,7 @@ def draw_filter(d):
             d.rect(METAL1, x + 0.02, head[0], x + RES_PITCH + 0.48, head[1])
     # IN at the first unit's bottom head
     d.rect(METAL1, first_x + 0.02, bottom_head[0] - 1.0, first_x + 0.48, bottom_head[1])
-    d.port(METAL1, "IN", first_x + 0.02, bottom_head[0] - 1.0, first_x + 0.48, bottom_head[0] - 0.4)
+    d.pin(METAL1, "IN", first_x + 0.02, bottom_head[0] - 1.0, first_x + 0.48, bottom_head[0] - 0.4)
     # fed: the last unit's top head, via1, metal2 across the gate columns and the ring
     x = RES_LAST_X
     d.rect(METAL1, x + 0.02, top_head[0], x + 0.48, y0 + RES_L + 1.2)
@@ -284,7 +197,7 @@ def draw_hold_exit(d):
     stack_y = (HOLD_Y - 1.3, HOLD_Y + 1.3)
     d.rect(METAL2, x_via, y0, stack_x[0], y1)
     d.stack(stack_x[0], stack_y[0], stack_x[1], stack_y[1], 2, 6)
-    d.port(METAL2, "HOLD", RING_IN[2] + RING_W + 0.2, y0, RING_IN[2] + RING_W + 0.8, y1)
+    d.pin(METAL2, "HOLD", RING_IN[2] + RING_W + 0.2, y0, RING_IN[2] + RING_W + 0.8, y1)
     # guards: metal2 VSS above and below, dropped onto the ring's right strip
     x_ring = RING_IN[2]
     for g0, g1 in ((stack_y[0] - 0.9, stack_y[0] - 0.5), (stack_y[1] + 0.5, stack_y[1] + 0.9)):
@@ -366,11 +279,7 @@ def draw_ground_link(d, array_left):
 
 def main():
     out = sys.argv[1]
-    # each block its own device folder, so that two blocks drawn at once
-    # never remove or read each other's device files
-    build = os.path.join(os.path.dirname(os.path.abspath(out)), "pcells_" + os.path.splitext(os.path.basename(out))[0])
-    os.makedirs(build, exist_ok=True)
-    d = Drawing(build)
+    d = Drawing("nw_hold", out)
 
     heads = draw_switch(d)
     draw_ring(d)
@@ -381,7 +290,7 @@ def main():
     array_left = draw_capacitor(d, stack_x)
     draw_ground_link(d, array_left)
 
-    d.library.write_gds(out)
+    d.write(out)
 
 
 if __name__ == "__main__":

@@ -13,24 +13,10 @@
 # OUT, reached on metal5 and TopMetal1 from their trunks. Every group of
 # devices has a substrate or well tie below it and above it. All sizes in um.
 
-import json
-import os
-import subprocess
 import sys
 
-import gdstk
-
-HERE = os.path.dirname(os.path.abspath(__file__))
-KLAYOUT = os.environ.get("KLAYOUT", "klayout")
-
-# ---------------------------------------------------------------- kit layers
-
-ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5 = 1, 5, 6, 8, 10, 30, 50, 67
-VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPMETAL1 = 19, 29, 49, 66, 125, 126
-NWELL, THICKGATEOX = 31, 44
-PIN, LABEL = 2, 25
-
-GRID = 0.005
+from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1,
+                     TOPVIA1, VIA1, VIA2, VIA3, VIA4, Drawing)
 
 # ---------------------------------------------------------------- the circuit
 
@@ -158,73 +144,7 @@ ENTRY_W = 1.5      # metal4 under the via3 and via4 where a track right of the t
 RIGHT = {"res_in"}
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 # ---------------------------------------------------------------- drawing
-
-class Drawing:
-    """The top cell, one cell a row, and the PCells that they place."""
-
-    def __init__(self, build):
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.top = gdstk.Cell("nw_hold_drv")
-        self.library.add(self.top)
-        self.build = build
-        self.cells = {}
-
-    def pcell(self, name, parameters, cell_name):
-        """A kit PCell, drawn afresh by KLayout into the build folder, one at a time."""
-        # The kit's PCell library writes its preprocessed modules under a fixed
-        # name in the temporary folder and removes them, so KLayout runs at once
-        # in two projects' copies raced there: each call gets this block's folder.
-        if cell_name not in self.cells:
-            path = os.path.join(self.build, cell_name + ".gds")
-            if os.path.exists(path):
-                os.remove(path)
-            subprocess.run([KLAYOUT, "-zz", "-r", os.path.join(HERE, "pcell.py"), "-rd", f"name={name}",
-                            "-rd", f"parameters={json.dumps(parameters)}", "-rd", f"cell={cell_name}", "-rd", f"out={path}"],
-                           check=True, env=dict(os.environ, TMPDIR=self.build))
-            cell = [c for c in gdstk.read_gds(path).cells if c.name == cell_name][0]
-            self.library.add(cell)
-            self.cells[cell_name] = cell
-        return self.cells[cell_name]
-
-
-class Canvas:
-    """Rectangles into one cell."""
-
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, x0, y0, x1, y1, datatype=0):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
-
-    def label(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=LABEL))
-
-    def place(self, cell, x, y):
-        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
-
-    def vias(self, via, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06):
-        """Cuts filling a rectangle, at least margin inside it."""
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        pitch = size + space
-        columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
-        rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
-        if x1 - x0 < 2 * margin + size or y1 - y0 < 2 * margin + size:
-            raise ValueError(f"no room for a via {via} in {x0},{y0} {x1},{y1}")
-        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
-        for i in range(columns):
-            for j in range(rows):
-                cx, cy = snap(left + i * pitch), snap(bottom + j * pitch)
-                self.rect(via, cx, cy, cx + size, cy + size)
-
 
 def shapes(cell, layer, datatype=0):
     """Bounding boxes of a PCell's shapes on one layer, left to right."""
@@ -254,9 +174,8 @@ class Row:
 
     def __init__(self, d, name, groups):
         self.d, self.name = d, name
-        self.cell = gdstk.Cell(f"nw_hold_drv_{name}")
-        d.library.add(self.cell)
-        self.c = Canvas(self.cell)
+        self.c = d.add_cell(f"nw_hold_drv_{name}")
+        self.cell = self.c.cell
         self.terminals = []
         self.bottom, self.top, self.right = 0.0, 0.0, 0.0
         self.draw(groups)
@@ -420,12 +339,8 @@ class Channel:
 
 def main():
     out = sys.argv[1]
-    # each block its own device folder, so that two blocks drawn at once
-    # never remove or read each other's device files
-    build = os.path.join(os.path.dirname(os.path.abspath(out)), "pcells_" + os.path.splitext(os.path.basename(out))[0])
-    os.makedirs(build, exist_ok=True)
-    d = Drawing(build)
-    top = Canvas(d.top)
+    # strict: no via array without room for one cut and its margins
+    d = Drawing("nw_hold_drv", out, strict=True)
 
     rows = [Row(d, name, groups) for name, groups in ROWS]
 
@@ -461,9 +376,9 @@ def main():
         base = y + depth - row.bottom
         for t in row.terminals:
             t.y0, t.y1 = t.y0 + base, t.y1 + base
-        top.place(row.cell, ox, base)
-        below.draw(top, base + row.bottom, -1, tracks, trunk_x)
-        y = above.draw(top, base + row.top, +1, tracks, trunk_x) if above.assign(trunk_x) else base + row.top
+        d.place(row.cell, ox, base)
+        below.draw(d, base + row.bottom, -1, tracks, trunk_x)
+        y = above.draw(d, base + row.top, +1, tracks, trunk_x) if above.assign(trunk_x) else base + row.top
         heights[right] = y + 2.0
 
     # Cc right of the trunks, above the right stack
@@ -471,18 +386,18 @@ def main():
     cap = d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, "nw_cmim_half")
     xm = trunks_right + 12.0
     ym = heights[True] + 4.0
-    top.place(cap, xm, ym)
-    top.place(cap, xm + side + CC_GAP, ym)
+    d.place(cap, xm, ym)
+    d.place(cap, xm + side + CC_GAP, ym)
     stubs = {bottom_net: (ym + 10.0, ym + 13.0), top_net: (ym + side - 14.5, ym + side - 8.5)}
     # bottom plate: metal5 from the trunk into the plates
     y0, y1 = stubs[bottom_net]
-    top.rect(METAL5, trunk_x[bottom_net][0], y0, xm + side + CC_GAP + 1.0, y1)
+    d.rect(METAL5, trunk_x[bottom_net][0], y0, xm + side + CC_GAP + 1.0, y1)
     # top plate: metal5 to a landing, TopVia1 up, TopMetal1 onto the plates
     y0, y1 = stubs[top_net]
     landing = (xm - 9.0, xm - 3.0)
-    top.rect(METAL5, trunk_x[top_net][0], y0, landing[1], y1)
-    top.vias(TOPVIA1, landing[0], y0, landing[1], y1, size=0.42, space=0.6, margin=0.45)
-    top.rect(TOPMETAL1, landing[0], y0, xm + side + CC_GAP + 20.0, y1)
+    d.rect(METAL5, trunk_x[top_net][0], y0, landing[1], y1)
+    d.vias(TOPVIA1, landing[0], y0, landing[1], y1, size=0.42, space=0.6, margin=0.45)
+    d.rect(TOPMETAL1, landing[0], y0, xm + side + CC_GAP + 20.0, y1)
     for net, (y0, y1) in stubs.items():
         tracks.setdefault(net, []).append((y0, y1, VIA4))
 
@@ -492,14 +407,13 @@ def main():
         y0, y1 = min(s[0] for s in spans), max(s[1] for s in spans)
         if net in PORTS:
             y1 += 4.0
-        top.rect(METAL4, x0, y0, x1, y1)
+        d.rect(METAL4, x0, y0, x1, y1)
         for s0, s1, via in spans:
-            top.vias(via, x0, s0, x1, s1, margin=0.05 if via == VIA3 else 0.1)
+            d.vias(via, x0, s0, x1, s1, margin=0.05 if via == VIA3 else 0.1)
         if net in PORTS:
-            top.rect(METAL4, x0, y1 - 2.0, x1, y1, datatype=PIN)
-            top.label(METAL4, net, (x0 + x1) / 2, y1 - 1.0)
+            d.pin(METAL4, net, x0, y1 - 2.0, x1, y1)
 
-    d.library.write_gds(out)
+    d.write(out)
     box = d.top.bounding_box()
     print(f"{out}: {box[1][0] - box[0][0]:.1f} um x {box[1][1] - box[0][1]:.1f} um, "
           f"{len(trunk_x)} trunks")

@@ -15,24 +15,13 @@
 # top side mirrored.
 
 import collections
-import json
 import math
-import os
-import subprocess
 import sys
 
-import gdstk
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-KLAYOUT = os.environ.get("KLAYOUT", "klayout")
-
-# ---------------------------------------------------------------- kit layers
-
-ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5 = 1, 5, 6, 8, 10, 30, 50, 67
-VIA1, VIA2, VIA3, VIA4 = 19, 29, 49, 66
-NWELL, THICKGATEOX = 31, 44
-LABEL, PIN = 25, 2     # text and pin datatypes of a metal
+from drawing import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, VIA1, VIA2, VIA3,
+                     VIA4, Drawing, snap)
 
 # ---------------------------------------------------------------- kit resistances
 
@@ -139,81 +128,21 @@ B_PIN = B_TOP + 1.2
 RAIL_VREFL = (0.0, 7.0)                      # metal4, over ptap, VREFL bus and NMOS
 RAIL_VREFH = (B_PMOS + 0.5, B_TOP)           # metal4, over PMOS and VREFH bus
 
+# The two devices of a switch pair: PCell and schematic prefix, finger width,
+# length and pitch, active bottom, the reference bus under the sources and the
+# y that their metal1 reaches on it, the y that the drains' metal1 reaches on
+# the drain strap, and the gate strap.
+Device = collections.namedtuple("Device", "kind name finger_w l pitch bottom rail source drain strap")
+NMOS = Device("nmos", "XMN", NMOS_FINGER_W, NMOS_L, NMOS_PITCH, B_NMOS, "VREFL", B_VREFL[1], B_DRAIN[0],
+              (B_NMOS - 0.9, B_NMOS - 0.5))
+PMOS = Device("pmos", "XMP", PMOS_FINGER_W, PMOS_L, PMOS_PITCH, B_PMOS, "VREFH", B_VREFH[0], B_DRAIN[1],
+              (B_PSTRAP, B_PSTRAP + 0.4))
+
 RING_X = (-4.0, -3.0, 161.5, 162.5)           # substrate ring, left and right strips
 BANK_X = (RING_X[0], RING_X[3])
 VREFL_SIDE = (-22.0, -6.0)                    # metal4 and metal5, left side
 VREFH_SIDE = (164.5, 180.5)                   # metal4 and metal5, right side
 VDAC_PIN_X = -26.0
-
-GRID = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    """The top cell and the PCells that it places."""
-
-    def __init__(self, build):
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.top = gdstk.Cell("nw_ladder")
-        self.library.add(self.top)
-        self.build = build
-        self.cells = {}
-
-    def rect(self, layer, x0, y0, x1, y1, datatype=0):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
-
-    def label(self, layer, text, x, y):
-        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=LABEL))
-
-    def pin(self, layer, text, x0, y0, x1, y1):
-        """A port: its pin shape on the metal's pin datatype, the label at its centre."""
-        self.rect(layer, x0, y0, x1, y1, datatype=PIN)
-        self.label(layer, text, (x0 + x1) / 2, (y0 + y1) / 2)
-
-    def pcell(self, name, parameters, cell_name):
-        """A kit PCell, drawn afresh by KLayout into the build folder, one at a time."""
-        # The kit's PCell library writes its preprocessed modules under a fixed
-        # name in the temporary folder and removes them, so KLayout runs at once
-        # in two projects' copies raced there: each call gets this block's folder.
-        if cell_name not in self.cells:
-            path = os.path.join(self.build, cell_name + ".gds")
-            if os.path.exists(path):
-                os.remove(path)
-            subprocess.run([KLAYOUT, "-zz", "-r", os.path.join(HERE, "pcell.py"), "-rd", f"name={name}",
-                            "-rd", f"parameters={json.dumps(parameters)}", "-rd", f"cell={cell_name}", "-rd", f"out={path}"],
-                           check=True, env=dict(os.environ, TMPDIR=self.build))
-            cell = [c for c in gdstk.read_gds(path).cells if c.name == cell_name][0]
-            self.library.add(cell)
-            self.cells[cell_name] = cell
-        return self.cells[cell_name]
-
-    def place(self, cell, x, y, mirror=False):
-        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=mirror))
-
-    def vias(self, via, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06):
-        """Cuts filling a rectangle, at least margin inside it. Returns their count."""
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        pitch = size + space
-        columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
-        rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for a via {via} in {x0},{y0} {x1},{y1}")
-        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
-        for i in range(columns):
-            for j in range(rows):
-                cx, cy = snap(left + i * pitch), snap(bottom + j * pitch)
-                self.rect(via, cx, cy, cx + size, cy + size)
-        # the cuts' columns and rows, for the wire budget
-        self.cut_columns = [left + i * pitch + size / 2 for i in range(columns)]
-        self.cut_rows = [bottom + j * pitch + size / 2 for j in range(rows)]
-        return columns * rows
 
 
 class Side:
@@ -428,58 +357,17 @@ def draw_bank(side, budget):
     gates = []
     for slot in SLOTS[side.name]:
         bit, net, gate, n_fingers, p_fingers, xs = slot
-        device = xs + 1.6
         span = drain_span(slot)
 
-        # NMOS: sources down to VREFL, drains up to the drain strap
-        nmos = d.pcell("nmosHV", {"w": f"{n_fingers * NMOS_FINGER_W:.2f}u", "l": "2u", "ng": str(n_fingers)},
-                       f"nw_nmos_ng{n_fingers}")
-        side.place(nmos, device, base + B_NMOS)
-        for k in range(n_fingers + 1):
-            x = device + k * NMOS_PITCH
-            stripe = budget.stripe(nmos, k * NMOS_PITCH, NMOS_FINGER_W)
-            if k % 2 == 0:
-                rect(METAL1, x + 0.07, B_VREFL[1], x + 0.23, B_NMOS)
-                budget.add("VREFL", budget.at("VREFL", f"bus {side.name}", x + 0.15), f"XMN{bit}",
-                           SHEET[METAL1] * (B_NMOS - B_VREFL[1]) / 0.16 + stripe)
-            else:
-                rect(METAL1, x + 0.07, B_NMOS + NMOS_FINGER_W, x + 0.23, B_DRAIN[0])
-                budget.add(net, budget.at(net, "strap metal1", x + 0.15), f"XMN{bit}",
-                           SHEET[METAL1] * (B_DRAIN[0] - B_NMOS - NMOS_FINGER_W) / 0.16 + stripe)
-        strap = (B_NMOS - 0.9, B_NMOS - 0.5)
-        for k in range(n_fingers):
-            x = device + 0.34 + k * NMOS_PITCH
-            rect(GATPOLY, x, strap[0], x + NMOS_L, B_NMOS - 0.18)
-        rect(GATPOLY, xs + 0.25, strap[0], device + 0.34 + (n_fingers - 1) * NMOS_PITCH + NMOS_L, strap[1])
-        gate_contact(side, base, xs, strap)
-        gate_top = B_PIN
-
-        # PMOS: drains down to the drain strap, sources up to VREFH
+        # NMOS: sources down to VREFL, drains up to the drain strap; PMOS:
+        # drains down to the drain strap, sources up to VREFH
+        draw_device(side, base, budget, NMOS, n_fingers, xs, bit, net)
         if p_fingers:
-            pmos = d.pcell("pmosHV", {"w": f"{p_fingers * PMOS_FINGER_W:.2f}u", "l": "1u", "ng": str(p_fingers)},
-                           f"nw_pmos_ng{p_fingers}")
-            side.place(pmos, device, base + B_PMOS)
-            for k in range(p_fingers + 1):
-                x = device + k * PMOS_PITCH
-                stripe = budget.stripe(pmos, k * PMOS_PITCH, PMOS_FINGER_W)
-                if k % 2 == 0:
-                    rect(METAL1, x + 0.07, B_PMOS + PMOS_FINGER_W, x + 0.23, B_VREFH[0])
-                    budget.add("VREFH", budget.at("VREFH", f"bus {side.name}", x + 0.15), f"XMP{bit}",
-                               SHEET[METAL1] * (B_VREFH[0] - B_PMOS - PMOS_FINGER_W) / 0.16 + stripe)
-                else:
-                    rect(METAL1, x + 0.07, B_DRAIN[1], x + 0.23, B_PMOS)
-                    budget.add(net, budget.at(net, "strap metal1", x + 0.15), f"XMP{bit}",
-                               SHEET[METAL1] * (B_PMOS - B_DRAIN[1]) / 0.16 + stripe)
-            strap = (B_PSTRAP, B_PSTRAP + 0.4)
-            for k in range(p_fingers):
-                x = device + 0.34 + k * PMOS_PITCH
-                rect(GATPOLY, x, B_PMOS + PMOS_FINGER_W + 0.18, x + PMOS_L, strap[1])
-            rect(GATPOLY, xs + 0.25, strap[0], device + 0.34 + (p_fingers - 1) * PMOS_PITCH + PMOS_L, strap[1])
-            gate_contact(side, base, xs, strap)
+            draw_device(side, base, budget, PMOS, p_fingers, xs, bit, net)
 
         # gate line out to the bank's edge
-        rect(METAL2, xs + 0.3, B_NMOS - 0.9, xs + 0.7, gate_top)
-        side.pin(METAL2, gate, xs + 0.3, base + gate_top - 0.6, xs + 0.7, base + gate_top)
+        rect(METAL2, xs + 0.3, B_NMOS - 0.9, xs + 0.7, B_PIN)
+        side.pin(METAL2, gate, xs + 0.3, base + B_PIN - 0.6, xs + 0.7, base + B_PIN)
         gates.append((xs + 0.3, xs + 0.7))
 
         # shared drain strap, metal1 under metal2
@@ -505,6 +393,42 @@ def draw_bank(side, budget):
     rail_stacks(side, base, B_VREFL, drop_columns(side.name), budget, "VREFL")
     rail_stacks(side, base, B_VREFH, gates, budget, "VREFH", start=left + 1.0, stop=right - 1.0)
     return base
+
+
+def draw_device(side, base, budget, device, fingers, xs, bit, net):
+    """One device of a switch pair in its slot: every other finger from the source
+    rail's bus, the others to the drain strap, and the gates joined by a poly strap."""
+    cell = side.d.pcell(f"{device.kind}HV", {"w": f"{fingers * device.finger_w:.2f}u", "l": f"{device.l:g}u",
+                                             "ng": str(fingers)}, f"nw_{device.kind}_ng{fingers}")
+    left = xs + 1.6
+    side.place(cell, left, base + device.bottom)
+    name = f"{device.name}{bit}"
+    for k in range(fingers + 1):
+        x = left + k * device.pitch
+        stripe = budget.stripe(cell, k * device.pitch, device.finger_w)
+        if k % 2 == 0:
+            owner, line, y = device.rail, f"bus {side.name}", device.source
+        else:
+            owner, line, y = net, "strap metal1", device.drain
+        (y0, y1), length = drop(device, y)
+        side.rect(METAL1, x + 0.07, base + y0, x + 0.23, base + y1)
+        budget.add(owner, budget.at(owner, line, x + 0.15), name, SHEET[METAL1] * length / 0.16 + stripe)
+    strap = device.strap
+    below = strap[0] < device.bottom
+    for k in range(fingers):
+        x = left + 0.34 + k * device.pitch
+        y0, y1 = (strap[0], device.bottom - 0.18) if below else (device.bottom + device.finger_w + 0.18, strap[1])
+        side.rect(GATPOLY, x, base + y0, x + device.l, base + y1)
+    side.rect(GATPOLY, xs + 0.25, base + strap[0], left + 0.34 + (fingers - 1) * device.pitch + device.l,
+              base + strap[1])
+    gate_contact(side, base, xs, strap)
+
+
+def drop(device, y):
+    """A finger's metal1 from the device's active out to y: its span and its length."""
+    if y < device.bottom:
+        return (y, device.bottom), device.bottom - y
+    return (device.bottom + device.finger_w, y), y - device.bottom - device.finger_w
 
 
 def drop_columns(side):
@@ -667,14 +591,7 @@ def reduce_network(resistors, end):
     nodes = sorted({n for a, b, _ in resistors for n in (a, b)})
     ends = [n for n in nodes if end(n)]
     inner = [n for n in nodes if not end(n)]
-    index = {n: i for i, n in enumerate(ends + inner)}
-    g = np.zeros((len(nodes), len(nodes)))
-    for a, b, ohm in resistors:
-        i, j = index[a], index[b]
-        g[i, i] += 1 / ohm
-        g[j, j] += 1 / ohm
-        g[i, j] -= 1 / ohm
-        g[j, i] -= 1 / ohm
+    g = conductance(resistors, ends + inner)
     e = len(ends)
     reduced = g[:e, :e] - g[:e, e:] @ np.linalg.solve(g[e:, e:], g[e:, :e]) if inner else g
     found = []
@@ -685,17 +602,24 @@ def reduce_network(resistors, end):
     return found
 
 
-def two_point(resistors, a, b):
-    """Resistance between two nodes of a network."""
-    nodes = sorted({n for x, y, _ in resistors for n in (x, y)})
+def conductance(resistors, nodes):
+    """The network's nodal conductance matrix, its rows and columns in the order of nodes."""
     index = {n: i for i, n in enumerate(nodes)}
     g = np.zeros((len(nodes), len(nodes)))
-    for x, y, ohm in resistors:
-        i, j = index[x], index[y]
+    for a, b, ohm in resistors:
+        i, j = index[a], index[b]
         g[i, i] += 1 / ohm
         g[j, j] += 1 / ohm
         g[i, j] -= 1 / ohm
         g[j, i] -= 1 / ohm
+    return g
+
+
+def two_point(resistors, a, b):
+    """Resistance between two nodes of a network."""
+    nodes = sorted({n for x, y, _ in resistors for n in (x, y)})
+    index = {n: i for i, n in enumerate(nodes)}
+    g = conductance(resistors, nodes)
     keep = [i for i in range(len(nodes)) if i != index[b]]
     rhs = np.zeros(len(keep))
     rhs[keep.index(index[a])] = 1.0
@@ -722,11 +646,7 @@ def bar_cuts(length):
 
 def main():
     out, wires = sys.argv[1], sys.argv[2]
-    # each block its own device folder, so that two blocks drawn at once
-    # never remove or read each other's device files
-    build = os.path.join(os.path.dirname(os.path.abspath(out)), "pcells_" + os.path.splitext(os.path.basename(out))[0])
-    os.makedirs(build, exist_ok=True)
-    d, budget = Drawing(build), Budget()
+    d, budget = Drawing("nw_ladder", out), Budget()
 
     draw_units(d)
     bases = {}
@@ -737,7 +657,7 @@ def main():
         bases[name] = draw_bank(side, budget)
     draw_ring(d, bases, budget)
 
-    d.library.write_gds(out)
+    d.write(out)
     budget.write(wires)
 
 
