@@ -76,7 +76,8 @@ compact: layout-ladder
 
 # The whole-circuit benches of newsweep take Magic's netlists of the hold
 # channel and the hold driver with the resistor bodies on VSS (see
-# layout/body_caps.py); hold.toml and hold_drv.toml judge Magic's own.
+# layout/body_caps.py), and the hold driver's fingers joined into one device
+# each (layout/fold_fingers.py); hold.toml and hold_drv.toml judge Magic's own.
 pex: pex-hold pex-drv
 
 pex-hold: layout-hold
@@ -85,7 +86,8 @@ pex-hold: layout-hold
 
 pex-drv: layout-drv
 	signoff extract signoff/hold_drv.toml nw_hold_drv
-	$(PY) layout/body_caps.py build/extracted/nw_hold_drv.spice $(LAYOUT)/nw_hold_drv_pex.spice
+	$(PY) layout/body_caps.py build/extracted/nw_hold_drv.spice $(LAYOUT)/nw_hold_drv_bodies.spice
+	$(PY) layout/fold_fingers.py $(LAYOUT)/nw_hold_drv_bodies.spice $(LAYOUT)/nw_hold_drv_pex.spice
 
 # The datasheet's pictures of the layouts.
 layout-plot: layout
