@@ -11,9 +11,17 @@ CONFIGS := signoff/newsweep.toml signoff/ladder.toml signoff/hold.toml signoff/h
 
 COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
 
-.PHONY: all venv cosim seq-bench layout layout-ladder layout-hold layout-drv compact pex pex-hold pex-drv layout-plot flow gmid gmid-check unit system model triangle plots signoff crossings test clean
+.PHONY: all build venv cosim seq-bench layout layout-ladder layout-hold layout-drv compact pex pex-hold pex-drv layout-plot flow gmid gmid-check unit system model triangle plots signoff crossings test clean
 
-all: venv cosim layout compact pex
+# The three layouts and their extractions are independent of each other, and
+# the hold driver's (about 100 s of KLayout PCells, one at a time) is the
+# longest: all builds them four at a time, each block in its own folder (the
+# note "Layout scripts: a kit PCell that failed when another KLayout ran at
+# once"). Serially they took about 4 of CI's minutes.
+all:
+	$(MAKE) --no-print-directory -j4 --output-sync=target build
+
+build: venv cosim layout compact pex
 
 # ---------------------------------------------------------------- tools
 
@@ -147,16 +155,21 @@ PLOT_RUN ?= build/signoff/newsweep/spec
 plots: venv
 	$(PY) scripts/plot_datasheet.py $(PLOT_RUN) doc/img
 
-# Both configurations run side by side: the ladder's is short and mostly on
-# one core, and would otherwise wait for the whole-circuit runs of newsweep.
-# Each writes its own log, printed when both are done.
+# The four configurations run side by side, each writing its own log, printed
+# when all are done. signoff starts newsweep's runs in the order of its rows,
+# so the whole-circuit system runs (13 minutes at slow) start only once the
+# rows before them have their runs; in the sign-off run of 9246082 they
+# started 9.1 minutes in and ended the spec check at 22.3 minutes, with cores
+# idle in its last six. The three block configurations run at lower priority,
+# so that newsweep's runs come first and theirs fill the idle cores.
 LOGS := build/logs
 
 signoff: all
 	@mkdir -p $(LOGS) && rm -f $(LOGS)/signoff-*
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( /usr/bin/time -f "$$config: %U s user, %S s system, %e s wall" signoff run $$config \
+	  nice=""; [ "$$name" = newsweep ] || nice="nice -n 10"; \
+	  ( /usr/bin/time -f "$$config: %U s user, %S s system, %e s wall" $$nice signoff run $$config \
 	      > $(LOGS)/signoff-$$name.log 2>&1; echo $$? > $(LOGS)/signoff-$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \

@@ -27,7 +27,7 @@ import model_params  # noqa: E402
 
 LSB = 1.0 / 512
 CORNERS = ("tt", "slow", "fast")
-NETLISTS = "config newsweep; ladder: compact netlist of the drawn ladder, other blocks schematic"
+NETLISTS = "config newsweep; ladder: compact netlist of the drawn ladder; hold channels and drivers: Magic's extraction (make pex); other blocks schematic"
 
 
 # ---------------------------------------------------------------- reading

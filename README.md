@@ -12,19 +12,19 @@ The datasheet is doc/datasheet.md, the design review table doc/design_review.rst
 
 ## Results
 
-The figures below are those of the sign-off run (`make test` in .ci/run on a clean clone), by the bench named, at the typical corner (tt, 3.3 V, 27 C), the slow corner (ss, 3.0 V, -20 C, passives wcs) and the fast corner (ff, 3.6 V, 85 C, passives bcs). The source column says what each figure is computed on. Transistors means the kit's models with the drawn blocks extracted from their layouts and the others as schematic netlists: the ladder as the compact wired netlist of its layout (wire resistance from the drawn geometry, Magic's capacitance), the hold channels and hold drivers as Magic's capacitance extraction with each resistor body's floating net on VSS (make pex), and the bias, level shifters and main driver as schematics with junction areas and estimated wire loads. Noise is an estimate from .noise. The first table holds the specification's rows, each the worst of its conditions at the corner.
+The figures below are those of the sign-off run (`make test` in .ci/run on a clean clone), by the bench named, at the typical corner (tt, 3.3 V, 27 C), the slow corner (ss, 3.0 V, -20 C, passives wcs) and the fast corner (ff, 3.6 V, 85 C, passives bcs). The source column says what each figure is computed on. Transistors means the kit's models with the drawn blocks extracted from their layouts and the others as schematic netlists: the ladder as the compact wired netlist of its layout (wire resistance from the drawn geometry, Magic's capacitance), the hold channels and hold drivers as Magic's capacitance extraction with each resistor body's floating net on VSS and each transistor's fingers joined into one device (make pex), and the bias, level shifters and main driver as schematics with junction areas and estimated wire loads. Noise is an estimate from .noise. The first table holds the specification's rows, each the worst of its conditions at the corner.
 
 | Row of the specification | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples (9 at tt, see below) | at most 0.5 LSB | 0.165 | 0.165 | 0.165 | transistors | dac_dc |
-| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples (9 at tt, see below) | at most 1 LSB | 0.124 | 0.115 | 0.180 | transistors | dac_dc |
+| Endpoint DNL, all codes, both outputs, worst of 10 mismatch samples | at most 0.5 LSB | 0.165 | 0.165 | 0.165 | transistors | dac_dc |
+| Endpoint INL, all codes, both outputs, worst of 10 mismatch samples | at most 1 LSB | 0.125 | 0.114 | 0.181 | transistors | dac_dc |
 | Noise 0.1 Hz to 10 Hz at WE_A in track mode, codes 0, 256, 511 | at most 15 uV rms | 5.56 | 5.22 | 6.02 | transistors, .noise | noise |
 | The same, stretch goal (printed, not gated) | at most 8 uV rms | 5.56 | 5.22 | 6.02 | transistors, .noise | noise |
 | Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 66.7 | 71.4 | 61.8 | transistors (driver extracted) | hold_pm |
 | Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 86.7 | 88.7 | 84.3 | transistors | main_pm |
 | 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 86.8 | 94.5 | 82.7 | transistors | settle |
-| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0021 | 0.0063 | 0.028 | transistors | droop |
-| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 713 | 784 | 649 | transistors, sequencer co-simulated | startup |
+| Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0019 | 0.0061 | 0.028 | transistors | droop |
+| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 713 | 783 | 647 | transistors, sequencer co-simulated | startup |
 | Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.0 | | | transistors, sequencer co-simulated | current |
 | Whole circuit, A 50 codes up and 50 down, tracking error, typical corner | at most 1 LSB | 0.016 | | | transistors, sequencer co-simulated | system |
 | Whole circuit, the same at every corner | at most 1 LSB | 0.016 | 0.030 | 0.033 | transistors, sequencer co-simulated | system |
@@ -44,10 +44,10 @@ The project adds rows of its own, in the second table.
 |---|---|---|---|---|---|---|
 | Bias within 10 % before rst_n is released, margin, ramps of 10 us, 200 us and 10 ms | at least 0 us | 57.9 | 56.8 | 57.6 | transistors | bias_start |
 | Static current into VREFH, all codes | at most 65 uA | 54.0 | 49.6 | 59.2 | transistors | ref_current |
-| Full-scale step on A, held-level disturbance, 30 nF | at most 0.25 LSB | 0.043 | 0.040 | 0.024 | transistors, sequencer co-simulated | step_full |
-| Full-scale step on A, settling to 0.5 LSB, 30 nF | at most 1000 us | 250.1 | 283.3 | 223.0 | transistors, sequencer co-simulated | step_full |
-| Full-scale step on A, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.53 | 1.57 | 3.64 | transistors, sequencer co-simulated | step_full |
-| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.135 | 0.078 | 0.351 | transistors, sequencer co-simulated | startup |
+| Full-scale step on A, held-level disturbance, 30 nF | at most 0.25 LSB | 0.039 | 0.039 | 0.022 | transistors, sequencer co-simulated | step_full |
+| Full-scale step on A, settling to 0.5 LSB, 30 nF | at most 1000 us | 249.7 | 282.4 | 221.6 | transistors, sequencer co-simulated | step_full |
+| Full-scale step on A, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.53 | 1.56 | 3.64 | transistors, sequencer co-simulated | step_full |
+| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.134 | 0.078 | 0.358 | transistors, sequencer co-simulated | startup |
 | Noise 0.1 Hz to 10 Hz in sampled operation, A's switch closed and B's open, codes 0, 256, 511 | at most 15 uV rms | 6.28 | 5.81 | 6.90 | transistors, .noise | noise |
 | The same, stretch goal (printed, not gated) | at most 8 uV rms | 6.28 | 5.81 | 6.90 | transistors, .noise | noise |
 | Current out of WE_A shorted to VSS or VDDA through 100 Ohm, codes 0 and 511 | at most 1.6 mA | 1.15 | 0.98 | 1.41 | transistors | we_short |
@@ -59,7 +59,7 @@ The project adds rows of its own, in the second table.
 | Hold driver alone, offset without mismatch, 0.4 V and 1.4 V | at most 500 uV | 68 | 104 | 197 | Magic's extraction | hold_offset (hold_drv configuration) |
 | Hold driver alone, offset over ten mismatch samples at tt (printed, not gated) | at most 5000 uV | 794 | | | Magic's extraction | hold_offset (hold_drv configuration) |
 
-Four configurations are signed off: newsweep (the whole IP), ladder, hold and hold_drv (each drawn block alone: DRC, LVS, its rows on Magic's netlist). In the sign-off run the ladder, hold and hold_drv configurations end SIGNOFF PASS. newsweep's rows dnl and inl stand in signoff/pending, because one of dac_dc's 30 mismatch samples (sample 1 at tt) stops with a time step too small on the drawn blocks; the other 29 give the figures above. signoff/pending also lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.3). The offset at code 0 is untrimmed and lies between -1.2 mV and 2.2 mV over the 30 mismatch samples of dac_dc, now that the hold driver's first stage is balanced (section 5.6 of the datasheet). The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, the hold channel 327.1 um by 190.0 um and the hold driver 655 um by 414 um; the routed sequencer is 64,551 um^2 with 1,904 cells. The sign-off run (`make test` in .ci/run on a clean clone of cbe34d3, empty HOME) exited 0 after 42.4 minutes on 8 cores and 231 CPU-minutes, over the project's aim of 30 minutes and 150 CPU-minutes: on the drawn hold driver the whole-circuit system bench takes 13 to 20 CPU-minutes a corner (5 to 7 on the schematic), and it started 17 minutes into the run; the benches are now listed so that the longest start first, which that run did not yet have.
+Four configurations are signed off: newsweep (the whole IP), ladder, hold and hold_drv (each drawn block alone: DRC, LVS, its rows on Magic's netlist). In the sign-off run all four end SIGNOFF PASS, with every row met on the drawn blocks and all 30 mismatch samples of dac_dc. signoff/pending lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.3). The offset at code 0 is untrimmed and lies between -0.54 mV and 2.07 mV over the 30 mismatch samples of dac_dc (section 6.2 of the datasheet). The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, the hold channel 327.1 um by 190.0 um and the hold driver 655 um by 414 um; the routed sequencer is 64,551 um^2 with 1,904 cells. The sign-off run (`make test` in .ci/run on a clean clone of 9246082, empty HOME) exited 0 after 30.9 minutes on 8 cores and 157 CPU-minutes, over the project's aim of 30 minutes and 150 CPU-minutes. Its build took 4 minutes, one layout after another, and signoff, which starts runs in the order of the rows, started the whole-circuit system runs (11 to 13 minutes each) 9.1 minutes into newsweep's spec check, which they ended at 22.3 minutes with cores idle; the build now draws and extracts the three blocks at once and the three block configurations run at lower priority (the note "Sign-off run over 30 minutes").
 
 The table below lists the planted faults, each a patch that the sign-off applies to a copy of the project, and the check that catches it.
 

@@ -149,18 +149,18 @@ The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow
 
 ## 6. Electrical characteristics
 
-The table below gives each row of the specification with its limit. Typ is the worst figure of the row's conditions at the typical corner (tt, 3.3 V, 27 C). Min and Max are the least and the greatest of the worst figures at the typical, slow (ss, 3.0 V, -20 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs) corners. The figures come from the sign-off run (`make test` on a clean clone), in which the transistor benches take the drawn blocks extracted: the ladder's compact wired netlist (section 5.3), and Magic's capacitance extraction of the hold channels and hold drivers with each resistor body's floating net on VSS (`make pex`, layout/body_caps.py). The bias, the level shifters and the main driver are schematic netlists with junction areas and estimated wire loads. The supply current is specified at the typical corner only, and noise figures are estimates from .noise. The sequencer's rows have one figure each, because its bench runs on the RTL and the model and its flow times its own library corners.
+The table below gives each row of the specification with its limit. Typ is the worst figure of the row's conditions at the typical corner (tt, 3.3 V, 27 C). Min and Max are the least and the greatest of the worst figures at the typical, slow (ss, 3.0 V, -20 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs) corners. The figures come from the sign-off run (`make test` on a clean clone), in which the transistor benches take the drawn blocks extracted: the ladder's compact wired netlist (section 5.3), and Magic's capacitance extraction of the hold channels and hold drivers with each resistor body's floating net on VSS (`make pex`, layout/body_caps.py) and, in the hold driver, each transistor's fingers joined into one device with their summed width, areas and perimeters (layout/fold_fingers.py). With mismatch, each joined device takes one draw of the kit's statistical model for its total size, as a multi-finger device of the schematic does, in place of one draw a finger; the offsets of section 6.2 are such draws. The bias, the level shifters and the main driver are schematic netlists with junction areas and estimated wire loads. The supply current is specified at the typical corner only, and noise figures are estimates from .noise. The sequencer's rows have one figure each, because its bench runs on the RTL and the model and its flow times its own library corners.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| Endpoint DNL | all codes, both outputs, worst of 10 mismatch samples (9 at tt) | 0.165 | 0.165 | 0.165 | LSB | at most 0.5 | dac_dc |
-| Endpoint INL | all codes, both outputs, worst of 10 mismatch samples (9 at tt) | 0.115 | 0.124 | 0.180 | LSB | at most 1 | dac_dc |
+| Endpoint DNL | all codes, both outputs, worst of 10 mismatch samples | 0.165 | 0.165 | 0.165 | LSB | at most 0.5 | dac_dc |
+| Endpoint INL | all codes, both outputs, worst of 10 mismatch samples | 0.114 | 0.125 | 0.181 | LSB | at most 1 | dac_dc |
 | Output noise, 0.1 Hz to 10 Hz | WE_A in track mode, worst of codes 0, 256, 511 | 5.22 | 5.56 | 6.02 | uV rms | at most 15 (stretch 8) | noise |
 | Hold driver phase margin | 500 pF to 30 nF of line, at 0.4 V and 1.4 V, extracted driver | 61.8 | 66.7 | 71.4 | deg | at least 45 | hold_pm |
 | Main driver phase margin | 0, 1 and 2 holds on, at 0.4 V and 1.4 V | 84.3 | 86.7 | 88.7 | deg | at least 45 | main_pm |
 | Settling of a 16-LSB step to 0.5 LSB | WE_A into 30 nF, both signs | 82.7 | 86.8 | 94.5 | us | at most 200 | settle |
-| Droop over a 1 ms hold | 85 C, at 0.4 V and 1.4 V | 0.0021 | 0.0021 | 0.028 | LSB | at most 0.25 | droop |
-| Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 649 | 713 | 784 | us | at most 1000 | startup |
+| Droop over a 1 ms hold | 85 C, at 0.4 V and 1.4 V | 0.0019 | 0.0019 | 0.028 | LSB | at most 0.25 | droop |
+| Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 647 | 713 | 783 | us | at most 1000 | startup |
 | Supply current, VDDA and VDDD | sequencer running, typical corner | | 108.0 | | uA | at most 150 | current |
 | Tracking error | whole circuit, A 50 codes up and 50 down, both outputs | 0.016 | 0.016 | 0.033 | LSB | at most 1 | system |
 | Model INL against the transistors | all codes, both outputs, no mismatch | 0.0105 | 0.0111 | 0.0115 | LSB | at most 0.25 | model |
@@ -170,7 +170,7 @@ The table below gives each row of the specification with its limit. Typ is the w
 | Hold slack | slow and fast library corners, 5 % derate | | 0.089 | | ns | at least 0 | seq_flow |
 | Routing and antenna violations | routed sequencer | | 0 | | | 0 | seq_flow |
 
-Each hold driver draws about 47 uA, and the supply current is almost all VDDA. The droop figure is read at WE_A, so it includes the hold driver's recovery after the switch opens as well as the hold capacitor's own droop. Every row is met except that one of dac_dc's 30 mismatch samples (sample 1 at tt, on the drawn hold blocks) stops with a time step too small 3.84 s into its code run, so the DNL and INL rows stand in signoff/pending with the figures of the other 29. (Sample 7 at slow, which stopped the same way before, now runs: the bench starts the bias core's rails near their running levels.) signoff/pending also lists the logic-supply detector, not in this release (section 4.3).
+Each hold driver draws about 47 uA, and the supply current is almost all VDDA. The droop figure is read at WE_A, so it includes the hold driver's recovery after the switch opens as well as the hold capacitor's own droop. Every row is met, with all 30 mismatch samples of dac_dc. (Sample 1 at tt had stopped with a time step too small on Magic's netlist of the hold driver with a device a finger; with the fingers joined it runs, the note "Whole-circuit benches still slow on the extracted hold driver: its fingers".) signoff/pending lists the logic-supply detector, not in this release (section 4.3).
 
 ### 6.1 Project rows
 
@@ -178,10 +178,10 @@ The project adds rows of its own to the specification's. The move back is the la
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Full-scale step, settling to 0.5 LSB | at most 1000 us | 250.1 | 283.3 | 223.0 | step_full |
-| Full-scale step, held-level disturbance | at most 0.25 LSB | 0.043 | 0.040 | 0.024 | step_full |
-| Full-scale step, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.53 | 1.57 | 3.64 | step_full |
-| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.135 | 0.078 | 0.351 | startup |
+| Full-scale step, settling to 0.5 LSB | at most 1000 us | 249.7 | 282.4 | 221.6 | step_full |
+| Full-scale step, held-level disturbance | at most 0.25 LSB | 0.039 | 0.039 | 0.022 | step_full |
+| Full-scale step, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.53 | 1.56 | 3.64 | step_full |
+| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.134 | 0.078 | 0.358 | startup |
 | Noise in sampled operation, codes 0, 256, 511 (section 6.3) | at most 15 uV (stretch 8) | 6.28 | 5.81 | 6.90 | noise |
 | Current into WE_A shorted to VSS or VDDA through 100 Ohm (section 6.7) | at most 1.6 mA | 1.15 | 0.98 | 1.41 | we_short |
 | Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 336 | 337 | 332 | we_short |
@@ -197,12 +197,12 @@ The startup bench prints the same disturbance for each channel after its first r
 
 ### 6.2 Offset
 
-The offset is untrimmed. The table below gives each output's offset at code 0 over the mismatch samples of dac_dc at each corner (ten, nine at tt), from the sign-off run. Without mismatch the hold driver alone is 68 uV and 0.2 uV off its input at 0.4 V and 1.4 V at tt, and at most 197 uV at fast (hold_offset on the extracted driver); before its first stage was balanced the outputs sat 2.2 mV to 3.2 mV high at every corner (section 5.6). Over ten mismatch samples at tt the extracted driver alone lies within 0.79 mV (hold_offset, printed row).
+The offset is untrimmed. The table below gives each output's offset at code 0 over the ten mismatch samples of dac_dc at each corner, from the sign-off run. Without mismatch the hold driver alone is 68 uV and 0.2 uV off its input at 0.4 V and 1.4 V at tt, and at most 197 uV at fast (hold_offset on the extracted driver); before its first stage was balanced the outputs sat 2.2 mV to 3.2 mV high at every corner (section 5.6). Over ten mismatch samples at tt the extracted driver alone lies within 0.79 mV (hold_offset, printed row).
 
 | Output | tt | slow | fast |
 |---|---|---|---|
-| WE_A | -0.92 mV to 1.85 mV | -1.19 mV to 1.60 mV | -1.00 mV to 2.23 mV |
-| WE_B | -1.13 mV to 1.22 mV | -1.18 mV to 1.16 mV | -1.17 mV to 1.34 mV |
+| WE_A | -0.37 mV to 1.62 mV | -0.53 mV to 1.33 mV | -0.11 mV to 2.07 mV |
+| WE_B | -0.46 mV to 1.51 mV | -0.54 mV to 1.34 mV | -0.39 mV to 1.78 mV |
 
 ### 6.3 Noise in sampled operation
 
@@ -293,7 +293,7 @@ The supply current of the whole IP, VDDA and VDDD with the sequencer running (be
 
 ## 7. Curves
 
-The plots are drawn by `make plots` (scripts/plot_datasheet.py) from the runs of a sign-off run of configuration newsweep. The curves below are still those of the previous release's sign-off run, in which the ladder was the compact netlist of the drawn ladder and the other blocks were schematic, with the hold driver's offset not yet balanced; they were not redrawn from this release's run. Each plot names its bench and run folder in its footer.
+The plots are drawn by `make plots` (scripts/plot_datasheet.py) from the runs of a sign-off run of configuration newsweep. The curves below are drawn from the sign-off run of 9246082 (`make plots PLOT_RUN=build/signoff/newsweep/spec` on that run's folder), in which the ladder was the compact netlist of the drawn ladder and the hold channels and hold drivers Magic's extraction of their layouts (`make pex`), the other blocks schematic. Each plot names its bench and run folder in its footer.
 
 Endpoint INL and DNL at WE_A over all codes at the three corners, from the transistor sweep of bench model without mismatch, with the model's INL dotted beside each corner:
 
@@ -339,4 +339,4 @@ The drawn hold driver (layout/nw_hold_drv.py), its two stacks of device rows bes
 
 ## 8. Verification status
 
-The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Four configurations are run side by side. The ladder's signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on it at every corner, the compact netlist's rows compact_inl and compact_err, and the planted faults layout_dummy (a dummy unit drawn into the MSB leg, caught by LVS) and compact_no_wires (the compact without its wires, caught by compact_inl). The hold configuration signs off the drawn hold channel: DRC, LVS, hold_droop on Magic's netlist, and the fault hold_dummy_full (the dummy drawn at full size, caught by LVS). The hold_drv configuration signs off the drawn hold driver: DRC, LVS, hold_pm and the offset without mismatch on Magic's netlist, and the fault cc_before_riso, which moves Cc to the amplifier side of Riso in the schematic and the layout script alike so that LVS matches and hold_pm catches it (36.3 degrees at fast, 30 nF, 0.4 V). The main configuration judges the transistor benches on the drawn blocks' netlists, the model against the transistors at every corner, the sequencer's self-checking bench and reset test, and its routed flow. It plants three faults: cc_before_riso again, on the netlist of `make pex-drv`, caught by hold_pm; leg_unit, the 2R leg of bit 6 written with one unit in the schematic and the layout, caught by model_inl at 30.8 LSB; and seq_order, the refresh-order bit decoded inverted, caught by seq_bench with 404,791 failed checks. signoff/pending, which CI prints, lists the DNL and INL rows (dac_dc's sample 1 at tt stops with a time step too small) and the logic-supply detector left out of this release. The README gives the run time of the last sign-off run.
+The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Four configurations are run side by side. The ladder's signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on it at every corner, the compact netlist's rows compact_inl and compact_err, and the planted faults layout_dummy (a dummy unit drawn into the MSB leg, caught by LVS) and compact_no_wires (the compact without its wires, caught by compact_inl). The hold configuration signs off the drawn hold channel: DRC, LVS, hold_droop on Magic's netlist, and the fault hold_dummy_full (the dummy drawn at full size, caught by LVS). The hold_drv configuration signs off the drawn hold driver: DRC, LVS, hold_pm and the offset without mismatch on Magic's netlist, and the fault cc_before_riso, which moves Cc to the amplifier side of Riso in the schematic and the layout script alike so that LVS matches and hold_pm catches it (36.3 degrees at fast, 30 nF, 0.4 V). The main configuration judges the transistor benches on the drawn blocks' netlists, the model against the transistors at every corner, the sequencer's self-checking bench and reset test, and its routed flow. It plants three faults: cc_before_riso again, on the netlist of `make pex-drv`, caught by hold_pm; leg_unit, the 2R leg of bit 6 written with one unit in the schematic and the layout, caught by model_inl at 30.8 LSB; and seq_order, the refresh-order bit decoded inverted, caught by seq_bench with 404,791 failed checks. signoff/pending, which CI prints, lists the logic-supply detector left out of this release. The README gives the run time of the last sign-off run.

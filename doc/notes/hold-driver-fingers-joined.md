@@ -13,3 +13,5 @@ Before the fix, hand runs of sample 1's deck on the unjoined netlist also ran to
 With the fingers joined, settle at tt lost its start: dynamic gmin, true gmin and source stepping all failed, ngspice fell back to a transient operating point, and that left the main driver unsettled (DAC_OUT at 0.56 V, WE_A at 0.30 V against 0.90 V). The run then printed that WE_A had moved by 202.9 LSB for a step of -16. More Newton iterations (itl1=500) or more gmin or source steps did not help. dac_dc and noise had met the same in earlier runs and start from a .nodeset (the note "dac_dc: mismatch sample 7 at slow stopped with a time step too small").
 
 Fix: settle starts from the same .nodeset as dac_dc, at its start code's level. Its operating point then converges, and the step of -16 gives 86.755 us as before, in 9.5 s of CPU against 14.4 s for Magic's unjoined netlist with the same .nodeset (17.0 s without it).
+
+With mismatch, a joined device takes one draw of the kit's statistical model for its total width and length, as a multi-finger device of the schematic does, where Magic's netlist had one draw a finger. The samples are therefore new draws: in the sign-off run of 9246082 the offsets at code 0 lie between -0.54 mV and 2.07 mV over the 30 samples of dac_dc, against -1.19 mV to 2.23 mV before. hold_drv's own offset_samples row still runs on Magic's netlist as it is.
