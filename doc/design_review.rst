@@ -274,7 +274,7 @@ give every row's present figure.
        point; the pedestal is the held level 20 us after the strobe less
        the tracked level; a project row holds its change with code to at
        most 0.1 LSB, on the drawn hold channel.
-     - pedestal, extracted channel and driver: 0.069 LSB (tt), 0.059
+     - pedestal, extracted channel and driver: 0.069 LSB (tt), 0.060
        (slow), 0.081 (fast). The pedestal is almost a straight line in
        the code (a gain term); what is left about the line through its
        ends is at most 0.0037 LSB.

@@ -52,7 +52,7 @@ The project adds rows of its own, in the second table.
 | The same, stretch goal (printed, not gated) | at most 8 uV rms | 6.28 | 5.81 | 6.90 | transistors, .noise | noise |
 | Current out of WE_A shorted to VSS or VDDA through 100 Ohm, codes 0 and 511 | at most 1.6 mA | 1.15 | 0.98 | 1.41 | transistors | we_short |
 | Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 336 | 337 | 332 | transistors | we_short |
-| Change of hold A's pedestal with code, 32 codes, each sampled by a strobe through a kit buffer and the level shifter | at most 0.1 LSB | 0.069 | 0.059 | 0.081 | transistors | pedestal |
+| Change of hold A's pedestal with code, 32 codes, each sampled by a strobe through a kit buffer and the level shifter | at most 0.1 LSB | 0.069 | 0.060 | 0.081 | transistors | pedestal |
 | Ramp current of the 100 s default triangle | 0.594 nA to 0.606 nA | 0.600 | 0.600 | 0.600 | sequencer RTL and model | triangle |
 | Compact ladder netlist, INL error against Magic's as a share of Magic's difference from the schematic | at most 0.3 | 0.106 | 0.106 | 0.106 | both extracted netlists and the schematic | ladder_dc (ladder configuration) |
 | Compact ladder netlist against Magic's, INL difference | at most 0.025 LSB | 0.0012 | 0.0011 | 0.0013 | both extracted netlists | ladder_dc (ladder configuration) |

@@ -185,7 +185,7 @@ The project adds rows of its own to the specification's. The move back is the la
 | Noise in sampled operation, codes 0, 256, 511 (section 6.3) | at most 15 uV (stretch 8) | 6.28 | 5.81 | 6.90 | noise |
 | Current into WE_A shorted to VSS or VDDA through 100 Ohm (section 6.7) | at most 1.6 mA | 1.15 | 0.98 | 1.41 | we_short |
 | Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 336 | 337 | 332 | we_short |
-| Change of hold A's pedestal with code, 32 codes each sampled by a strobe through a kit buffer and the level shifter (R25) | at most 0.1 LSB | 0.069 | 0.059 | 0.081 | pedestal |
+| Change of hold A's pedestal with code, 32 codes each sampled by a strobe through a kit buffer and the level shifter (R25) | at most 0.1 LSB | 0.069 | 0.060 | 0.081 | pedestal |
 | Bias within 10 %, margin to the release of rst_n, ramps of 10 us, 200 us and 10 ms | at least 0 us | 57.9 | 56.8 | 57.6 | bias_start |
 | Static current into VREFH, all codes | at most 65 uA | 54.0 | 49.6 | 59.2 | ref_current |
 | Compact ladder netlist, its INL error against Magic's as a share of Magic's difference from the schematic (section 5.3) | at most 0.3 | 0.106 | 0.106 | 0.106 | ladder_dc (ladder configuration) |
