@@ -20,7 +20,7 @@ module startup_seq (
     .clk     (clk),
     .rst_n   (rst_n),
     .wr_en   (1'b0),
-    .wr_addr (3'd0),
+    .wr_addr (4'd0),
     .wr_data (21'd0),
     .code    (code),
     .smp_a   (smp_a),

@@ -64,8 +64,10 @@ Celb  elb  0   2n
 * ------------------------------------------------------------------------------
 
 * Five frames: A steps up at the start of frame 1 and down at the start of
-* frame 3, and each step has more than a frame to settle.
-.param tframe = {(floor(trelease/tclk - 0.5) + 1.5)*tclk}
+* frame 3, and each step has more than a frame to settle. The sequencer takes
+* the release of rst_n on the first falling clock edge after it (falling
+* edges at whole periods), and frame 0 starts at the rising edge that follows.
+.param tframe = {(floor(trelease/tclk) + 1.5)*tclk}
 * Only the vectors that the measures read are kept: a script loop looks each
 * vector up by name, and with every node saved the loops took minutes.
 .save v(we_a) v(dsa) v(xf.xdut.hold_a)

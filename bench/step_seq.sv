@@ -12,19 +12,30 @@ module step_seq (
   output logic       smp_b
 );
 
-  // A is a fixed level from reset on, at code 0, and B at code 256. A's level
+  // A is a fixed level from reset on (MODE: both profiles fixed levels), at
+  // code 0, and B at code 256. A's level
   // is written in frames 0 and 2 and taken at the next frame boundary, so A
   // steps to 511 at the start of frame 1 and back to 0 at the start of frame 3.
-  localparam logic [2:0] ADDR_LEVEL_A = 3'd4;
+  localparam logic [3:0] ADDR_LEVEL_A = 4'd4;
   localparam int         WRITE_UP     = 4;
   localparam int         WRITE_DOWN   = 2*16 + 4;
 
   logic [5:0] clocks;
 
+  // The clocks count from the sequencer's first frame: rst_n released on the
+  // falling edge of clk, as the sequencer's own synchroniser takes it.
+  logic released;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) released <= 1'b0;
+    else        released <= 1'b1;
+  end
+
   // clocks since reset
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)              clocks <= 6'd0;
-    else if (clocks != 6'd63) clocks <= clocks + 6'd1;
+    if (!rst_n)                clocks <= 6'd0;
+    else if (!released)        clocks <= 6'd0;
+    else if (clocks != 6'd63)  clocks <= clocks + 6'd1;
   end
 
   logic        wr_en;
@@ -43,7 +54,7 @@ module step_seq (
   end
 
   nw_seq #(
-    .MODE_RESET    (3'b001),
+    .MODE_RESET    (7'b0_011_011),
     .LEVEL_A_RESET (9'd0),
     .LEVEL_B_RESET (9'd256)
   ) sequencer (

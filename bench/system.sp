@@ -44,8 +44,10 @@ set xtrtol=7
 run
 let lsb = 1.0/512
 
-* first rising clock edge after the release of rst_n: frame 0 starts there
-let t0 = (floor(t_release/t_clk - 0.5) + 1.5)*t_clk
+* The sequencer takes the release of rst_n on the first falling clock edge
+* after it (falling edges at whole periods); frame 0 starts at the rising
+* edge that follows.
+let t0 = (floor(t_release/t_clk) + 1.5)*t_clk
 let code_v = (v(d8)*256 + v(d7)*128 + v(d6)*64 + v(d5)*32 + v(d4)*16 + v(d3)*8 + v(d2)*4 + v(d1)*2 + v(d0))/vlogic
 let err_a = vector(n_frames)
 let err_b = vector(n_frames)

@@ -20,27 +20,40 @@ module system_seq (
 
   localparam logic [20:0] ONE_CODE = 21'd1 << 20;
 
+  // MODE: A's triangle, B at A plus offset, A's slot first
+  localparam logic [20:0] MODE = 21'b0_100_000;
+
   logic        wr_en;
-  logic [2:0]  wr_addr;
+  logic [3:0]  wr_addr;
   logic [20:0] wr_data;
   logic [2:0]  step;
 
+  // The writes start with the sequencer's first frame: rst_n released on
+  // the falling edge of clk, as the sequencer's own synchroniser takes it.
+  logic released;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) released <= 1'b0;
+    else        released <= 1'b1;
+  end
+
   // register writes, one a clock after reset
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) step <= 3'd0;
+    if (!rst_n)            step <= 3'd0;
+    else if (!released)    step <= 3'd0;
     else if (step != 3'd5) step <= step + 3'd1;
   end
 
   always_comb begin
     wr_en   = 1'b1;
-    wr_addr = 3'd0;
+    wr_addr = 4'd0;
     wr_data = 21'd0;
     case (step)
-      3'd0: begin wr_addr = 3'd0; wr_data = ONE_CODE;                    end
-      3'd1: begin wr_addr = 3'd1; wr_data = 21'(LOW);                    end
-      3'd2: begin wr_addr = 3'd2; wr_data = 21'(LOW + SPAN);             end
-      3'd3: begin wr_addr = 3'd6; wr_data = 21'(OFFSET);                 end
-      3'd4: begin wr_addr = 3'd3; wr_data = 21'b010;                     end
+      3'd0: begin wr_addr = 4'd0; wr_data = ONE_CODE;                    end
+      3'd1: begin wr_addr = 4'd1; wr_data = 21'(LOW);                    end
+      3'd2: begin wr_addr = 4'd2; wr_data = 21'(LOW + SPAN);             end
+      3'd3: begin wr_addr = 4'd6; wr_data = 21'(OFFSET);                 end
+      3'd4: begin wr_addr = 4'd3; wr_data = MODE;                        end
       default: wr_en = 1'b0;
     endcase
   end
@@ -49,11 +62,11 @@ module system_seq (
   int unsigned clocks;
 
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) clocks <= 0;
-    else        clocks <= clocks + 1;
+    if (!rst_n || !released) clocks <= 0;
+    else                     clocks <= clocks + 1;
 
   always @(posedge clk)
-    if (rst_n && clocks % 160 == 159)
+    if (rst_n && released && clocks % 160 == 159)
       $display("system_seq: frame %0d at %0.1f ms", (clocks + 1) / 16, $realtime / 1000.0);
 
   nw_seq sequencer (

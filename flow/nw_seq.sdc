@@ -29,13 +29,22 @@ set_load 0.03 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# The write port and the reset release come from a host register on the rising
-# edge. Half a period is left to the host, and the minimum of zero gives the
-# host's own clock-to-output as the hold margin. Recovery and removal are timed
-# as if the release were synchronous, which the chip around the IP must ensure.
-set host_inputs [get_ports {rst_n wr_en wr_addr[*] wr_data[*]}]
+# The write port comes from a host register on the rising edge. Half a period
+# is left to the host, and the host may change an input up to 1 ns before the
+# edge: a minimum of -1 ns, so that every write path holds 1 ns more than the
+# register needs (design review R30). The inputs have some 15 us of setup
+# slack to trade for it.
+set host_inputs [get_ports {wr_en wr_addr[*] wr_data[*]}]
 set_input_delay {*}$outside -max [expr {0.5 * $clk_period}] $host_inputs
-set_input_delay {*}$outside -min 0.0                          $host_inputs
+set_input_delay {*}$outside -min -1.0                         $host_inputs
+
+# rst_n is asynchronous: it clears every register at once, and its release
+# is taken by the sequencer's falling-edge flop, which has half a period to
+# resolve (R30, R35). The release reaches the other registers only through
+# that flop; rst_n's own paths to their resets can only assert them. Its
+# paths are bounded by 1 us, as the outputs are, and have no hold check.
+set_max_delay 1000.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
 
 # The code and the strobes feed level shifters, not registers. They must settle
 # within 1 us of the edge, so that with the shifter's own 1 us every code bit

@@ -20,7 +20,7 @@ module triangle_tb;
     .clk     (clk),
     .rst_n   (rst_n),
     .wr_en   (1'b0),
-    .wr_addr (3'd0),
+    .wr_addr (4'd0),
     .wr_data (21'd0),
     .code    (code),
     .smp_a   (smp_a),
@@ -60,7 +60,7 @@ module triangle_tb;
     #0.001;
     $fdisplay(fd, "%.9f %.12e %.12e %.12e %.12e %.12e",
               $realtime * 1.0e-6,
-              0.4 + real'(sequencer.acc) / 1048576.0 / 512.0,
+              0.4 + real'(sequencer.ramp_a.acc) / 1048576.0 / 512.0,
               we_a_q, we_b_q, we_a_n, we_b_n);
   endtask
 
@@ -75,7 +75,8 @@ module triangle_tb;
     if (fd == 0) $fatal(1, "triangle_tb: cannot write %s", path);
     $fdisplay(fd, "time ideal we_a we_b we_a_noisy we_b_noisy");
 
-    #(10.0 * CLOCK_US) rst_n = 1'b1;
+    // released between a rising and a falling clock edge, which takes it
+    #(9.75 * CLOCK_US) rst_n = 1'b1;
     #(seconds * 1.0e6);
     $fclose(fd);
     $finish;
