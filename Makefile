@@ -9,7 +9,7 @@ SIM    := build/sim
 
 CONFIGS := signoff/newsweep.toml signoff/ladder.toml signoff/hold.toml signoff/hold_drv.toml
 
-COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp
+COSIM := $(SIM)/system_seq.vvp $(SIM)/startup_seq.vvp $(SIM)/step_seq.vvp $(SIM)/sawtooth_seq.vvp
 
 .PHONY: all venv cosim seq-bench layout layout-ladder layout-hold layout-drv compact pex pex-hold pex-drv layout-plot flow gmid gmid-check unit system model triangle plots signoff crossings test clean
 
