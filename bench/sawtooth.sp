@@ -68,8 +68,11 @@ Cline we_b 0   {cline}
 * from then on. The run ends at clock 10.5 of frame 11, before B's third
 * refresh at code 0: 34.5 clocks (1053 us) after the retrace, which leaves
 * the 1000 us bound and the 50 us over which the new level is read.
+* The sequencer takes the release of rst_n on the first falling clock edge
+* after it (falling edges at whole periods), and frame 0 starts at the rising
+* edge that follows.
 .param top     = 8
-.param tframe0 = {(floor(trelease/tclk - 0.5) + 1.5)*tclk}
+.param tframe0 = {(floor(trelease/tclk) + 1.5)*tclk}
 .param tend    = {tframe0 + (16*(top + 3) + 10.5)*tclk}
 * Only the vectors that the measures read are kept.
 .save v(we_a) v(we_b) v(dsa) v(dsb) v(xf.xdut.hold_a)
@@ -90,7 +93,7 @@ run
 let lsb = 1.0/512
 let v_half = vlogic/2
 
-* frame 0 starts at the first rising clock edge after the release of rst_n
+* frame 0 starts at the rising clock edge after the release of rst_n is taken
 let t0 = t_first
 let f_ret = f_top + 1
 let t_ret = t0 + (16*f_ret + 8)*t_clk

@@ -41,9 +41,19 @@ module sawtooth_seq (
 
   logic [8:0] clocks;
 
+  // The clocks count from the sequencer's first frame: rst_n released on the
+  // falling edge of clk, as the sequencer's own synchroniser takes it.
+  logic released;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) released <= 1'b0;
+    else        released <= 1'b1;
+  end
+
   // clocks since reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                clocks <= 9'd0;
+    else if (!released)        clocks <= 9'd0;
     else if (clocks != 9'd511) clocks <= clocks + 9'd1;
   end
 
