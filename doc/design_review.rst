@@ -229,7 +229,7 @@ give every row's present figure.
        shifter (switches open, code 0) was designed and met its own benches,
        but with it in the analog top ngspice found no operating point for
        noise, settle, droop and we_short, so it was left out of this
-       release. The datasheet's section 4.3 requires VDDD up before VDDA.
+       release. The datasheet's section 4.4 requires VDDD up before VDDA.
      - signoff/pending (vddd_missing); the note "Logic-supply detector left
        out" gives its figures: dips moved the held levels at most 0.19 LSB,
        power-up 72.6 to 106.9 LSB through the hold driver's input pair.
@@ -294,6 +294,18 @@ give every row's present figure.
        1.0; all 165 budget stretches within 0.1 Ohm of Magic's two-point
        resistance (unit test). Note "Compact ladder netlist: the wire
        budget missed what Magic charges".
+   * - R30
+     - The host interface had no hold margin, and rst_n's release had to be
+       synchronous to clk.
+     - Medium
+     - flow/nw_seq.sdc gives the write port a minimum input delay of -1 ns,
+       a hold requirement of 1 ns; rst_n is asynchronous, bounded to 1 us
+       and released inside the sequencer by the falling-edge flop of R35.
+     - seq_flow (flow/run.sh on the new RTL, before the sign-off run): hold slack
+       0.092 ns at fast, on output code[1]; from the write port with the
+       -1 ns requirement 0.11 ns at fast and 1.76 ns at slow (OpenROAD
+       timing of the routed layout); seq_bench's case reset_phases
+       releases rst_n at 22 points across the clock period, met.
    * - R32
      - Ladder ports had no pin shapes, and the reference entry points were
        not stated.
@@ -325,6 +337,17 @@ give every row's present figure.
        sized from the first refresh's slew.
      - startup 714 us (tt), 782 (slow), 648 (fast); step_full settles in
        249, 286 and 219 us with a disturbance of at most 0.042 LSB.
+   * - R35
+     - A two-flop reset synchroniser would take start-up past 800 us.
+     - Medium
+     - One flop on the falling edge of clk releases the reset (half a
+       period, 15 us, to resolve); rst_n still clears every register at
+       once. A release between a falling and a rising edge starts one clock
+       later, one between a rising and a falling edge as before.
+     - startup at the five crossed corners with the synchroniser
+       (`signoff sim corners/crossings.toml startup --corner C`): at most
+       791.0 us (ss_hot_low, 1 pF, 200 us ramp), so at most 800 us; the
+       sign-off run's startup row gives the three CI corners.
    * - R36
      - As VDDD sags slowly the code shifters could drop while A's switch is
        still closed.

@@ -47,29 +47,49 @@ The sequencer nw_seq has the following ports.
 
 ### 4.1 Frame
 
-A frame is 16 clocks (488 us at 32.768 kHz) made of two slots of 8 clocks. In each slot the code changes at clock 0, the slot's switch closes at clock 3 and opens at clock 7, so the code has been steady for 3 clocks when a switch closes and stays steady for a clock after it opens. The two switches are never closed together. Both channels are refreshed in every frame in every mode, and the order register only sets which comes first.
+A frame is 16 clocks (488 us at 32.768 kHz) made of two slots of 8 clocks. In each slot the code changes at clock 0, the slot's switch closes at clock 3 and opens at clock 7, so the code has been steady for 3 clocks when a switch closes and stays steady for a clock after it opens. The two switches are never closed together. Both channels are refreshed in every frame whatever their profiles, and bit 6 of MODE only sets which comes first.
 
 ### 4.2 Registers
 
-Every register is written through the write port at any time and reaches the sequencer through a shadow copy that loads on the last clock of the frame, when both switches are open. A write sampled by any clock edge of a frame, the edge into the last clock included, therefore takes effect at the next frame. The registers and their reset values are listed below.
+Every register is written through the write port (wr_en, wr_addr[3:0], wr_data[20:0]) at any time and reaches the sequencer through a shadow copy that loads on the last clock of the frame, when both switches are open. A write sampled by any clock edge of a frame, the edge into the last clock included, therefore takes effect at the next frame. Addresses 10 to 15 are ignored. The registers and their reset values are listed below.
 
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|
-| 0 | SLOPE | 21 | 5243 | step added to the phase accumulator once a frame, in units of 2^-20 LSB (5243 gives 20.002 mV/s; 2^20 is one code a frame) |
-| 1 | LOW | 9 | 0 | low turn-round code |
-| 2 | HIGH | 9 | 511 | high turn-round code |
-| 3 | MODE | 3 | 0 | bit 0: A at LEVEL_A; bit 1: B follows A plus OFFSET_B; bit 2: B refreshed first |
-| 4 | LEVEL_A | 9 | 256 | fixed level of A |
-| 5 | LEVEL_B | 9 | 256 | fixed level of B |
+| 0 | SLOPE_A | 21 | 5243 | A's step a frame, in units of 2^-20 LSB (5243 gives 20.002 mV/s; 2^20 is one code a frame) |
+| 1 | LOW_A | 9 | 0 | A's lower limit |
+| 2 | HIGH_A | 9 | 511 | A's upper limit |
+| 3 | MODE | 7 | 0011000b | bits 2 to 0: A's profile; bits 5 to 3: B's profile; bit 6: B refreshed first |
+| 4 | LEVEL_A | 9 | 256 | A's fixed level |
+| 5 | LEVEL_B | 9 | 256 | B's fixed level |
 | 6 | OFFSET_B | 10 | 0 | signed offset of B from A |
+| 7 | SLOPE_B | 21 | 5243 | B's step a frame |
+| 8 | LOW_B | 9 | 0 | B's lower limit |
+| 9 | HIGH_B | 9 | 511 | B's upper limit |
 
-The phase accumulator has 9 integer bits, 20 fraction bits and a guard bit. The next value is compared with the limits before it is taken, so the ramp turns round inside the limits and never wraps. With LOW above HIGH the code rests at LOW, and a value left outside newly written limits is brought to the nearer limit, from which the ramp turns inward. B's sum of A and OFFSET_B saturates at 0 and 511. The accumulator takes its first step in the first frame after rst_n is released, so the triangle starts from LOW plus one SLOPE. The reset values are module parameters for integration.
+At reset A runs its triangle between 0 and 511 at 20 mV/s and B sits at its fixed level, as in the first release. The reset values are module parameters for integration.
 
-### 4.3 Power-up and reset
+### 4.3 Profiles
 
-The analog part has no power-on detector, and nothing yet defines the level shifters while VDDD is missing: with VDDA up and VDDD at 0 V both outputs of every shifter sit low, so both hold switches and every ladder PMOS switch conduct and the electrodes follow DAC_OUT (review finding R21, open). VDDD must therefore be up before VDDA, or both must rise together, and VDDD must not fall while VDDA is up. rst_n must be held low until VDDD has reached 1.08 V and for at least two clock periods, and both switches stay open while it is low. rst_n clears the sequencer's registers asynchronously and has no synchroniser, so its release must meet recovery and removal at the registers like a synchronous input, for example from a register clocked by clk. The sequencer flow times it so (section 5.7). The bias starts by itself. In the bias_start bench (the bias block with its three drivers as loads, sign-off run at tt, slow and fast) its three output currents are within 10 % of their final values 3.1 us to 4.2 us after a 10 us VDDA ramp begins, 55 us to 72 us into a 200 us ramp and 2.8 ms to 3.6 ms into a 10 ms ramp. That is at least 57 us before rst_n may be released in every case.
+Each channel runs its own profile, chosen by its three bits of MODE, with its own slope and limits, so that B can run the temperature channel's sawtooth while A runs its triangle (Configurable control and readout IC for a multi-target biosensor, Section II). Each channel has a phase accumulator of 9 integer bits, 20 fraction bits and a guard bit, stepped once a frame. The profiles are listed below.
 
-### 4.4 References
+| Code | Profile | Output |
+|---|---|---|
+| 0 | triangle | from LOW up to HIGH and back at SLOPE, turning round inside the limits |
+| 1 | sawtooth | from LOW up at SLOPE; when the next step would pass HIGH, the next frame is at LOW again (the step back) |
+| 2 | single ramp | from LOW up at SLOPE to HIGH, then HIGH until the profile is written again (conditioning) |
+| 3 | fixed level | LEVEL_A or LEVEL_B |
+| 4 | A plus offset (B only) | A's accumulator plus OFFSET_B, saturating at 0 and 511 |
+| 5 to 7 | reserved | the fixed level (A with 4 also) |
+
+The next value is compared with the limits before it is taken, so no profile wraps. A channel restarts at its LOW, rising, in the frame after its own profile field changes; writing the same profile again does nothing, so a single ramp is run again by writing another profile for one frame and then the ramp. Limits written under a running profile take effect at the next frame: a value below the new LOW goes to LOW; one above the new HIGH goes to HIGH (the triangle then falls, the single ramp holds) or, for the sawtooth, to LOW. Raising HIGH above a held single ramp lets it climb again at its slope. With LOW above HIGH, or a slope of 0 in the sawtooth, the channel rests at LOW. Under a fixed level or A plus offset, the channel's own accumulator keeps running its triangle unseen, so that A at its fixed level with B at A plus offset gives B a triangle. The accumulators take their first step in the first frame after the reset is released, so a triangle starts from LOW plus one SLOPE.
+
+The sawtooth's period is floor((HIGH - LOW) x 2^20 / SLOPE) + 1 frames of 1/2048 s, for a SLOPE of at least 1 and LOW at most HIGH; frame k after a step back holds LOW + floor(k x SLOPE / 2^20), and the code reaches HIGH only where a step lands on it. With the default slope of 5243 between codes 0 and 511 that is 102,198 frames, 49.9 s; between 508 and 511 at one code a frame (SLOPE 2^20) it is 4 frames.
+
+### 4.4 Power-up and reset
+
+The analog part has no power-on detector, and nothing yet defines the level shifters while VDDD is missing: with VDDA up and VDDD at 0 V both outputs of every shifter sit low, so both hold switches and every ladder PMOS switch conduct and the electrodes follow DAC_OUT (review finding R21, open). VDDD must therefore be up before VDDA, or both must rise together, and VDDD must not fall while VDDA is up. rst_n must be held low until VDDD has reached 1.08 V and for at least two clock periods, and both switches stay open while it is low. rst_n clears the sequencer's registers at once, and its release is synchronised inside the sequencer by one flop on the falling edge of clk, which has half a period (15 us) to resolve (review findings R30 and R35), so the host's rst_n need not be synchronous to clk. The registers leave reset at the falling edge after the release and take their first step at the rising edge after that: a release between a rising and a falling edge starts the sequencer as the first release did, and one between a falling and a rising edge one clock later. The bias starts by itself. In the bias_start bench (the bias block with its three drivers as loads, sign-off run at tt, slow and fast) its three output currents are within 10 % of their final values 3.1 us to 4.2 us after a 10 us VDDA ramp begins, 55 us to 72 us into a 200 us ramp and 2.8 ms to 3.6 ms into a 10 ms ramp. That is at least 57 us before rst_n may be released in every case.
+
+### 4.5 References
 
 VREFH and VREFL carry the ladder current, which depends on the code. It is zero at code 0 and reaches 54.0 uA at tt, 49.6 uA at slow and 59.2 uA at fast (ref_current bench, sign-off run, all 512 codes). The references must come from sources of at most 1 Ohm at DC, and the benches feed them through 1 Ohm.
 
@@ -170,11 +190,11 @@ The table below gives each row of the specification with its limit. Typ is the w
 | Hold slack | slow and fast library corners, 5 % derate | | 0.089 | | ns | at least 0 | seq_flow |
 | Routing and antenna violations | routed sequencer | | 0 | | | 0 | seq_flow |
 
-Each hold driver draws about 47 uA, and the supply current is almost all VDDA. The droop figure is read at WE_A, so it includes the hold driver's recovery after the switch opens as well as the hold capacitor's own droop. Every row is met, with all 30 mismatch samples of dac_dc. (Sample 1 at tt had stopped with a time step too small on Magic's netlist of the hold driver with a device a finger; with the fingers joined it runs, the note "Whole-circuit benches still slow on the extracted hold driver: its fingers".) signoff/pending lists the logic-supply detector, not in this release (section 4.3).
+Each hold driver draws about 47 uA, and the supply current is almost all VDDA. The droop figure is read at WE_A, so it includes the hold driver's recovery after the switch opens as well as the hold capacitor's own droop. Every row is met, with all 30 mismatch samples of dac_dc. (Sample 1 at tt had stopped with a time step too small on Magic's netlist of the hold driver with a device a finger; with the fingers joined it runs, the note "Whole-circuit benches still slow on the extracted hold driver: its fingers".) signoff/pending lists the logic-supply detector, not in this release (section 4.4).
 
 ### 6.1 Project rows
 
-The project adds rows of its own to the specification's. The move back is the largest move of WE, after it first reaches 90 % of a full-scale step, back towards where it started, in percent of the step (review finding R33); the noise and short-circuit rows are described in sections 6.3 and 6.7. A full-scale code step on A, 0 to 511 and back, runs with the sequencer co-simulated and 30 nF of line beside the electrode model (step_full). Its settling time runs from the code change until WE_A stays within 0.5 LSB and includes the three clocks before the switch closes. Its disturbance is the change of HOLD_A from just after the switch opens, at the end of the refresh that takes the new code, to just before the next refresh. The bias row holds the bias currents within 10 % of their final values before rst_n may be released (section 4.3), and the reference row bounds the static reference current that section 4.4 states. The triangle row holds the mean ramp current of the 100 s default triangle (section 6.6) to 0.6 nA within 1 %, so that the sequencer's slope is checked over a whole record with both turn-rounds. The table below gives the worst figure at each corner from the sign-off run.
+The project adds rows of its own to the specification's. The move back is the largest move of WE, after it first reaches 90 % of a full-scale step, back towards where it started, in percent of the step (review finding R33); the noise and short-circuit rows are described in sections 6.3 and 6.7. A full-scale code step on A, 0 to 511 and back, runs with the sequencer co-simulated and 30 nF of line beside the electrode model (step_full). Its settling time runs from the code change until WE_A stays within 0.5 LSB and includes the three clocks before the switch closes. Its disturbance is the change of HOLD_A from just after the switch opens, at the end of the refresh that takes the new code, to just before the next refresh. The bias row holds the bias currents within 10 % of their final values before rst_n may be released (section 4.4), and the reference row bounds the static reference current that section 4.5 states. The triangle row holds the mean ramp current of the 100 s default triangle (section 6.6) to 0.6 nA within 1 %, so that the sequencer's slope is checked over a whole record with both turn-rounds. The table below gives the worst figure at each corner from the sign-off run.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
