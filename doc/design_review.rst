@@ -301,10 +301,10 @@ give every row's present figure.
      - flow/nw_seq.sdc gives the write port a minimum input delay of -1 ns,
        a hold requirement of 1 ns; rst_n is asynchronous, bounded to 1 us
        and released inside the sequencer by the falling-edge flop of R35.
-     - seq_flow (flow/run.sh on the new RTL, before the sign-off run): hold slack
-       0.092 ns at fast, on output code[1]; from the write port with the
-       -1 ns requirement 0.11 ns at fast and 1.76 ns at slow (OpenROAD
-       timing of the routed layout); seq_bench's case reset_phases
+     - seq_flow in the sign-off run of 441ef8a: hold slack 0.092 ns at
+       fast, on output code[1]; from the write port with the -1 ns
+       requirement 0.11 ns at fast and 1.76 ns at slow (a separate OpenROAD
+       timing of the routed layout, run before it); seq_bench's case reset_phases
        releases rst_n at 22 points across the clock period, met.
    * - R32
      - Ladder ports had no pin shapes, and the reference entry points were

@@ -24,15 +24,15 @@ The figures below are those of the sign-off run (`make test` in .ci/run on a cle
 | Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 86.7 | 88.7 | 84.3 | transistors | main_pm |
 | 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 86.8 | 94.5 | 82.7 | transistors | settle |
 | Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0019 | 0.0061 | 0.028 | transistors | droop |
-| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 713 | 783 | 647 | transistors, sequencer co-simulated | startup |
+| Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 713 | 783 | 677 | transistors, sequencer co-simulated | startup |
 | Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.0 | | | transistors, sequencer co-simulated | current |
 | Whole circuit, A 50 codes up and 50 down, tracking error, typical corner | at most 1 LSB | 0.016 | | | transistors, sequencer co-simulated | system |
 | Whole circuit, the same at every corner | at most 1 LSB | 0.016 | 0.030 | 0.033 | transistors, sequencer co-simulated | system |
 | Model INL against the transistors, all codes, both outputs | at most 0.25 LSB | 0.011 | 0.011 | 0.011 | model against transistors without mismatch | model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | | RTL and model in Icarus | seq_bench |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | RTL in Icarus | seq_bench |
-| Sequencer flow, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 998.8 | | | RTL through the stock OpenROAD flow | seq_flow |
-| Sequencer flow, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.089 | | | RTL through the stock OpenROAD flow | seq_flow |
+| Sequencer flow, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 997.2 | | | RTL through the stock OpenROAD flow | seq_flow |
+| Sequencer flow, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.092 | | | RTL through the stock OpenROAD flow | seq_flow |
 | Sequencer flow, routing and antenna violations | 0 | 0 | | | routed sequencer | seq_flow |
 | Drawn ladder alone, INL | at most 1 LSB | 0.038 | 0.049 | 0.102 | Magic's extraction with resistance | ladder_dc (ladder configuration) |
 | Drawn hold channel alone, droop over 1 ms at 85 C, input at the far end, 0.4 V and 1.4 V | at most 0.25 LSB | 0.0091 | 0.0054 | 0.038 | Magic's extraction | hold_droop (hold configuration) |
@@ -47,7 +47,9 @@ The project adds rows of its own, in the second table.
 | Full-scale step on A, held-level disturbance, 30 nF | at most 0.25 LSB | 0.039 | 0.039 | 0.022 | transistors, sequencer co-simulated | step_full |
 | Full-scale step on A, settling to 0.5 LSB, 30 nF | at most 1000 us | 249.7 | 282.4 | 221.6 | transistors, sequencer co-simulated | step_full |
 | Full-scale step on A, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.53 | 1.56 | 3.64 | transistors, sequencer co-simulated | step_full |
-| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.134 | 0.078 | 0.358 | transistors, sequencer co-simulated | startup |
+| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.128 | 0.078 | 0.358 | transistors, sequencer co-simulated | startup |
+| B's sawtooth, full-scale retrace 511 to 0, settling to 0.5 LSB, 30 nF on B | at most 1000 us | 250.3 | 278.4 | 222.8 | transistors, sequencer co-simulated | sawtooth |
+| B's sawtooth retrace, change of HOLD_A or WE_A between A's refreshes, A ramping | at most 0.25 LSB | 0.045 | 0.015 | 0.069 | transistors, sequencer co-simulated | sawtooth |
 | Noise 0.1 Hz to 10 Hz in sampled operation, A's switch closed and B's open, codes 0, 256, 511 | at most 15 uV rms | 6.28 | 5.81 | 6.90 | transistors, .noise | noise |
 | The same, stretch goal (printed, not gated) | at most 8 uV rms | 6.28 | 5.81 | 6.90 | transistors, .noise | noise |
 | Current out of WE_A shorted to VSS or VDDA through 100 Ohm, codes 0 and 511 | at most 1.6 mA | 1.15 | 0.98 | 1.41 | transistors | we_short |
@@ -59,7 +61,7 @@ The project adds rows of its own, in the second table.
 | Hold driver alone, offset without mismatch, 0.4 V and 1.4 V | at most 500 uV | 68 | 104 | 197 | Magic's extraction | hold_offset (hold_drv configuration) |
 | Hold driver alone, offset over ten mismatch samples at tt (printed, not gated) | at most 5000 uV | 794 | | | Magic's extraction | hold_offset (hold_drv configuration) |
 
-Four configurations are signed off: newsweep (the whole IP), ladder, hold and hold_drv (each drawn block alone: DRC, LVS, its rows on Magic's netlist). In the sign-off run all four end SIGNOFF PASS, with every row met on the drawn blocks and all 30 mismatch samples of dac_dc. signoff/pending lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.4). The offset at code 0 is untrimmed and lies between -0.54 mV and 2.07 mV over the 30 mismatch samples of dac_dc (section 6.2 of the datasheet). The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, the hold channel 327.1 um by 190.0 um and the hold driver 655 um by 414 um; the routed sequencer is 64,551 um^2 with 1,904 cells. The sign-off run (`make test` in .ci/run on a clean clone of 9246082, empty HOME) exited 0 after 30.9 minutes on 8 cores and 157 CPU-minutes, over the project's aim of 30 minutes and 150 CPU-minutes. Its build took 4 minutes, one layout after another, and signoff, which starts runs in the order of the rows, started the whole-circuit system runs (11 to 13 minutes each) 9.1 minutes into newsweep's spec check, which they ended at 22.3 minutes with cores idle; the build now draws and extracts the three blocks at once and the three block configurations run at lower priority (the note "Sign-off run over 30 minutes").
+Four configurations are signed off: newsweep (the whole IP), ladder, hold and hold_drv (each drawn block alone: DRC, LVS, its rows on Magic's netlist). In the sign-off run all four end SIGNOFF PASS, with every row met on the drawn blocks and all 30 mismatch samples of dac_dc. signoff/pending lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.4). The offset at code 0 is untrimmed and lies between -0.54 mV and 2.07 mV over the 30 mismatch samples of dac_dc (section 6.2 of the datasheet). The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, the hold channel 327.1 um by 190.0 um and the hold driver 655 um by 414 um; the routed sequencer is 109,392 um^2 with 3,486 cells. The sign-off run (`make test` in .ci/run on a clean clone of 441ef8a, empty HOME) exited 0 after 25.4 minutes on 8 cores and 154 CPU-minutes: within the project's aim of 30 minutes, and over its aim of 150 CPU-minutes by 4. The run before it, on 9246082, took 30.9 minutes: its build drew one layout after another, and signoff, which starts runs in the order of the rows, started the whole-circuit system runs (11 to 13 minutes each) 9.1 minutes into newsweep's spec check; the build now draws and extracts the three blocks at once and the three block configurations run at lower priority (the note "Sign-off run over 30 minutes").
 
 The table below lists the planted faults, each a patch that the sign-off applies to a copy of the project, and the check that catches it.
 

@@ -85,6 +85,8 @@ The next value is compared with the limits before it is taken, so no profile wra
 
 The sawtooth's period is floor((HIGH - LOW) x 2^20 / SLOPE) + 1 frames of 1/2048 s, for a SLOPE of at least 1 and LOW at most HIGH; frame k after a step back holds LOW + floor(k x SLOPE / 2^20), and the code reaches HIGH only where a step lands on it. With the default slope of 5243 between codes 0 and 511 that is 102,198 frames, 49.9 s; between 508 and 511 at one code a frame (SLOPE 2^20) it is 4 frames.
 
+The step back is a code step like any other, so WE follows it as it follows a full-scale step. An RTD converter that reads the sawtooth must blank its comparators from the step back until WE is within 0.5 LSB of LOW: for a full-scale step back, 511 to 0, with 30 nF of line that takes 250.3 us at tt, 278.4 us at slow and 222.8 us at fast (sawtooth bench, sign-off run, the sequencer co-simulated; time from the code change), within the 1000 us that the project's row allows and close to the full-scale step of step_full. A step back over fewer codes settles sooner. The other channel is disturbed by at most 0.069 LSB (fast) over its two hold intervals after the step back, a figure that is the same in a frame without a step back.
+
 ### 4.4 Power-up and reset
 
 The analog part has no power-on detector, and nothing yet defines the level shifters while VDDD is missing: with VDDA up and VDDD at 0 V both outputs of every shifter sit low, so both hold switches and every ladder PMOS switch conduct and the electrodes follow DAC_OUT (review finding R21, open). VDDD must therefore be up before VDDA, or both must rise together, and VDDD must not fall while VDDA is up. rst_n must be held low until VDDD has reached 1.08 V and for at least two clock periods, and both switches stay open while it is low. rst_n clears the sequencer's registers at once, and its release is synchronised inside the sequencer by one flop on the falling edge of clk, which has half a period (15 us) to resolve (review findings R30 and R35), so the host's rst_n need not be synchronous to clk. The registers leave reset at the falling edge after the release and take their first step at the rising edge after that: a release between a rising and a falling edge starts the sequencer as the first release did, and one between a falling and a rising edge one clock later. The bias starts by itself. In the bias_start bench (the bias block with its three drivers as loads, sign-off run at tt, slow and fast) its three output currents are within 10 % of their final values 3.1 us to 4.2 us after a 10 us VDDA ramp begins, 55 us to 72 us into a 200 us ramp and 2.8 ms to 3.6 ms into a 10 ms ramp. That is at least 57 us before rst_n may be released in every case.
@@ -157,14 +159,14 @@ The driver is drawn by layout/nw_hold_drv.py (section 7) in 655 um by 414 um, 27
 
 ### 5.7 Sequencer (nw_seq)
 
-The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow (flow/run.sh) in sg13g2_stdcell, timed at the slow and fast library corners in one run with a 5 % derate on cell and wire delays and the 32.768 kHz bench clock. The write port and the release of rst_n are constrained as coming from a host register on the rising edge with half a period to spare, and the code and strobe outputs must settle within 1 us of the edge, so that the level shifters and the ladder have settled long before a switch closes three clocks later. The table below gives the result of the seq_flow bench in the sign-off run.
+The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow (flow/run.sh) in sg13g2_stdcell, timed at the slow and fast library corners in one run with a 5 % derate on cell and wire delays and the 32.768 kHz bench clock. The write port is constrained as coming from a host register on the rising edge with half a period to spare, and with a hold requirement of 1 ns: the host may change an input up to 1 ns before the edge (a minimum input delay of -1 ns, review finding R30). rst_n is asynchronous, released inside the sequencer by the falling-edge flop of section 4.4, and its paths are bounded to 1 us. The code and strobe outputs must settle within 1 us of the edge, so that the level shifters and the ladder have settled long before a switch closes three clocks later. The second channel's accumulator, slope and limits took the sequencer from 1,904 cells and 64,551 um^2 in the first release to the figures below. The table below gives the result of the seq_flow bench in the sign-off run.
 
 | Figure | Value |
 |---|---|
-| Cells, fillers aside | 1,904, of them 185 flip-flops |
-| Routed core area | 64,551 um^2 |
-| Worst setup slack, slow and fast corners | 998.8 ns |
-| Worst hold slack, slow and fast corners | 0.089 ns (fast corner) |
+| Cells, fillers aside | 3,486, of them 304 flip-flops |
+| Routed core area | 109,392 um^2 |
+| Worst setup slack, slow and fast corners | 997.2 ns |
+| Worst hold slack, slow and fast corners | 0.092 ns (fast corner, output code[1]) |
 | Routing and antenna violations | 0 |
 
 ## 6. Electrical characteristics
@@ -180,14 +182,14 @@ The table below gives each row of the specification with its limit. Typ is the w
 | Main driver phase margin | 0, 1 and 2 holds on, at 0.4 V and 1.4 V | 84.3 | 86.7 | 88.7 | deg | at least 45 | main_pm |
 | Settling of a 16-LSB step to 0.5 LSB | WE_A into 30 nF, both signs | 82.7 | 86.8 | 94.5 | us | at most 200 | settle |
 | Droop over a 1 ms hold | 85 C, at 0.4 V and 1.4 V | 0.0019 | 0.0019 | 0.028 | LSB | at most 0.25 | droop |
-| Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 647 | 713 | 783 | us | at most 1000 | startup |
+| Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 677 | 713 | 783 | us | at most 1000 | startup |
 | Supply current, VDDA and VDDD | sequencer running, typical corner | | 108.0 | | uA | at most 150 | current |
 | Tracking error | whole circuit, A 50 codes up and 50 down, both outputs | 0.016 | 0.016 | 0.033 | LSB | at most 1 | system |
 | Model INL against the transistors | all codes, both outputs, no mismatch | 0.0105 | 0.0111 | 0.0115 | LSB | at most 0.25 | model |
 | Failed checks of the sequencer bench | RTL with the model | | 0 | | | 0 | seq_bench |
 | Unknown output bits after reset | RTL in Icarus | | 0 | | | 0 | seq_bench |
-| Setup slack | slow and fast library corners, 5 % derate | | 998.8 | | ns | at least 0 | seq_flow |
-| Hold slack | slow and fast library corners, 5 % derate | | 0.089 | | ns | at least 0 | seq_flow |
+| Setup slack | slow and fast library corners, 5 % derate | | 997.2 | | ns | at least 0 | seq_flow |
+| Hold slack | slow and fast library corners, 5 % derate | | 0.092 | | ns | at least 0 | seq_flow |
 | Routing and antenna violations | routed sequencer | | 0 | | | 0 | seq_flow |
 
 Each hold driver draws about 47 uA, and the supply current is almost all VDDA. The droop figure is read at WE_A, so it includes the hold driver's recovery after the switch opens as well as the hold capacitor's own droop. Every row is met, with all 30 mismatch samples of dac_dc. (Sample 1 at tt had stopped with a time step too small on Magic's netlist of the hold driver with a device a finger; with the fingers joined it runs, the note "Whole-circuit benches still slow on the extracted hold driver: its fingers".) signoff/pending lists the logic-supply detector, not in this release (section 4.4).
@@ -201,7 +203,9 @@ The project adds rows of its own to the specification's. The move back is the la
 | Full-scale step, settling to 0.5 LSB | at most 1000 us | 249.7 | 282.4 | 221.6 | step_full |
 | Full-scale step, held-level disturbance | at most 0.25 LSB | 0.039 | 0.039 | 0.022 | step_full |
 | Full-scale step, largest move back after 90 % of the step, 500 pF and 30 nF | at most 5 % | 2.53 | 1.56 | 3.64 | step_full |
-| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.134 | 0.078 | 0.358 | startup |
+| First refresh after the supply ramp, largest move back after 90 % of the step | at most 5 % | 0.128 | 0.078 | 0.358 | startup |
+| B's sawtooth, full-scale retrace 511 to 0, settling to 0.5 LSB, 30 nF on B (section 4.3) | at most 1000 us | 250.3 | 278.4 | 222.8 | sawtooth |
+| B's sawtooth retrace, change of HOLD_A or WE_A between A's refreshes, A ramping one code a frame (section 4.3) | at most 0.25 LSB | 0.045 | 0.015 | 0.069 | sawtooth |
 | Noise in sampled operation, codes 0, 256, 511 (section 6.3) | at most 15 uV (stretch 8) | 6.28 | 5.81 | 6.90 | noise |
 | Current into WE_A shorted to VSS or VDDA through 100 Ohm (section 6.7) | at most 1.6 mA | 1.15 | 0.98 | 1.41 | we_short |
 | Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 336 | 337 | 332 | we_short |
