@@ -221,4 +221,6 @@ echo "disturb_hold_lsb = $&disturb_hold_lsb"
 echo "disturb_we_lsb = $&disturb_we_lsb"
 echo "quiet_hold_lsb = $&quiet_hold_lsb"
 echo "quiet_we_lsb = $&quiet_we_lsb"
+* both outputs for the datasheet's curve of the sawtooth
+wrdata sawtooth_wave.txt v(we_a) v(we_b)
 .endc

@@ -186,6 +186,26 @@ def startup(spec, out):
     plot.save()
 
 
+def sawtooth(spec, out):
+    plot = Plot(spec, out, "sawtooth_tt.png", (7, 5))
+    time, (we_a, we_b) = columns(plot.source("sawtooth", "tt_cline_30n", "sawtooth_wave.txt"), 2)
+    whole, top = plot.figure.subplots(2, 1)
+    milliseconds = time * 1e3
+    whole.plot(milliseconds, we_a, label="WE_A (triangle, one code a frame)")
+    whole.plot(milliseconds, we_b, label="WE_B (sawtooth 508 to 511, then LOW 0)")
+    whole.set_ylabel("V")
+    whole.set_title("B's sawtooth and its full-scale step back, 30 nF on B, tt")
+    whole.legend(fontsize=8)
+    # B's sawtooth itself, as a code: 0.4 V at code 0, one LSB a code
+    code_b = (we_b - 0.4) / LSB
+    shown = code_b > 500
+    top.plot(milliseconds[shown], code_b[shown], color="C1")
+    top.set_ylim(505, 513)
+    top.set_xlabel("ms")
+    top.set_ylabel("WE_B, codes")
+    plot.save()
+
+
 def linearity(spec, out):
     plot = Plot(spec, out, "inl_dnl.png", (7, 5))
     top, bottom = plot.figure.subplots(2, 1, sharex=True)
@@ -228,7 +248,7 @@ def main(argv):
         sys.exit(__doc__)
     spec, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (linearity, tracking, noise_density, phase_margin, step, startup, triangle):
+    for draw in (linearity, tracking, noise_density, phase_margin, step, startup, sawtooth, triangle):
         draw(spec, out)
 
 

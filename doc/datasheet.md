@@ -339,6 +339,10 @@ Start-up after a 200 us supply ramp, with A at code 0, B at code 511 and 30 nF o
 
 ![Start-up](img/startup_tt.png)
 
+B's sawtooth between codes 508 and 511 while A ramps one code a frame, then LOW_B written to 0 at the top, so that the next step back is full scale, with 30 nF of line on B (bench sawtooth, tt, the sequencer co-simulated; section 4.3):
+
+![Sawtooth](img/sawtooth_tt.png)
+
 The current that WE_A drives into 30 nF of line over the 100 s default triangle, as density in tenth-decade bins, with the band of 0.1 Hz to 10 Hz shaded (bench triangle, tt, model):
 
 ![Triangle current](img/triangle_tt.png)
