@@ -4,7 +4,7 @@ drivers_dc: offset of each driver against its input level
 * ------------------------------------------------------------------------------
 
 * blocks.spice holds the corner's models and the blocks, and is written into
-* the run folder by scripts/model_bench.py.
+* the run folder by model/model_bench.py.
 .include blocks.spice
 
 * ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@ drivers_noise: noise of the main driver at the hold node and of each hold driver
 * ------------------------------------------------------------------------------
 
 * blocks.spice holds the corner's models and the blocks, and is written into
-* the run folder by scripts/model_bench.py.
+* the run folder by model/model_bench.py.
 .include blocks.spice
 
 .param level = 0.9

@@ -5,7 +5,7 @@ inl_sweep: both hold outputs at every code, transistors without mismatch
 
 * The run folder's blocks.spice holds the corner's models and the blocks,
 * stdcell.spice the kit's logic cells, and top.spice the analog top and its
-* fixture without their own includes; scripts/model_bench.py writes all three.
+* fixture without their own includes; model/model_bench.py writes all three.
 .include blocks.spice
 .include stdcell.spice
 .include top.spice

@@ -4,7 +4,7 @@ ladder_parts: rppd units and ladder switches at their own terminal voltages
 * ------------------------------------------------------------------------------
 
 * blocks.spice holds the corner's models and the blocks, and is written into
-* the run folder by scripts/model_bench.py.
+* the run folder by model/model_bench.py.
 .include blocks.spice
 
 .param refh = 1.4

@@ -24,7 +24,7 @@ module nw_dac_model #(
   // ---------------------------------------------------------------------------
 
   // Ideal and noiseless until +nw_params=FILE names a parameter file, which
-  // scripts/model_params.py writes from the block runs of one corner.
+  // model/model_params.py writes from the block runs of one corner.
 
   localparam int  TERM      = 9;     // switch index of the terminating leg
   localparam int  ORDER     = 3;     // offset polynomials, in (level - LEVEL_MID)
@@ -183,7 +183,7 @@ module nw_dac_model #(
   // ---------------------------------------------------------------------------
 
   // +nw_noise=FILE names seeded sequences of unit size at one rate, written by
-  // scripts/model_bench.py: for each driver a white one of unit variance and
+  // model/model_bench.py: for each driver a white one of unit variance and
   // a flicker one of density 1/f in 1/Hz, and for the main driver a second
   // white one for its noise above half the rate. The hold drivers' noise is
   // continuous at WE; the main driver's reaches a hold output only through

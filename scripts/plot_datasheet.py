@@ -22,6 +22,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+# the model's bench and parameter reader are in model/
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import model_bench  # noqa: E402
 import model_params  # noqa: E402
 

@@ -14,7 +14,7 @@ from scipy.optimize import fsolve
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 import model_params  # noqa: E402
 
 LSB = 1.0 / 512

@@ -480,7 +480,7 @@ def write_current_plot(path, spectra, corner):
         stream.write(f"# Current into 30 nF from the default triangle at channel A, corner {corner}:\n")
         stream.write("# mean density in tenth-decade bins, pA/rtHz, of the ideal ramp, of the\n")
         stream.write("# staircase (model without noise minus the ideal ramp) and of the noise\n")
-        stream.write("# (model with noise minus without). Written by scripts/model_bench.py triangle.\n")
+        stream.write("# (model with noise minus without). Written by model/model_bench.py triangle.\n")
         stream.write("frequency_hz ideal_pa staircase_pa noise_pa\n")
         for k, frequency in enumerate(centres):
             values = [math.sqrt(spectra[name][1][k]) * 1e12 for name in ("ideal", "staircase", "noise")]
