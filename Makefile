@@ -134,7 +134,8 @@ system: all
 	  tail --pid=$$sim -F -n +1 $(SYSTEM_OUT)/spec/system/tt/run.log 2>/dev/null | grep --line-buffered '^system_seq:'; \
 	  wait $$sim
 
-# The model against the transistors, and the default triangle through the
+# The model against the transistors (INL beside an ideal DAC's, step response,
+# sampled noise), and the triangle, sawtooth and single ramp through the
 # model, at the typical corner.
 model: all
 	signoff sim signoff/newsweep.toml model --corner tt
@@ -167,8 +168,9 @@ signoff: all
 
 # The crossed corners, outside CI: the shortest bench of each block at five
 # crossings of process, supply, temperature and passives, and the mismatch
-# run of dac_dc and the full-scale step at the two hot low-supply ones. Misses
-# are printed and recorded, not gated.
+# run of dac_dc, the full-scale step and the model against the transistors and
+# an ideal DAC at the two hot low-supply ones. Misses are printed and
+# recorded, not gated.
 crossings: all
 	-signoff run corners/crossings.toml
 	@mkdir -p doc/runs

@@ -6,7 +6,7 @@
 
 module codes_tb;
 
-  logic [8:0] code;
+  logic [8:0] code = 9'd0;
   real        vdac, dac_out, hold_a, hold_b, we_a, we_b;
 
   nw_dac_model dut (

@@ -34,7 +34,7 @@ MODEL = os.path.join(ROOT, "model")
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
-BLOCK_DECKS = ("ladder_parts.sp", "drivers_dc.sp", "drivers_noise.sp")
+BLOCK_DECKS = ("ladder_parts.sp", "drivers_dc.sp", "drivers_noise.sp", "drivers_step.sp")
 
 # transistor sweep checks, as in bench/dac_dc.sp
 REPEAT_LIMIT = 0.1 * LSB
@@ -126,6 +126,54 @@ def blocks_include(env):
     return {"blocks.spice": [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]}
 
 
+def top_includes(env):
+    """blocks.spice, stdcell.spice, and top.spice with the analog top and its
+    fixture without their own includes."""
+    includes = blocks_include(env)
+    includes["stdcell.spice"] = [f".include {os.path.join(os.environ['PDK_ROOT'], STDCELL)}"]
+    includes["top.spice"] = (without_includes(os.path.join(ROOT, "spice", "nw_analog.spice"))
+                             + without_includes(os.path.join(ROOT, "bench", "nw_fixture.spice")))
+    return includes
+
+
+def header_parameters(header_path):
+    """The names of the parameters that the corner's header sets."""
+    with open(header_path) as stream:
+        return {match[1].lower() for line in stream
+                for match in [re.match(r"^\.param\s+(\w+)\s*=", line, re.I)] if match}
+
+
+def bench_deck(path, header, overrides):
+    """A project bench's deck as signoff would run it: its .param lines that
+    the corner sets dropped, and the values of overrides put in."""
+    lines, given = [], set()
+    with open(path) as stream:
+        for line in stream:
+            match = re.match(r"^\.param\s+(\w+)\s*=", line, re.I)
+            if match and match[1].lower() in overrides:
+                line = f".param {match[1]} = {overrides[match[1].lower()]}\n"
+                given.add(match[1].lower())
+            elif match and match[1].lower() in header:
+                continue
+            lines.append(line)
+    missing = set(overrides) - given
+    if missing:
+        raise BenchError(f"{path}: no .param {', '.join(sorted(missing))}")
+    return "".join(lines)
+
+
+def logged_value(text, name, deck):
+    """The last 'name = number' line of a run's log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError(f"{deck} printed no {name}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{deck}: {name} is not finite")
+    return value
+
+
 # ------------------------------------------------------------------------------
 # Tools
 # ------------------------------------------------------------------------------
@@ -135,9 +183,14 @@ def blocks_include(env):
 LOG_ERROR = re.compile(r"^\s*error\b|aborted|doanalyses|timestep too small", re.I)
 
 
-def ngspice(folder, deck, outputs):
-    """Run one deck in its folder; every named output must appear."""
-    shutil.copy(os.path.join(MODEL, deck), folder)
+def ngspice(folder, deck, outputs, text=None):
+    """Run one deck in its folder, model/DECK or else the text given; every
+    named output must appear. Returns the log's text."""
+    if text is None:
+        shutil.copy(os.path.join(MODEL, deck), folder)
+    else:
+        with open(os.path.join(folder, deck), "w") as stream:
+            stream.write(text)
     log = os.path.join(folder, deck.replace(".sp", ".log"))
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream,
@@ -150,16 +203,22 @@ def ngspice(folder, deck, outputs):
     for output in outputs:
         if not os.path.isfile(os.path.join(folder, output)):
             raise BenchError(f"{deck} wrote no {output}; see {log}")
+    with open(log) as stream:
+        return stream.read()
 
 
-def icarus(folder, name, sources, plusargs):
+def icarus(folder, name, sources, plusargs, compile=True, run=True):
+    """Compile NAME from sources and run it with the plusargs, or only one of the two."""
     image = os.path.join(folder, f"{name}.vvp")
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as stream:
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", image] + sources, cwd=ROOT,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-        if compiled.returncode != 0:
-            raise BenchError(f"iverilog failed on {name}; see {log}")
+        if compile:
+            compiled = subprocess.run(["iverilog", "-g2012", "-o", image] + sources, cwd=ROOT,
+                                      stdout=stream, stderr=subprocess.STDOUT)
+            if compiled.returncode != 0:
+                raise BenchError(f"iverilog failed on {name}; see {log}")
+        if not run:
+            return
         result = subprocess.run(["vvp", "-n", image] + plusargs, cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT)
     with open(log) as stream:
@@ -170,10 +229,17 @@ def icarus(folder, name, sources, plusargs):
 
 def block_runs(env):
     folder = run_folder(env, "blocks", blocks_include(env))
-    ngspice(folder, "ladder_parts.sp", ["ladder_parts.txt"])
+    probed, units = model_params.probed_ladder(env["SIGNOFF_NETLIST"])
+    with open(os.path.join(folder, "ladder_probed.spice"), "w") as stream:
+        stream.write(probed)
+    ngspice(folder, "ladder_parts.sp", ["ladder_parts.raw"])
+    model_params.ladder_table(os.path.join(folder, "ladder_parts.raw"), units,
+                              os.path.join(folder, "ladder_parts.txt"))
+    os.remove(os.path.join(folder, "ladder_parts.raw"))
     ngspice(folder, "drivers_dc.sp", ["drivers_dc.txt"])
     ngspice(folder, "drivers_noise.sp", ["noise_main.txt", "noise_main_wide.txt",
                                          "noise_hold_a.txt", "noise_hold_b.txt"])
+    ngspice(folder, "drivers_step.sp", ["drivers_step.txt"])
     return folder
 
 
@@ -212,6 +278,13 @@ def print_parameters(parameters, report):
         print_figure(f"{driver}_corner_hz", parameters[f"{driver}_corner"])
         print_figure(f"{driver}_band_uv", report["noise_in_band"][driver] * 1e6)
     print_figure("main_wide_uv", parameters["main_wide"] * 1e6)
+    for stage in ("main", "hold"):
+        print_figure(f"{stage}_omega_krad_s", parameters[f"{stage}_omega"] / 1e3)
+        print_figure(f"{stage}_zeta", parameters[f"{stage}_zeta"])
+        print_figure(f"{stage}_slew_up_v_ms", parameters[f"{stage}_slew_up"] / 1e3)
+        print_figure(f"{stage}_slew_down_v_ms", parameters[f"{stage}_slew_down"] / 1e3)
+        print_figure(f"{stage}_limit_ua", parameters[f"{stage}_limit"] * 1e6)
+        print_figure(f"{stage}_step_fit_pct", report["step_residual"][stage] * 100)
     # what the noise sequences should give in sampled operation, for the
     # noise bench's vn_sampled_uv
     print_figure("v_sampled_uv", model_params.sampled_band_noise(
@@ -295,11 +368,7 @@ def inl_bench(env):
     parameters, report, parameter_file = fitted_parameters(env)
     print_parameters(parameters, report)
 
-    includes = blocks_include(env)
-    includes["stdcell.spice"] = [f".include {os.path.join(os.environ['PDK_ROOT'], STDCELL)}"]
-    includes["top.spice"] = (without_includes(os.path.join(ROOT, "spice", "nw_analog.spice"))
-                             + without_includes(os.path.join(ROOT, "bench", "nw_fixture.spice")))
-    sweep = run_folder(env, "sweep", includes)
+    sweep = run_folder(env, "sweep", top_includes(env))
     ngspice(sweep, "inl_sweep.sp", ["inl_sweep.txt"])
     transistors, repeat, rest, channels = read_sweep(os.path.join(sweep, "inl_sweep.txt"))
 
@@ -311,6 +380,9 @@ def inl_bench(env):
 
     worst, code, model_inl, model_dnl, transistor_inl, transistor_dnl = compare_inl(model, transistors)
     offset = max(abs(m[0] - t[0]) for m, t in zip(model, transistors))
+    # An unparameterised ideal DAC, against which the model must do better
+    ideal = 0.4 + np.arange(512) / 512
+    ideal_worst, ideal_code, *_ = compare_inl([ideal, ideal], transistors)
     print_figure("sweep_repeat_uv", repeat * 1e6)
     print_figure("sweep_rest_uv", rest * 1e6)
     print_figure("sweep_channels_uv", channels * 1e6)
@@ -321,6 +393,83 @@ def inl_bench(env):
     print_figure("model_code0_err_uv", offset * 1e6)
     print_figure("inl_err_code", code)
     print_figure("inl_err_lsb", worst)
+    print_figure("ideal_err_code", ideal_code)
+    print_figure("ideal_err_lsb", ideal_worst)
+    if not ideal_worst > 0:
+        raise BenchError("the transistors match an ideal DAC exactly, so the ratio is unknown")
+    print_figure("ideal_ratio", worst / ideal_worst)
+
+    settle_comparison(env, parameter_file)
+    noise_comparison(env, parameters)
+
+
+# ------------------------------------------------------------------------------
+# Step response against the transistors
+# ------------------------------------------------------------------------------
+
+# bench/settle.sp, both switches closed and 30 nF of line on WE_A: the 16-LSB
+# steps of the settle row, and the full range each way. (name, start code,
+# step in LSB, end of the run in s); each step is at 20 us.
+SETTLE_STEPS = (("up16", 256, 16, 420e-6), ("down16", 256, -16, 420e-6),
+                ("up511", 0, 511, 800e-6), ("down511", 511, -511, 800e-6))
+SETTLE_AT = 20e-6
+
+
+def settle_time(time, level, t_step, t_end):
+    """As bench/settle.sp: from the step to the last point more than 0.5 LSB
+    from the mean of the last 20 us."""
+    final = np.mean(level[(time >= t_end - 20e-6) & (time <= t_end)])
+    outside = np.nonzero((np.abs(level - final) > LSB / 2) & (time >= t_step))[0]
+    if outside.size == 0:
+        raise BenchError("the output never left the band after the step")
+    settle = time[outside[-1]] - t_step
+    if settle > t_end - t_step - 50e-6:
+        raise BenchError("the output had not settled 50 us before the end of the run")
+    return settle
+
+
+def settle_comparison(env, parameter_file):
+    """The model's settling time against the transistors' in the same bench."""
+    folder = run_folder(env, "settle", top_includes(env) | {"nw_fixture.spice": [
+        ".include blocks.spice", ".include stdcell.spice", ".include top.spice"]})
+    header = header_parameters(env["SIGNOFF_HEADER"])
+    deck = os.path.join(ROOT, "bench", "settle.sp")
+    icarus(folder, "step", [os.path.join("model", "step_tb.sv"), os.path.join("model", "nw_dac_model.sv")],
+           ["+help"], run=False)
+    worst = 0.0
+    for name, start, step, t_end in SETTLE_STEPS:
+        text = bench_deck(deck, header, {"start": start, "step": step, "tend": f"{t_end * 1e6:g}u",
+                                         "tstep": f"{SETTLE_AT * 1e6:g}u"})
+        log = ngspice(folder, f"settle_{name}.sp", [], text)
+        transistor = logged_value(log, "settle_us", f"settle_{name}.sp") * 1e-6
+        record = os.path.join(folder, f"model_{name}.txt")
+        icarus(folder, "step", None, [f"+nw_params={parameter_file}", "+nw_time", f"+start={start}",
+                                      f"+step={step}", f"+tstep={SETTLE_AT * 1e6:g}",
+                                      f"+tend={t_end * 1e6:g}", f"+out={record}"], compile=False)
+        try:
+            table = model_params.read_table(record)
+            model = settle_time(model_params.column(table, "time", record),
+                                model_params.column(table, "we_a", record), SETTLE_AT, t_end)
+        except FitError as problem:
+            raise BenchError(str(problem)) from None
+        print_figure(f"settle_{name}_us", transistor * 1e6)
+        print_figure(f"model_settle_{name}_us", model * 1e6)
+        worst = max(worst, abs(model / transistor - 1))
+    print_figure("settle_err_pct", worst * 100)
+
+
+def noise_comparison(env, parameters):
+    """The model's sampled noise estimate beside the noise bench's, code 256."""
+    folder = run_folder(env, "noise", top_includes(env) | {"nw_fixture.spice": [
+        ".include blocks.spice", ".include stdcell.spice", ".include top.spice"]})
+    text = bench_deck(os.path.join(ROOT, "bench", "noise.sp"), header_parameters(env["SIGNOFF_HEADER"]),
+                      {"code": 256})
+    log = ngspice(folder, "noise.sp", ["noise_contributors_wide.txt"], text)
+    bench = logged_value(log, "vn_sampled_uv", "noise.sp")
+    model = model_params.sampled_band_noise(parameters, "hold_a", BAND, FRAME_RATE, NOISE_RATE) * 1e6
+    print_figure("noise_bench_sampled_uv", bench)
+    print_figure("model_sampled_uv", model)
+    print_figure("noise_err_pct", (model / bench - 1) * 100)
 
 
 # ------------------------------------------------------------------------------
@@ -441,9 +590,39 @@ def read_triangle(path):
     return columns
 
 
+# A move of more than this between records ends a leg: the sawtooth's step back.
+LEG_BREAK = 4 * LSB
+LEG_SECONDS = 1.0        # shortest leg that is measured
+
+
+def leg_slopes(time, level):
+    """The least-squares slope of each leg of a profile's output, in V/s: a
+    leg is a run of code steps of one sign, each under LEG_BREAK, from its
+    first step to its last."""
+    steps = np.diff(level)
+    moving = np.nonzero(np.abs(steps) > 0.5 * LSB)[0]
+    legs, first = [], None
+    for k, index in enumerate(moving):
+        if first is None:
+            first = index
+        following = moving[k + 1] if k + 1 < moving.size else None
+        if (abs(steps[index]) > LEG_BREAK or following is None or abs(steps[following]) > LEG_BREAK
+                or np.sign(steps[following]) != np.sign(steps[index])):
+            if abs(steps[index]) <= LEG_BREAK and time[index + 1] - time[first] >= LEG_SECONDS:
+                inside = slice(first, index + 2)
+                legs.append(np.polyfit(time[inside], level[inside], 1)[0])
+            first = None
+    if not legs:
+        raise BenchError("the output has no leg of a second or more")
+    return np.array(legs)
+
+
 def triangle_figures(columns, rate=NOISE_RATE):
-    """The injected current of the run, and the spectra for the plot."""
+    """The injected current of the run, and the spectra for the plot. The ramp
+    current is C times the mean slope of WE_A's legs; the accumulator's is
+    kept beside it as a cross-check."""
     ideal = columns["ideal"]
+    slopes = leg_slopes(columns["time"], columns["we_a"])
     steps = np.diff(columns["we_a"])
     steps = np.abs(steps[np.abs(steps) > 0.5 * LSB])
     if steps.size == 0:
@@ -455,6 +634,8 @@ def triangle_figures(columns, rate=NOISE_RATE):
     noise_a = columns["we_a_noisy"] - columns["we_a"]
     noise_b = columns["we_b_noisy"] - columns["we_b"]
     figures = {
+        "i_ramp_na": LINE_FARAD * np.mean(np.abs(slopes)) * 1e9,
+        "ramp_legs": float(slopes.size),
         "i_ideal_na": LINE_FARAD * np.mean(np.abs(np.diff(ideal))) * rate * 1e9,
         "i_ideal_band_pa": band_current(ideal, rate) * 1e12,
         "i_stair_pa": band_current(staircase, rate) * 1e12,
@@ -500,13 +681,43 @@ def triangle_bench(env):
             os.path.join("model", "nw_dac_model.sv")],
            [f"+nw_params={parameter_file}", f"+nw_noise={noise_file}", f"+out={record}",
             f"+seconds={TRIANGLE_SECONDS:g}"])
-    os.remove(noise_file)
 
     figures, spectra = triangle_figures(read_triangle(record))
     os.remove(record)
     write_current_plot(os.path.join(folder, "triangle_current.txt"), spectra, env["SIGNOFF_CORNER"])
     for name, value in figures.items():
         print_figure(name, value)
+
+    # The sawtooth and the single ramp on A at the register map's reset slope
+    # and limits, from the same noise sequences, each printed with its prefix.
+    icarus(folder, "profiles", [os.path.join("model", "profiles_tb.sv"), os.path.join("model", "nw_dac_model.sv")],
+           [], run=False)
+    for prefix, profile in (("saw", 1), ("single", 2)):
+        record = os.path.join(folder, f"{prefix}.txt")
+        icarus(folder, "profiles", None,
+               [f"+nw_params={parameter_file}", f"+nw_noise={noise_file}", f"+out={record}",
+                f"+seconds={TRIANGLE_SECONDS:g}", f"+profile={profile}"], compile=False)
+        figures = profile_figures(read_triangle(record))
+        os.remove(record)
+        for name, value in figures.items():
+            print_figure(f"{prefix}_{name}", value)
+    os.remove(noise_file)
+
+
+def profile_figures(columns, rate=NOISE_RATE):
+    """What a profile's noise injects into 30 nF, its ramp current from WE_A's
+    legs, and its largest step, the sawtooth's step back."""
+    noise_a = columns["we_a_noisy"] - columns["we_a"]
+    noise_b = columns["we_b_noisy"] - columns["we_b"]
+    slopes = leg_slopes(columns["time"], columns["we_a"])
+    return {
+        "i_ramp_na": LINE_FARAD * np.mean(np.abs(slopes)) * 1e9,
+        "ramp_legs": float(slopes.size),
+        "i_noise_pa": band_current(noise_a, rate) * 1e12,
+        "i_noise_b_pa": band_current(noise_b, rate) * 1e12,
+        "v_noise_uv": band_voltage(noise_a, rate) * 1e6,
+        "step_max_lsb": float(np.max(np.abs(np.diff(columns["we_a"])))) / LSB,
+    }
 
 
 # ------------------------------------------------------------------------------

@@ -15,6 +15,7 @@ that does not follow its run, raises FitError and exits 1.
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -32,7 +33,6 @@ BITS = 9
 # fit limits
 UNIT_SPREAD = 1e-4       # relative, largest departure of a unit from a straight line
 SWITCH_SPREAD = 2e-3     # relative to the largest current of the sweep
-SWITCH_SPAN = 50e-3      # V either way, past the largest drop across a switch
 OFFSET_RESIDUAL = 0.02   # LSB
 NOISE_BAND_ERROR = 0.05  # relative, fitted against simulated noise in 0.1 Hz to 10 Hz
 FIT_BAND = (0.1, 1e3)    # Hz, where the flicker corner and white floor are fitted
@@ -99,48 +99,235 @@ def read_value(path, name):
 
 
 # ------------------------------------------------------------------------------
-# Ladder parts
+# Ladder inside an nw_ladder instance
 # ------------------------------------------------------------------------------
 
+# The ladder's parts are measured inside an instance of nw_ladder as the
+# sign-off netlist has it (the compact wired netlist of the drawn ladder, or
+# the schematic), so that an edit of the ladder reaches the model. Each unit
+# gets a 0 V source at its first terminal; model/ladder_parts.sp steps all 512
+# codes through the instance and writes every node and source current.
+
+LADDER_PORTS = ["VREFH", "VREFL", "VSS", "VDDA"] + [f"BB{bit}" for bit in range(BITS - 1, -1, -1)] + ["VDAC"]
+LADDER_NODES = {"VREFH": "refh", "VREFL": "refl", "VSS": "0", "VDDA": "vdda", "VDAC": "vdac"}
+LADDER_NODES.update({f"BB{bit}": f"bb{bit}" for bit in range(BITS)})
+LEGS = [str(bit) for bit in range(BITS)] + ["term"]
+CURRENT_FLOOR = 0.05     # of the largest current, below which a point is left out of a switch fit
+
+
+def joined_lines(path):
+    """The lines of a netlist with continuations joined and comments taken out."""
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: missing")
+    lines = []
+    with open(path) as stream:
+        for text in stream:
+            text = text.split("$")[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:].strip()
+            else:
+                lines.append(text)
+    return lines
+
+
+def read_subckt(path, name):
+    """(ports, device lines) of the one subcircuit NAME in a netlist."""
+    definitions, current = [], None
+    for line in joined_lines(path):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
+            current = (fields[2:], [])
+        elif keyword == ".ends" and current is not None:
+            definitions.append(current)
+            current = None
+        elif current is not None:
+            current[1].append(line)
+    if len(definitions) != 1 or current is not None:
+        raise FitError(f"{path}: {len(definitions)} complete subcircuits {name}, one expected")
+    return definitions[0]
+
+
+def device(line):
+    """(name, terminals, model) of a device line; the model is the last field
+    before the first parameter."""
+    fields = line.split()
+    plain = [field for field in fields[1:] if "=" not in field]
+    return fields[0], plain[:-1], plain[-1].lower() if plain else ""
+
+
+def probed_ladder(netlist, name="nw_ladder", probed="nw_ladder_probed"):
+    """(subcircuit text, units) of the netlist's ladder with a 0 V source at the
+    first terminal of each resistor unit; units maps each unit's lower-case
+    name to its two terminals. The end dummies, with every terminal on VSS,
+    carry no current and are left as they are."""
+    ports, lines = read_subckt(netlist, name)
+    if [port.upper() for port in ports] != LADDER_PORTS:
+        raise FitError(f"{netlist}: {name} has ports {' '.join(ports)}, not {' '.join(LADDER_PORTS)}")
+    out = [f".subckt {probed} " + " ".join(ports)]
+    units = {}
+    for line in lines:
+        unit, terminals, model = device(line)
+        if model == "rppd" and any(node.upper() != "VSS" for node in terminals):
+            fields = line.split()
+            fields[1] = f"pr_{unit}"
+            out.append(f"Vpr_{unit} {terminals[0]} pr_{unit} 0")
+            out.append(" ".join(fields))
+            units[unit.lower()] = (terminals[0], terminals[1])
+        else:
+            out.append(line)
+    out.append(f".ends {probed}")
+    legs = {leg: unit_names(units, "xrterm" if leg == "term" else f"xrleg{leg}") for leg in LEGS}
+    series = {bit: unit_names(units, f"xrseries{bit}") for bit in range(BITS - 1)}
+    for part, names in list(legs.items()) + list(series.items()):
+        if not names:
+            raise FitError(f"{netlist}: {name} has no unit of leg or series part {part}")
+    return "\n".join(out) + "\n", units
+
+
+def unit_names(units, prefix):
+    return sorted(unit for unit in units if re.fullmatch(re.escape(prefix) + r"[a-z]?", unit))
+
+
+def read_raw(path):
+    """{vector: values} of an ngspice ASCII raw file of one real analysis.
+    Node voltages are named by their node, source currents NAME#branch."""
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: missing")
+    with open(path) as stream:
+        lines = stream.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = []
+        for line in lines[first:first + count]:
+            vector = line.split()[1].lower()
+            match = re.fullmatch(r"([vi])\((.*)\)", vector)
+            if match:
+                vector = match[2] if match[1] == "v" else match[2] + "#branch"
+            names.append(vector)
+        values = [float(field.split()[-1]) for field in lines[lines.index("Values:") + 1:] if field.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise FitError(f"{path}: not an ngspice ASCII raw file") from None
+    if len(values) != count * points or points < 1:
+        raise FitError(f"{path}: {len(values)} values for {count} vectors of {points} points")
+    data = np.array(values).reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: a value is not finite")
+    return {vector: data[:, k] for k, vector in enumerate(names)}
+
+
+def ladder_table(raw_path, units, table_path, instance="xl"):
+    """The measurements that ladder_parameters fits, from the instance's run:
+    each unit's voltage and current, and for each leg its current and the
+    voltage of everything in it but its units (wires, switch and the rail's
+    wire to the reference port), against the code."""
+    vectors = read_raw(raw_path)
+
+    def node(name):
+        top = LADDER_NODES.get(name.upper())
+        key = top if top is not None else f"{instance}.{name.lower()}"
+        if key == "0":
+            return 0.0
+        if key not in vectors:
+            raise FitError(f"{raw_path}: no vector {key}")
+        return vectors[key]
+
+    code = vectors.get("v-sweep", vectors.get("vcode-sweep"))
+    if code is None:
+        raise FitError(f"{raw_path}: no sweep vector")
+    names, columns = ["code"], [np.round(code)]
+    for unit, (a, b) in sorted(units.items()):
+        branch = f"v.{instance}.vpr_{unit}#branch"
+        if branch not in vectors:
+            raise FitError(f"{raw_path}: no current {branch}")
+        names += [f"v_{unit}", f"i_{unit}"]
+        columns += [node(a) - node(b) + 0 * code, vectors[branch]]
+    bits = np.round(code).astype(int)
+    for leg in LEGS:
+        parts = unit_names(units, "xrterm" if leg == "term" else f"xrleg{leg}")
+        high = np.zeros(code.size, bool) if leg == "term" else ((bits >> int(leg)) & 1).astype(bool)
+        rail = np.where(high, node("VREFH"), node("VREFL"))
+        drop = sum(columns[names.index(f"v_{unit}")] for unit in parts)
+        names += [f"vsw_{leg}", f"isw_{leg}"]
+        columns += [node(units[parts[0]][0]) - rail - drop, columns[names.index(f"i_{parts[0]}")]]
+    with open(table_path, "w") as stream:
+        stream.write(f"# generated by model/model_params.py from {os.path.basename(raw_path)}\n")
+        stream.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            stream.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
 def fit_unit(voltage, current):
-    """Resistance of a unit from its straight-line current."""
-    slope, intercept = np.polyfit(voltage, current, 1)
-    if not slope > 0:
+    """Resistance of a unit from its voltage and current at every code."""
+    if not np.sum(current ** 2) > 0:
+        raise FitError("a unit carries no current")
+    resistance = np.sum(voltage * current) / np.sum(current ** 2)
+    if not resistance > 0:
         raise FitError("a unit has no positive resistance")
-    spread = np.max(np.abs(current - (slope * voltage + intercept))) / np.max(np.abs(current))
+    spread = np.max(np.abs(voltage - resistance * current)) / np.max(np.abs(voltage))
     if spread > UNIT_SPREAD:
-        raise FitError(f"a unit departs from a straight line by {spread:.2g} of its current")
-    return 1.0 / slope
+        raise FitError(f"a unit departs from a straight line by {spread:.2g} of its voltage")
+    return resistance
 
 
 def fit_switch(voltage, current):
-    """(r, a) of R(v) = r / (1 + a v), from a cubic in v through the current."""
-    cubic = np.polyfit(voltage, current, 3)
-    conductance, curvature = cubic[2], cubic[1]
+    """(r, a) of R(v) = r / (1 + a v): i = v (1 + a v) / r through the origin,
+    from the points of a switch where it is on."""
+    keep = np.abs(current) >= CURRENT_FLOOR * np.max(np.abs(current))
+    if np.count_nonzero(keep) < 8:
+        raise FitError("fewer than eight points of a switch carry current")
+    v, i = voltage[keep], current[keep]
+    (conductance, curvature), *_ = np.linalg.lstsq(np.column_stack([v, v * v]), i, rcond=None)
     if not conductance > 0:
         raise FitError("a switch has no positive conductance")
-    spread = np.max(np.abs(current - np.polyval(cubic, voltage))) / np.max(np.abs(current))
+    spread = np.max(np.abs(i - conductance * v - curvature * v * v)) / np.max(np.abs(i))
     if spread > SWITCH_SPREAD:
-        raise FitError(f"a switch departs from its cubic by {spread:.2g} of its current")
+        raise FitError(f"a switch departs from its fit by {spread:.2g} of its current")
     return 1.0 / conductance, curvature / conductance
 
 
 def ladder_parameters(path):
+    """Units and switches from the table of ladder_table. The model holds every
+    leg at two units and its switch, and the series units at the unit of the
+    upper four and the longer unit of the lower four; the switch of a leg is
+    all of the leg but its units, so that the leg's wires and its rail's wire
+    to the reference port go with the switch."""
     table = read_table(path)
-    voltage = column(table, "v-sweep", path)
-    if voltage.min() > -SWITCH_SPAN or voltage.max() < SWITCH_SPAN:
-        raise FitError(f"{path}: the sweep does not span {SWITCH_SPAN * 1e3:g} mV either way")
-    parameters = {
-        "r_unit":      fit_unit(voltage, column(table, "i(vunit)", path)),
-        "r_unit_long": fit_unit(voltage, column(table, "i(vlong)", path)),
-    }
-    for bit in range(BITS):
-        r, a = fit_switch(voltage, column(table, f"i(vn{bit})", path))
-        parameters[f"r_nmos_{bit}"], parameters[f"a_nmos_{bit}"] = r, a
-        r, a = fit_switch(voltage, column(table, f"i(vp{bit})", path))
-        parameters[f"r_pmos_{bit}"], parameters[f"a_pmos_{bit}"] = r, a
-    r, a = fit_switch(voltage, column(table, "i(vnt)", path))
-    parameters["r_nmos_term"], parameters["a_nmos_term"] = r, a
+    code = column(table, "code", path)
+    if code.size != 512 or not np.array_equal(code, np.arange(512)):
+        raise FitError(f"{path}: {code.size} codes, 0 to 511 expected")
+    units = sorted(name[2:] for name in table if name.startswith("v_xr"))
+    resistance = {}
+    for unit in units:
+        try:
+            resistance[unit] = fit_unit(column(table, f"v_{unit}", path), column(table, f"i_{unit}", path))
+        except FitError as problem:
+            raise FitError(f"{path}: {unit}: {problem}") from None
+    upper = [r for unit, r in resistance.items()
+             if unit.startswith(("xrleg", "xrterm")) or re.fullmatch(r"xrseries[4-7]", unit)]
+    lower = [r for unit, r in resistance.items() if re.fullmatch(r"xrseries[0-3]", unit)]
+    if not upper or not lower:
+        raise FitError(f"{path}: no leg or series unit")
+    parameters = {"r_unit": float(np.mean(upper)), "r_unit_long": float(np.mean(lower))}
+    bits = code.astype(int)
+    for leg in LEGS:
+        voltage, current = column(table, f"vsw_{leg}", path), column(table, f"isw_{leg}", path)
+        try:
+            if leg == "term":
+                r, a = fit_switch(voltage, current)
+                parameters["r_nmos_term"], parameters["a_nmos_term"] = r, a
+                continue
+            high = ((bits >> int(leg)) & 1).astype(bool)
+            r, a = fit_switch(voltage[~high], current[~high])
+            parameters[f"r_nmos_{leg}"], parameters[f"a_nmos_{leg}"] = r, a
+            r, a = fit_switch(voltage[high], current[high])
+            parameters[f"r_pmos_{leg}"], parameters[f"a_pmos_{leg}"] = r, a
+        except FitError as problem:
+            raise FitError(f"{path}: leg {leg}: {problem}") from None
     return parameters
 
 
@@ -167,6 +354,89 @@ def offset_parameters(path):
         terms, residuals[driver] = fit_offset(level, column(table, name, path))
         for order, term in enumerate(terms):
             parameters[f"offset_{driver}_{order}"] = term
+    return parameters, residuals
+
+
+# ------------------------------------------------------------------------------
+# Driver steps
+# ------------------------------------------------------------------------------
+
+# The windows of model/drivers_step.sp, in s: the 16-LSB step, and the full
+# range up and down.
+SMALL_STEP = (10e-6, 300e-6)
+LARGE_UP = (600e-6, 900e-6)
+LARGE_DOWN = (900e-6, 1200e-6)
+STEP_RESIDUAL = 0.03     # of the step, largest departure of the two-pole fit
+SLOPE_SPAN = 1e-6        # s over which a slope is taken
+
+
+def two_pole(t, omega, zeta):
+    """Unit step response of omega^2 / (s^2 + 2 zeta omega s + omega^2)."""
+    if abs(zeta - 1) < 1e-6:
+        zeta = 1 + 1e-6
+    root = np.sqrt(complex(zeta * zeta - 1))
+    s1, s2 = omega * (-zeta + root), omega * (-zeta - root)
+    return (1 - (s2 * np.exp(s1 * t) - s1 * np.exp(s2 * t)) / (s2 - s1)).real
+
+
+def fit_step(time, level):
+    """(omega, zeta, worst residual in parts of the step) of the 16-LSB step."""
+    start, end = SMALL_STEP
+    before = np.mean(level[(time > start - 5e-6) & (time <= start)])
+    after = np.mean(level[(time > end - 20e-6) & (time <= end)])
+    if not abs(after - before) > 0:
+        raise FitError("the output did not move in the small step")
+    inside = (time > start) & (time <= end)
+    t, response = time[inside] - start, (level[inside] - before) / (after - before)
+    crossed = t[response >= 1 - math.exp(-1)]
+    if crossed.size == 0:
+        raise FitError("the output never reached 63 % of the small step")
+
+    def error(x):
+        return two_pole(t, math.exp(x[0]), math.exp(x[1])) - response
+
+    solution = least_squares(error, [math.log(2.15 / max(crossed[0], 1e-9)), math.log(0.9)])
+    if not solution.success:
+        raise FitError(f"the step fit did not converge: {solution.message}")
+    omega, zeta = math.exp(solution.x[0]), math.exp(solution.x[1])
+    residual = float(np.max(np.abs(error(solution.x))))
+    if residual > STEP_RESIDUAL:
+        raise FitError(f"the two-pole step departs from the run by {residual:.3f} of the step")
+    return omega, zeta, residual
+
+
+def slopes(time, level, window):
+    """Largest slope up and down in a window, each over SLOPE_SPAN."""
+    inside = (time >= window[0]) & (time < window[1])
+    t, v = time[inside], level[inside]
+    span = max(1, int(round(SLOPE_SPAN / np.median(np.diff(t)))))
+    rate = (v[span:] - v[:-span]) / (t[span:] - t[:-span])
+    return float(np.max(rate)), float(-np.min(rate))
+
+
+def step_parameters(path):
+    """Natural frequency, damping, slew each way and largest output current of
+    the main driver and the hold driver, and each fit's worst residual."""
+    table = read_table(path)
+    time = column(table, "time", path)
+    if time[-1] < LARGE_DOWN[1] - 1e-6:
+        raise FitError(f"{path}: the run ends at {time[-1] * 1e6:.0f} us")
+    parameters, residuals = {}, {}
+    for stage, out, slew_out, current in (("main", "main_out", "main_out", "main_i"),
+                                          ("hold", "hold_out", "light_out", "hold_i")):
+        try:
+            omega, zeta, residuals[stage] = fit_step(time, column(table, out, path))
+        except FitError as problem:
+            raise FitError(f"{path}: {stage}: {problem}") from None
+        level = column(table, slew_out, path)
+        up = slopes(time, level, LARGE_UP)[0]
+        down = slopes(time, level, LARGE_DOWN)[1]
+        large = (time >= LARGE_UP[0]) & (time < LARGE_DOWN[1])
+        limit = float(np.max(np.abs(column(table, current, path)[large])))
+        if not (up > 0 and down > 0 and limit > 0):
+            raise FitError(f"{path}: {stage}: the large steps give no slew or current")
+        parameters.update({f"{stage}_omega": omega, f"{stage}_zeta": zeta, f"{stage}_slew_up": up,
+                           f"{stage}_slew_down": down, f"{stage}_limit": limit})
     return parameters, residuals
 
 
@@ -271,7 +541,9 @@ def fit_all(run_dir, reference_ohm, vrefh=1.4, vrefl=0.4):
     parameters.update(offsets)
     noise, in_band = noise_parameters(run_dir)
     parameters.update(noise)
-    return parameters, {"offset_residual": residuals, "noise_in_band": in_band}
+    steps, step_residuals = step_parameters(os.path.join(run_dir, "drivers_step.txt"))
+    parameters.update(steps)
+    return parameters, {"offset_residual": residuals, "noise_in_band": in_band, "step_residual": step_residuals}
 
 
 def write(parameters, path, corner):

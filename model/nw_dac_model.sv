@@ -57,6 +57,16 @@ module nw_dac_model #(
   real corner [MAIN:HOLD_B];
   real main_wide = 0.0;
 
+  // Step response of each driver, from the block runs: natural frequency in
+  // rad/s and damping of a two-pole response, slew in V/s each way, and the
+  // largest output current in A. HOLD is both hold drivers, one cell.
+  localparam int HOLD = 1;
+  real omega     [MAIN:HOLD];
+  real zeta      [MAIN:HOLD];
+  real slew_up   [MAIN:HOLD];
+  real slew_down [MAIN:HOLD];
+  real limit     [MAIN:HOLD];
+
   // VDAC at each code, solved once when the parameters are read
   bit  measured = 1'b0;
   real level [0:511];
@@ -74,6 +84,13 @@ module nw_dac_model #(
         a_pmos[k] = 0.0;
       end
     end
+    for (int d = MAIN; d <= HOLD; d++) begin
+      omega[d]     = 0.0;
+      zeta[d]      = 0.0;
+      slew_up[d]   = 0.0;
+      slew_down[d] = 0.0;
+      limit[d]     = 0.0;
+    end
     for (int d = MAIN; d <= HOLD_B; d++) begin
       white[d]  = 0.0;
       corner[d] = 0.0;
@@ -86,9 +103,13 @@ module nw_dac_model #(
   // ---------------------------------------------------------------------------
 
   // One 'name value' a line, '#' comments. Every name is required once.
-  localparam int NAMES = 5 + 4 * TERM + 2 + 3 * (ORDER + 1) + 7;
+  localparam int NAMES = 5 + 4 * TERM + 2 + 3 * (ORDER + 1) + 7 + 10;
 
   string names [0:NAMES-1];
+
+  function automatic string stage(input int d);
+    return (d == MAIN) ? "main" : "hold";
+  endfunction
 
   task automatic list_names();
     int n;
@@ -118,6 +139,13 @@ module nw_dac_model #(
     names[n++] = "hold_a_corner";
     names[n++] = "hold_b_white";
     names[n++] = "hold_b_corner";
+    for (int d = MAIN; d <= HOLD; d++) begin
+      names[n++] = {stage(d), "_omega"};
+      names[n++] = {stage(d), "_zeta"};
+      names[n++] = {stage(d), "_slew_up"};
+      names[n++] = {stage(d), "_slew_down"};
+      names[n++] = {stage(d), "_limit"};
+    end
   endtask
 
   // Icarus 13 takes the first label of a case statement on a string whatever
@@ -142,6 +170,13 @@ module nw_dac_model #(
       if (name == $sformatf("a_nmos_%0d", k)) a_nmos[k] = value;
       if (name == $sformatf("r_pmos_%0d", k)) r_pmos[k] = value;
       if (name == $sformatf("a_pmos_%0d", k)) a_pmos[k] = value;
+    end
+    for (int d = MAIN; d <= HOLD; d++) begin
+      if (name == {stage(d), "_omega"})     omega[d]     = value;
+      if (name == {stage(d), "_zeta"})      zeta[d]      = value;
+      if (name == {stage(d), "_slew_up"})   slew_up[d]   = value;
+      if (name == {stage(d), "_slew_down"}) slew_down[d] = value;
+      if (name == {stage(d), "_limit"})     limit[d]     = value;
     end
     for (int i = 0; i <= ORDER; i++) begin
       if (name == $sformatf("offset_main_%0d", i))   offset_term[MAIN][i]   = value;
@@ -335,8 +370,99 @@ module nw_dac_model #(
     return sum;
   endfunction
 
-  always @(code or ready) vdac    = measured ? level[code] : ideal(code);
-  always @(vdac or ready) dac_out = vdac + offset(MAIN, vdac);
+  // An unknown or high-impedance bit of the code gives VDAC no value: it is
+  // NaN, which every stage after it carries, and a code that is still
+  // unknown 1 ns later (past the resolution of a reset at time 0) is an error.
+  function automatic real NAN();
+    return $bitstoreal(64'h7FF8_0000_0000_0000);
+  endfunction
+
+  always @(code or ready) vdac = $isunknown(code) ? NAN() : measured ? level[code] : ideal(code);
+
+  always @(code or ready)
+    if ($isunknown(code)) begin
+      #0.001;
+      if ($isunknown(code))
+        $error("nw_dac_model: code %b is unknown at %.3f us; the outputs are NaN", code, $realtime);
+    end
+
+  // ---------------------------------------------------------------------------
+  // Time
+  // ---------------------------------------------------------------------------
+
+  // Without +nw_time every stage follows its input at once, as in the DC
+  // comparison and the long profile runs. With it, DAC_OUT and each WE follow
+  // their targets through a two-pole response whose rate of change is
+  // clamped to the driver's slew each way; a hold driver's slew is also kept
+  // to its largest current into the line, +nw_cline=C (30 nF by default)
+  // beside the electrode model's 2 nF. The main driver's response was run
+  // with both hold capacitors on DAC_OUT, the hold driver's into the line.
+  bit  timed = 1'b0;
+  real c_line = 30.0e-9;
+  localparam real C_ELECTRODE = 2.0e-9;
+  real dt = 0.05;                    // us, at most a twentieth of 1 / omega
+
+  real main_target;
+  real we_a_target, we_b_target;
+
+  always @(vdac or ready) main_target = vdac + offset(MAIN, vdac);
+  always @(hold_a or ready) we_a_target = hold_a + offset(HOLD_A, hold_a);
+  always @(hold_b or ready) we_b_target = hold_b + offset(HOLD_B, hold_b);
+
+  // One step of the slew-limited two-pole response: (v, w) is the output and
+  // its rate in V/us.
+  task automatic advance(input int d, input real target, inout real v, inout real w, input real c_load);
+    real w0, up, down;
+    w0   = omega[d] * 1.0e-6;
+    up   = slew_up[d] * 1.0e-6;
+    down = slew_down[d] * 1.0e-6;
+    if (c_load > 0.0) begin
+      if (limit[d] / c_load * 1.0e-6 < up)   up   = limit[d] / c_load * 1.0e-6;
+      if (limit[d] / c_load * 1.0e-6 < down) down = limit[d] / c_load * 1.0e-6;
+    end
+    w = w + (w0 * w0 * (target - v) - 2.0 * zeta[d] * w0 * w) * dt;
+    if (w > up)    w = up;
+    if (w < -down) w = -down;
+    v = v + w * dt;
+  endtask
+
+  initial begin
+    real v_main, w_main, v_a, w_a, v_b, w_b, fastest;
+    timed = $test$plusargs("nw_time");
+    if ($value$plusargs("nw_cline=%f", c_line) && c_line < 0.0)
+      $fatal(1, "nw_dac_model: +nw_cline is negative");
+    wait (ready);
+    if (timed) begin
+      if (!measured) $fatal(1, "nw_dac_model: +nw_time needs +nw_params for the step responses");
+      for (int d = MAIN; d <= HOLD; d++)
+        if (!(omega[d] > 0.0 && zeta[d] > 0.0 && slew_up[d] > 0.0 && slew_down[d] > 0.0 && limit[d] > 0.0))
+          $fatal(1, "nw_dac_model: the step response of the %s driver is not positive", stage(d));
+      fastest = (omega[MAIN] > omega[HOLD]) ? omega[MAIN] : omega[HOLD];
+      if (dt > 0.05 / (fastest * 1.0e-6)) dt = 0.05 / (fastest * 1.0e-6);
+      // From rest, 1 ns after the start: DAC_OUT at its target, and 1 ns
+      // later each WE at its own, once the hold nodes have taken DAC_OUT.
+      #0.001;
+      v_main  = main_target;
+      w_main  = 0.0;
+      dac_out = v_main;
+      #0.001;
+      v_a = we_a_target;
+      v_b = we_b_target;
+      w_a = 0.0;
+      w_b = 0.0;
+      forever begin
+        dac_out = v_main;
+        we_a    = v_a + noise_we_a;
+        we_b    = v_b + noise_we_b;
+        #(dt);
+        advance(MAIN, main_target, v_main, w_main, 0.0);
+        advance(HOLD, we_a_target, v_a, w_a, c_line + C_ELECTRODE);
+        advance(HOLD, we_b_target, v_b, w_b, c_line + C_ELECTRODE);
+      end
+    end
+  end
+
+  always @(main_target) if (!timed) dac_out = main_target;
 
   // ---------------------------------------------------------------------------
   // Hold channels
@@ -361,7 +487,7 @@ module nw_dac_model #(
   always @(negedge smp_a) hold_a = hold_a + sampled_noise();
   always @(negedge smp_b) hold_b = hold_b + sampled_noise();
 
-  always @(hold_a or noise_we_a or ready) we_a = hold_a + offset(HOLD_A, hold_a) + noise_we_a;
-  always @(hold_b or noise_we_b or ready) we_b = hold_b + offset(HOLD_B, hold_b) + noise_we_b;
+  always @(we_a_target or noise_we_a) if (!timed) we_a = we_a_target + noise_we_a;
+  always @(we_b_target or noise_we_b) if (!timed) we_b = we_b_target + noise_we_b;
 
 endmodule

@@ -9,7 +9,7 @@ module triangle_tb;
   localparam real CLOCK_US = 1.0e6 / 32768.0;
 
   logic       clk   = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;                  // x until time 0, so that its fall resets the sequencer
   logic [8:0] code;
   logic       smp_a, smp_b;
 
@@ -71,6 +71,7 @@ module triangle_tb;
     string path;
     if (!$value$plusargs("out=%s", path))         $fatal(1, "triangle_tb: no +out=FILE");
     if (!$value$plusargs("seconds=%f", seconds))  seconds = 100.0;
+    rst_n = 1'b0;
     fd = $fopen(path, "w");
     if (fd == 0) $fatal(1, "triangle_tb: cannot write %s", path);
     $fdisplay(fd, "time ideal we_a we_b we_a_noisy we_b_noisy");

@@ -38,6 +38,10 @@ for order, (main, hold_a, hold_b) in enumerate([(1e-5, 2.5e-3, -1e-3), (2e-6, 1e
 KNOWN.update({"main_white": 200e-9, "main_corner": 50.0, "main_wide": 100e-6,
               "hold_a_white": 400e-9, "hold_a_corner": 20.0,
               "hold_b_white": 300e-9, "hold_b_corner": 30.0})
+# step responses: rad/s, damping, V/s each way, A
+KNOWN.update({"main_omega": 1.0e6, "main_zeta": 0.8, "main_slew_up": 2.0e5, "main_slew_down": 2.0e5,
+              "main_limit": 1.0e-4, "hold_omega": 1.0e5, "hold_zeta": 0.9, "hold_slew_up": 1.0e5,
+              "hold_slew_down": 1.0e5, "hold_limit": 1.2e-3})
 
 
 def nodal(code, p):
@@ -98,10 +102,11 @@ class Model(unittest.TestCase):
         if not shutil.which("iverilog"):
             raise RuntimeError("iverilog is not on the path")
         cls.folder = Path(tempfile.mkdtemp())
-        for name, sources in (("codes", ["codes_tb.sv"]), ("noise", [])):
+        for name, sources in (("codes", ["codes_tb.sv"]), ("step", ["step_tb.sv"]), ("noise", []),
+                              ("unknown", [])):
             files = [str(ROOT / "model" / source) for source in sources]
-            if name == "noise":
-                files = [str(CASES / "model_noise_tb.sv")]
+            if name in ("noise", "unknown"):
+                files = [str(CASES / f"model_{name}_tb.sv")]
             subprocess.run(["iverilog", "-g2012", "-o", str(cls.folder / f"{name}.vvp")] + files
                            + [str(ROOT / "model" / "nw_dac_model.sv")], check=True)
 
@@ -168,6 +173,54 @@ class Model(unittest.TestCase):
 
         result, _ = self.codes(f"+nw_params={self.folder / 'absent.txt'}")
         self.assertNotEqual(result.returncode, 0)
+
+    def test_unknown_code_gives_nan_and_an_error(self):
+        result = subprocess.run(["vvp", "-n", str(self.folder / "unknown.vvp")], capture_output=True, text=True)
+        lines = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()
+                 if line.startswith(("known", "unknown"))}
+        self.assertAlmostEqual(float(lines["known"][0]), 0.4 + 100 / 512, delta=1e-6)
+        self.assertEqual(lines["unknown"], ["nan", "nan"])
+        self.assertIn("ERROR", result.stdout)
+        self.assertIn("code 00110z100 is unknown", result.stdout)
+
+    def step(self, *plusargs, values=KNOWN):
+        out = self.folder / "step.txt"
+        result = subprocess.run(["vvp", "-n", str(self.folder / "step.vvp"), f"+out={out}",
+                                 f"+nw_params={self.parameters(values, 'step_params.txt')}"] + list(plusargs),
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertNotIn("ERROR", result.stdout)
+        table = np.genfromtxt(out, names=True)
+        after = table["time"] > 1e-6         # the first line is written before the model's start
+        return table["time"][after], table["we_a"][after]
+
+    def test_step_slews_at_the_hold_drivers_limit(self):
+        # KNOWN: 1.2 mA into 30 nF and the electrode's 2 nF is 37.5 V/ms, under
+        # the hold driver's own 100 V/ms
+        time, we_a = self.step("+nw_time", "+start=0", "+step=511", "+tstep=20", "+tend=200")
+        slope = np.max(np.diff(we_a) / np.diff(time))
+        self.assertAlmostEqual(slope / 37.5e3, 1.0, delta=1e-3)
+        # with 500 pF of line the driver's own slew holds, once the driver is
+        # fast enough to reach it
+        fast = dict(KNOWN, hold_omega=1.0e6)
+        time, we_a = self.step("+nw_time", "+nw_cline=500e-12", "+start=0", "+step=511", "+tstep=20", "+tend=200",
+                               values=fast)
+        self.assertAlmostEqual(np.max(np.diff(we_a) / np.diff(time)) / 100e3, 1.0, delta=1e-3)
+
+    def test_step_settles_to_the_static_level(self):
+        _, codes = self.codes(f"+nw_params={self.parameters(KNOWN)}")
+        time, we_a = self.step("+nw_time", "+start=256", "+step=16", "+tstep=20", "+tend=300")
+        self.assertAlmostEqual(we_a[-1], codes["we_a"][272], delta=1e-9)
+        # a 16-LSB step moves less than a slew's worth in the first 0.1 us
+        self.assertLess(abs(we_a[time < 20.05e-6][-1] - codes["we_a"][256]), 1e-9)
+        # near the hold stage's two-pole response: 120 krad/s is too slow for
+        # 95 % at 10 us and fast enough for 99 % at 80 us
+        moved = (we_a - codes["we_a"][256]) / (codes["we_a"][272] - codes["we_a"][256])
+        self.assertLess(moved[np.searchsorted(time, 30e-6)], 0.95)
+        self.assertGreater(moved[np.searchsorted(time, 100e-6)], 0.99)
+        # without +nw_time the output steps at once
+        time, we_a = self.step("+start=256", "+step=16", "+tstep=20", "+tend=30")
+        self.assertAlmostEqual(we_a[np.searchsorted(time, 20.05e-6)], codes["we_a"][272], delta=1e-12)
 
     def test_noise_scaling(self):
         # white columns 1, flicker columns 0, wideband column 2, so each sample

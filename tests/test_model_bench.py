@@ -171,11 +171,30 @@ class Current(Folder):
         noise = 1e-3 * np.sin(2 * math.pi * 1.0 * self.time)
         figures, spectra = model_bench.triangle_figures(model_bench.read_triangle(self.triangle(noise)))
         self.assertAlmostEqual(figures["i_ideal_na"], 0.6, delta=1e-3)
+        self.assertAlmostEqual(figures["i_ramp_na"], 0.6, delta=1e-3)
+        self.assertEqual(figures["ramp_legs"], 1)
         self.assertAlmostEqual(figures["q_step_pc"], C * LSB * 1e12, delta=0.01)
         self.assertAlmostEqual(figures["i_noise_pa"], 133.3, delta=1.0)
         self.assertAlmostEqual(figures["i_noise_b_pa"], 133.3, delta=1.0)
         self.assertEqual(figures["code_steps"], 204)   # 0.4 V in 20 s
         self.assertEqual(set(spectra), {"ideal", "staircase", "noise"})
+
+    def test_leg_slopes_of_a_triangle_and_a_sawtooth(self):
+        # 20 mV/s up and 10 mV/s down, each as a staircase of LSB steps
+        time = np.arange(0, 40.0, 1 / RATE)
+        ideal = np.where(time < 20, 0.4 + 0.02 * time, 0.8 - 0.01 * (time - 20))
+        stair = 0.4 + np.floor((ideal - 0.4) / LSB + 1e-9) * LSB
+        slopes = model_bench.leg_slopes(time, stair)
+        self.assertEqual(len(slopes), 2)
+        self.assertAlmostEqual(slopes[0], 0.02, delta=2e-4)
+        self.assertAlmostEqual(slopes[1], -0.01, delta=2e-4)
+        # a sawtooth's step back ends a leg and is no leg itself
+        saw = 0.4 + np.floor(((0.02 * time) % 0.3) / LSB) * LSB
+        slopes = model_bench.leg_slopes(time, saw)
+        self.assertEqual(len(slopes), 3)
+        self.assertLess(np.max(np.abs(slopes / 0.02 - 1)), 0.02)
+        with self.assertRaisesRegex(model_bench.BenchError, "no leg"):
+            model_bench.leg_slopes(time, np.full(time.size, 0.9))
 
     def test_uneven_record_fails(self):
         path = self.triangle(np.zeros(self.time.size))
@@ -184,6 +203,28 @@ class Current(Folder):
         Path(path).write_text("\n".join(lines) + "\n")
         with self.assertRaisesRegex(model_bench.BenchError, "evenly spaced"):
             model_bench.read_triangle(path)
+
+
+class Settle(unittest.TestCase):
+
+    def test_settle_time_as_the_settle_bench(self):
+        time = np.arange(0, 420e-6, 0.1e-6)
+        level = 0.9 + 16 * LSB * (time > 20e-6) * (1 - np.exp(-(time - 20e-6) / 10e-6))
+        # 16 LSB to 0.5 LSB: ln 32 time constants
+        self.assertAlmostEqual(model_bench.settle_time(time, level, 20e-6, 420e-6) * 1e6,
+                               10 * math.log(32), delta=0.2)
+        with self.assertRaisesRegex(model_bench.BenchError, "had not settled"):
+            model_bench.settle_time(time, level, 20e-6, 100e-6)
+
+    def test_bench_deck_keeps_the_corner_parameters(self):
+        deck = model_bench.bench_deck(str(ROOT / "bench" / "settle.sp"), {"vdd", "vddl"},
+                                      {"start": 0, "step": 511, "tend": "800u"})
+        self.assertNotIn(".param vddl", deck)
+        self.assertIn(".param step = 511\n", deck)
+        self.assertIn(".param tend = 800u\n", deck)
+        self.assertIn(".param last  = {start + step}", deck)
+        with self.assertRaisesRegex(model_bench.BenchError, "no .param width"):
+            model_bench.bench_deck(str(ROOT / "bench" / "settle.sp"), set(), {"width": 1})
 
 
 class Parameters(unittest.TestCase):

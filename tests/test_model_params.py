@@ -48,6 +48,19 @@ class KnownRuns(unittest.TestCase):
             self.close(f"a_nmos_{bit}", -0.2, 1e-2)
             self.close(f"a_pmos_{bit}", 1.0, 1e-2)
 
+    def test_steps(self):
+        # tests/cases/model_runs_make.py: main 1 Mrad/s, 0.8, 300 V/ms; hold
+        # 120 krad/s, 0.9; largest currents 150 uA and 1.3 mA
+        self.close("main_omega", 1.0e6, 1e-2)
+        self.close("main_zeta", 0.8, 1e-2)
+        self.close("hold_omega", 1.2e5, 1e-2)
+        self.close("hold_zeta", 0.9, 1e-2)
+        self.close("main_slew_up", 3.0e5, 1e-3)
+        self.close("main_slew_down", 3.0e5, 1e-3)
+        self.close("main_limit", 1.5e-4)
+        self.close("hold_limit", 1.3e-3)
+        self.assertLess(max(self.report["step_residual"].values()), 1e-3)
+
     def test_offsets_per_driver(self):
         self.close("offset_main_0", 10e-6)
         self.close("offset_main_1", 2e-6, 1e-2)
@@ -88,8 +101,8 @@ class KnownRuns(unittest.TestCase):
             path = Path(folder) / "params.txt"
             model_params.write(self.parameters, str(path), "tt")
             lines = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
-        self.assertEqual(len(lines), 62)
-        self.assertEqual(len({name for name, _ in lines}), 62)
+        self.assertEqual(len(lines), 72)
+        self.assertEqual(len({name for name, _ in lines}), 72)
 
 
 class BadRuns(unittest.TestCase):
@@ -118,10 +131,26 @@ class BadRuns(unittest.TestCase):
     def test_swapped_current_sign(self):
         path = self.folder / "ladder_parts.txt"
         lines = path.read_text().splitlines()
-        rows = [lines[1]] + [" ".join([line.split()[0]] + [str(-float(v)) for v in line.split()[1:]])
+        header = lines[1].split()
+        rows = [lines[1]] + [" ".join(str(-float(v)) if name.startswith("i_") else v
+                                      for name, v in zip(header, line.split()))
                              for line in lines[2:]]
         path.write_text("\n".join(rows) + "\n")
         self.fails("no positive resistance")
+
+    def test_step_that_no_two_pole_follows(self):
+        # the main driver's output held 10 % short of the small step for 5 us
+        path = self.folder / "drivers_step.txt"
+        lines = path.read_text().splitlines()
+        header = lines[1].split()
+        column = header.index("main_out")
+        for k in range(2, len(lines)):
+            fields = lines[k].split()
+            if 20e-6 < float(fields[0]) < 25e-6:
+                fields[column] = str(0.9 + 0.9 / 32)
+                lines[k] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+        self.fails("the two-pole step departs")
 
     def test_negative_noise_contributor(self):
         shutil.copy(CASES / "noise_negative.txt", self.folder / "noise_hold_b_contributors.txt")
@@ -159,6 +188,88 @@ class BadRuns(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("error: ", output.getvalue())
         self.assertFalse((self.folder / "p.txt").exists())
+
+
+
+LADDER = Path(__file__).resolve().parent.parent / "spice" / "nw_ladder.spice"
+
+
+class LadderInstance(unittest.TestCase):
+    """The ladder's parts are read inside an instance of the netlist's nw_ladder."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_every_unit_probed_and_the_dummies_left(self):
+        text, units = model_params.probed_ladder(str(LADDER))
+        self.assertEqual(len(units), 28)
+        self.assertEqual(units["xrleg8a"], ("VDAC", "mid8"))
+        self.assertIn("Vpr_XRleg8a VDAC pr_XRleg8a 0", text)
+        self.assertIn("XRleg8a pr_XRleg8a mid8 VSS rppd", text)
+        self.assertRegex(text, r"XRdummy1 +VSS +VSS +VSS rppd")
+        self.assertTrue(text.startswith(".subckt nw_ladder_probed VREFH VREFL VSS VDDA BB8"))
+
+    def test_an_edit_of_the_ladder_reaches_the_probe(self):
+        # a leg written with one unit, as the planted fault leg_unit writes it
+        edited = self.folder / "ladder.spice"
+        text = LADDER.read_text().replace(
+            "XRleg6a   tap6     mid6     VSS rppd w=3.5u l=270u b=0 $ 20.0 kOhm\n"
+            "XRleg6b   mid6     leg6     VSS rppd w=3.5u l=270u b=0 $ 20.0 kOhm\n",
+            "XRleg6a   tap6     leg6     VSS rppd w=3.5u l=270u b=0 $ one unit\n")
+        edited.write_text(text)
+        _, units = model_params.probed_ladder(str(edited))
+        self.assertEqual(len(units), 27)
+        self.assertEqual(units["xrleg6a"], ("tap6", "leg6"))
+
+    def test_wrong_ports_and_missing_ladder(self):
+        edited = self.folder / "ladder.spice"
+        edited.write_text(LADDER.read_text().replace("VREFH VREFL VSS VDDA", "VREFL VREFH VSS VDDA", 1))
+        with self.assertRaisesRegex(model_params.FitError, "has ports"):
+            model_params.probed_ladder(str(edited))
+        edited.write_text(LADDER.read_text().replace(".ends nw_ladder", ""))
+        with self.assertRaisesRegex(model_params.FitError, "0 complete subcircuits"):
+            model_params.probed_ladder(str(edited))
+
+    def test_raw_to_table(self):
+        # a two-unit leg 8 and its switch at two codes, in ngspice's ASCII raw form
+        _, units = model_params.probed_ladder(str(LADDER))
+        names = ["v-sweep", "refh", "refl", "vdac", "xl.mid8", "xl.leg8"]
+        values = {"v-sweep": [255, 256], "refh": [1.4, 1.4], "refl": [0.4, 0.4],
+                  "vdac": [0.9, 0.91], "xl.mid8": [0.66, 1.15], "xl.leg8": [0.41, 1.39]}
+        currents = {"xrleg8a": [1.2e-5, -1.2e-5], "xrleg8b": [1.2e-5, -1.2e-5]}
+        for unit in units:
+            a, b = units[unit]
+            for node in (a, b):
+                key = model_params.LADDER_NODES.get(node.upper(), f"xl.{node.lower()}")
+                if key != "0" and key not in values:
+                    names.append(key)
+                    values[key] = [0.5, 0.5]
+            names.append(f"v.xl.vpr_{unit}#branch")
+            values[f"v.xl.vpr_{unit}#branch"] = currents.get(unit, [1e-6, 1e-6])
+        lines = ["Title: test", "Plotname: DC transfer characteristic", "Flags: real",
+                 f"No. Variables: {len(names)}", "No. Points: 2", "Variables:"]
+        lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+        lines += ["Values:"]
+        for point in range(2):
+            lines += [f"{point}\t{values[names[0]][point]}"] + [f"\t{values[name][point]}" for name in names[1:]]
+        raw = self.folder / "ladder_parts.raw"
+        raw.write_text("\n".join(lines) + "\n")
+        table = self.folder / "ladder_parts.txt"
+        model_params.ladder_table(str(raw), units, str(table))
+        columns = model_params.read_table(str(table))
+        self.assertEqual(list(columns["code"]), [255, 256])
+        self.assertAlmostEqual(columns["v_xrleg8a"][0], 0.9 - 0.66)
+        # everything in leg 8 but its units: at code 255 from 0.41 V to VREFL,
+        # at code 256 from 1.39 V to VREFH
+        self.assertAlmostEqual(columns["vsw_8"][0], 0.01)
+        self.assertAlmostEqual(columns["vsw_8"][1], -0.01)
+        self.assertAlmostEqual(columns["isw_8"][1], -1.2e-5)
+        raw.write_text("not a raw file\n")
+        with self.assertRaisesRegex(model_params.FitError, "not an ngspice ASCII raw file"):
+            model_params.ladder_table(str(raw), units, str(table))
 
 
 if __name__ == "__main__":

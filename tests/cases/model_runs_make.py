@@ -32,8 +32,27 @@ MAIN_WIDE = 120e-6
 
 
 
-def current(voltage, r, a):
-    return voltage * (1 + a * voltage) / r
+# step responses: rad/s, damping, slew in V/s with the bench's load and with
+# the light load, largest current in A
+STEPS = {"main": (1.0e6, 0.8, 3.0e5, None, 1.5e-4), "hold": (1.2e5, 0.9, 4.0e4, 2.0e5, 1.3e-3)}
+
+
+def waveform(time):
+    """The input of model/drivers_step.sp at each time."""
+    return np.select([time < 10e-6, time < 300e-6, time < 600e-6, time < 900e-6], [0.9, 0.9 + 1 / 32, 0.4, 1.4], 0.4)
+
+
+def follower(time, omega, zeta, slew):
+    """A slew-limited two-pole follower of the waveform, stepped finely."""
+    v, w, out, dt = 0.9, 0.0, [], 1e-9
+    for k in range(time.size):
+        out.append(v)
+        if k + 1 < time.size:
+            steps = int(round((time[k + 1] - time[k]) / dt))
+            for target in waveform(time[k] + dt * (np.arange(steps) + 0.5)):
+                w = min(max(w + (omega ** 2 * (target - v) - 2 * zeta * omega * w) * dt, -slew), slew)
+                v += w * dt
+    return np.array(out)
 
 
 def table(path, names, columns):
@@ -47,16 +66,50 @@ def table(path, names, columns):
 def main():
     HERE.mkdir(exist_ok=True)
 
-    voltage = np.linspace(-60e-3, 60e-3, 13)
-    names, columns = ["v-sweep", "i(vunit)", "i(vlong)"], [voltage, voltage / UNIT, voltage / UNIT_LONG]
-    for bit in list(range(8, -1, -1)) + ["t"]:
-        r = NMOS_MSB * 2 ** (8 - max(bit, 4)) if bit != "t" else NMOS_MSB * 16
-        names.append(f"i(vn{bit})")
-        columns.append(current(voltage, r, NMOS_SLOPE))
-    for bit in range(8, -1, -1):
-        names.append(f"i(vp{bit})")
-        columns.append(current(voltage, PMOS_MSB * 2 ** (8 - max(bit, 4)), PMOS_SLOPE))
+    # The ladder inside its instance, in the format of model_params.ladder_table:
+    # each unit's voltage and current, and each leg's switch voltage and
+    # current, at codes 0 to 511. The currents vary with the code as in a
+    # ladder (up to 25 uA); the values need not solve the ladder, only follow
+    # each part's law.
+    code = np.arange(512)
+    names, columns = ["code"], [code.astype(float)]
+    units = [f"xrleg{bit}{half}" for bit in range(9) for half in "ab"] + ["xrterma", "xrtermb"]
+    units += [f"xrseries{bit}" for bit in range(8)]
+    for number, unit in enumerate(sorted(units)):
+        r = UNIT_LONG if unit in [f"xrseries{bit}" for bit in range(4)] else UNIT
+        current = 25e-6 * np.sin(0.013 * code + number)
+        names += [f"v_{unit}", f"i_{unit}"]
+        columns += [r * current, current]
+    for leg in [str(bit) for bit in range(9)] + ["term"]:
+        bit = 4 if leg == "term" else int(leg)
+        scale = 2 ** (8 - max(bit, 4))
+        high = np.zeros(512, bool) if leg == "term" else ((code >> bit) & 1).astype(bool)
+        r_nmos = NMOS_MSB * (16 if leg == "term" else scale)
+        size = 25e-6 * np.abs(np.sin(0.029 * code + bit)) + 1e-6
+        # v from the current through each switch's own law, v (1 + a v) / r = i
+        v_nmos = np.array([np.roots([NMOS_SLOPE / r_nmos, 1 / r_nmos, -i])[-1].real for i in size])
+        v_pmos = np.array([np.roots([PMOS_SLOPE / (PMOS_MSB * scale), 1 / (PMOS_MSB * scale), i])[-1].real
+                           for i in size])
+        voltage = np.where(high, v_pmos, v_nmos)
+        current = np.where(high, -size, size)
+        names += [f"vsw_{leg}", f"isw_{leg}"]
+        columns += [voltage, current]
     table(HERE / "ladder_parts.txt", names, columns)
+
+    # The drivers' steps, in the format of model/drivers_step.sp: each output a
+    # two-pole response to the 16-LSB step and slewing at its rate through the
+    # full steps.
+    time = np.round(np.arange(0, 1.2e-3 + 1e-10, 2e-7), 10)
+    inputs = waveform(time)
+    step_columns = {"main_in": inputs, "hold_in": inputs}
+    for stage, (omega, zeta, slew, light, limit) in STEPS.items():
+        for name, rate in ((f"{stage}_out", slew), ("light_out", light)):
+            if name == "light_out" and stage == "main":
+                continue
+            step_columns[name] = follower(time, omega, zeta, rate)
+        step_columns[f"{stage}_i"] = np.where((time > 600e-6) & (time < 601e-6), limit, 0.0)
+    order = ["main_in", "main_out", "hold_in", "hold_out", "light_out", "main_i", "hold_i"]
+    table(HERE / "drivers_step.txt", ["time"] + order, [time] + [step_columns[name] for name in order])
 
     level = np.linspace(0.35, 1.45, 23)
     offsets = [np.polyval(terms[::-1], level - 0.9) for terms in OFFSETS.values()]
