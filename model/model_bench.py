@@ -4,8 +4,12 @@
 # =============================================================================
 """The command of the sign-off benches model and triangle:
 
-    model_bench.py inl        model INL against the transistors at every code
-    model_bench.py triangle   current injected into 30 nF by the default triangle
+    model_bench.py inl        model INL against the transistors at every code,
+                              beside an ideal DAC's; the model's step response
+                              against bench/settle.sp and its sampled noise
+                              beside bench/noise.sp, on the transistors
+    model_bench.py triangle   current injected into 30 nF by the default
+                              triangle, the sawtooth and the single ramp
 
 Both run from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_CORNER set, make their own block runs at the corner,
