@@ -46,9 +46,13 @@ XL refh refl 0 vdda bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 vdac nw_ladder_probed
 * Every node and source current at each of the 512 codes, for
 * model/model_params.py to take the units' resistances and each leg's switch
 * with its wires at the voltages that the ladder gives them.
+* The switch of the MSB drops about a millivolt at 1.4 V, so the solution is
+* held far tighter than the corner's reltol: at 1e-4 the node voltages moved
+* by tens of microvolts and the MSB's PMOS scattered by 1.5 % of its current.
 .control
 set num_threads=1
 set filetype=ascii
+option reltol=1e-9 vntol=1e-12 abstol=1e-16
 dc vcode 0 511 1
 write ladder_parts.raw
 .endc

@@ -233,11 +233,11 @@ def icarus(folder, name, sources, plusargs, compile=True, run=True):
 
 def block_runs(env):
     folder = run_folder(env, "blocks", blocks_include(env))
-    probed, units = model_params.probed_ladder(env["SIGNOFF_NETLIST"])
+    probed, units, switches = model_params.probed_ladder(env["SIGNOFF_NETLIST"])
     with open(os.path.join(folder, "ladder_probed.spice"), "w") as stream:
         stream.write(probed)
     ngspice(folder, "ladder_parts.sp", ["ladder_parts.raw"])
-    model_params.ladder_table(os.path.join(folder, "ladder_parts.raw"), units,
+    model_params.ladder_table(os.path.join(folder, "ladder_parts.raw"), units, switches,
                               os.path.join(folder, "ladder_parts.txt"))
     os.remove(os.path.join(folder, "ladder_parts.raw"))
     ngspice(folder, "drivers_dc.sp", ["drivers_dc.txt"])

@@ -159,17 +159,20 @@ def device(line):
 
 
 def probed_ladder(netlist, name="nw_ladder", probed="nw_ladder_probed"):
-    """(subcircuit text, units) of the netlist's ladder with a 0 V source at the
-    first terminal of each resistor unit; units maps each unit's lower-case
-    name to its two terminals. The end dummies, with every terminal on VSS,
-    carry no current and are left as they are."""
+    """(subcircuit text, units, switches) of the netlist's ladder with a 0 V
+    source at the first terminal of each resistor unit; units maps each
+    unit's lower-case name to its two terminals, switches each switch's to its
+    drain and source. The end dummies, with every terminal on VSS, carry no
+    current and are left as they are."""
     ports, lines = read_subckt(netlist, name)
     if [port.upper() for port in ports] != LADDER_PORTS:
         raise FitError(f"{netlist}: {name} has ports {' '.join(ports)}, not {' '.join(LADDER_PORTS)}")
     out = [f".subckt {probed} " + " ".join(ports)]
-    units = {}
+    units, switches = {}, {}
     for line in lines:
         unit, terminals, model = device(line)
+        if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            switches[unit.lower()] = (terminals[0], terminals[2])
         if model == "rppd" and any(node.upper() != "VSS" for node in terminals):
             fields = line.split()
             fields[1] = f"pr_{unit}"
@@ -184,7 +187,11 @@ def probed_ladder(netlist, name="nw_ladder", probed="nw_ladder_probed"):
     for part, names in list(legs.items()) + list(series.items()):
         if not names:
             raise FitError(f"{netlist}: {name} has no unit of leg or series part {part}")
-    return "\n".join(out) + "\n", units
+    wanted = [f"xm{kind}{bit}" for bit in range(BITS) for kind in "np"] + ["xmnterm"]
+    missing = [switch for switch in wanted if switch not in switches]
+    if missing:
+        raise FitError(f"{netlist}: {name} has no switch {', '.join(missing)}")
+    return "\n".join(out) + "\n", units, switches
 
 
 def unit_names(units, prefix):
@@ -220,11 +227,13 @@ def read_raw(path):
     return {vector: data[:, k] for k, vector in enumerate(names)}
 
 
-def ladder_table(raw_path, units, table_path, instance="xl"):
+def ladder_table(raw_path, units, switches, table_path, instance="xl"):
     """The measurements that ladder_parameters fits, from the instance's run:
     each unit's voltage and current, and for each leg its current and the
-    voltage of everything in it but its units (wires, switch and the rail's
-    wire to the reference port), against the code."""
+    voltage of everything in it but its units, from the tap to the source of
+    the switch that is on (the leg's wires and the switch), against the code.
+    The rails' wires beyond the switches are left out: they carry the
+    currents of every leg, and no switch's law holds them."""
     vectors = read_raw(raw_path)
 
     def node(name):
@@ -250,7 +259,10 @@ def ladder_table(raw_path, units, table_path, instance="xl"):
     for leg in LEGS:
         parts = unit_names(units, "xrterm" if leg == "term" else f"xrleg{leg}")
         high = np.zeros(code.size, bool) if leg == "term" else ((bits >> int(leg)) & 1).astype(bool)
-        rail = np.where(high, node("VREFH"), node("VREFL"))
+        if leg == "term":
+            rail = node(switches["xmnterm"][1]) + 0 * code
+        else:
+            rail = np.where(high, node(switches[f"xmp{leg}"][1]), node(switches[f"xmn{leg}"][1]))
         drop = sum(columns[names.index(f"v_{unit}")] for unit in parts)
         names += [f"vsw_{leg}", f"isw_{leg}"]
         columns += [node(units[parts[0]][0]) - rail - drop, columns[names.index(f"i_{parts[0]}")]]
@@ -294,8 +306,7 @@ def ladder_parameters(path):
     """Units and switches from the table of ladder_table. The model holds every
     leg at two units and its switch, and the series units at the unit of the
     upper four and the longer unit of the lower four; the switch of a leg is
-    all of the leg but its units, so that the leg's wires and its rail's wire
-    to the reference port go with the switch."""
+    all of the leg but its units, so that the leg's wires go with the switch."""
     table = read_table(path)
     code = column(table, "code", path)
     if code.size != 512 or not np.array_equal(code, np.arange(512)):
@@ -366,7 +377,10 @@ def offset_parameters(path):
 SMALL_STEP = (10e-6, 300e-6)
 LARGE_UP = (600e-6, 900e-6)
 LARGE_DOWN = (900e-6, 1200e-6)
-STEP_RESIDUAL = 0.03     # of the step, largest departure of the two-pole fit
+STEP_RESIDUAL = 0.1      # of the step, largest departure of the two-pole fit where it is fitted
+FIT_FROM = 0.3           # of the step, where the fit starts
+SETTLE_BAND = 1.0 / 32   # 0.5 LSB of the 16-LSB step
+SETTLE_FIT = 0.1         # relative, the fit's settling against the run's
 SLOPE_SPAN = 1e-6        # s over which a slope is taken
 
 
@@ -379,8 +393,19 @@ def two_pole(t, omega, zeta):
     return (1 - (s2 * np.exp(s1 * t) - s1 * np.exp(s2 * t)) / (s2 - s1)).real
 
 
+def settling(t, response, band=SETTLE_BAND):
+    """Time of the last point more than band from the final value."""
+    outside = np.nonzero(np.abs(response - 1) > band)[0]
+    return t[outside[-1]] if outside.size else 0.0
+
+
 def fit_step(time, level):
-    """(omega, zeta, worst residual in parts of the step) of the 16-LSB step."""
+    """(omega, zeta, worst residual in parts of the step) of the 16-LSB step.
+
+    The drivers' responses start later than two poles do (their higher poles)
+    and the model is judged on settling, so the fit takes the response from
+    where it has covered 30 % of the step, and its time to settle within 0.5
+    LSB of the step's 16 must be the run's within SETTLE_FIT."""
     start, end = SMALL_STEP
     before = np.mean(level[(time > start - 5e-6) & (time <= start)])
     after = np.mean(level[(time > end - 20e-6) & (time <= end)])
@@ -391,9 +416,10 @@ def fit_step(time, level):
     crossed = t[response >= 1 - math.exp(-1)]
     if crossed.size == 0:
         raise FitError("the output never reached 63 % of the small step")
+    fitted = t >= t[np.argmax(response >= FIT_FROM)]
 
     def error(x):
-        return two_pole(t, math.exp(x[0]), math.exp(x[1])) - response
+        return (two_pole(t, math.exp(x[0]), math.exp(x[1])) - response)[fitted]
 
     solution = least_squares(error, [math.log(2.15 / max(crossed[0], 1e-9)), math.log(0.9)])
     if not solution.success:
@@ -402,6 +428,9 @@ def fit_step(time, level):
     residual = float(np.max(np.abs(error(solution.x))))
     if residual > STEP_RESIDUAL:
         raise FitError(f"the two-pole step departs from the run by {residual:.3f} of the step")
+    run, fit = settling(t, response), settling(t, two_pole(t, omega, zeta))
+    if not run > 0 or abs(fit / run - 1) > SETTLE_FIT:
+        raise FitError(f"the two-pole step settles in {fit * 1e6:.1f} us, the run in {run * 1e6:.1f} us")
     return omega, zeta, residual
 
 

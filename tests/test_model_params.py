@@ -204,13 +204,15 @@ class LadderInstance(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def test_every_unit_probed_and_the_dummies_left(self):
-        text, units = model_params.probed_ladder(str(LADDER))
+        text, units, switches = model_params.probed_ladder(str(LADDER))
         self.assertEqual(len(units), 28)
         self.assertEqual(units["xrleg8a"], ("VDAC", "mid8"))
         self.assertIn("Vpr_XRleg8a VDAC pr_XRleg8a 0", text)
         self.assertIn("XRleg8a pr_XRleg8a mid8 VSS rppd", text)
         self.assertRegex(text, r"XRdummy1 +VSS +VSS +VSS rppd")
         self.assertTrue(text.startswith(".subckt nw_ladder_probed VREFH VREFL VSS VDDA BB8"))
+        self.assertEqual(switches["xmp8"], ("leg8", "VREFH"))
+        self.assertEqual(len(switches), 19)
 
     def test_an_edit_of_the_ladder_reaches_the_probe(self):
         # a leg written with one unit, as the planted fault leg_unit writes it
@@ -220,7 +222,7 @@ class LadderInstance(unittest.TestCase):
             "XRleg6b   mid6     leg6     VSS rppd w=3.5u l=270u b=0 $ 20.0 kOhm\n",
             "XRleg6a   tap6     leg6     VSS rppd w=3.5u l=270u b=0 $ one unit\n")
         edited.write_text(text)
-        _, units = model_params.probed_ladder(str(edited))
+        _, units, _ = model_params.probed_ladder(str(edited))
         self.assertEqual(len(units), 27)
         self.assertEqual(units["xrleg6a"], ("tap6", "leg6"))
 
@@ -235,7 +237,7 @@ class LadderInstance(unittest.TestCase):
 
     def test_raw_to_table(self):
         # a two-unit leg 8 and its switch at two codes, in ngspice's ASCII raw form
-        _, units = model_params.probed_ladder(str(LADDER))
+        _, units, switches = model_params.probed_ladder(str(LADDER))
         names = ["v-sweep", "refh", "refl", "vdac", "xl.mid8", "xl.leg8"]
         values = {"v-sweep": [255, 256], "refh": [1.4, 1.4], "refl": [0.4, 0.4],
                   "vdac": [0.9, 0.91], "xl.mid8": [0.66, 1.15], "xl.leg8": [0.41, 1.39]}
@@ -258,7 +260,7 @@ class LadderInstance(unittest.TestCase):
         raw = self.folder / "ladder_parts.raw"
         raw.write_text("\n".join(lines) + "\n")
         table = self.folder / "ladder_parts.txt"
-        model_params.ladder_table(str(raw), units, str(table))
+        model_params.ladder_table(str(raw), units, switches, str(table))
         columns = model_params.read_table(str(table))
         self.assertEqual(list(columns["code"]), [255, 256])
         self.assertAlmostEqual(columns["v_xrleg8a"][0], 0.9 - 0.66)
@@ -269,7 +271,7 @@ class LadderInstance(unittest.TestCase):
         self.assertAlmostEqual(columns["isw_8"][1], -1.2e-5)
         raw.write_text("not a raw file\n")
         with self.assertRaisesRegex(model_params.FitError, "not an ngspice ASCII raw file"):
-            model_params.ladder_table(str(raw), units, str(table))
+            model_params.ladder_table(str(raw), units, switches, str(table))
 
 
 if __name__ == "__main__":
