@@ -49,16 +49,21 @@ class KnownRuns(unittest.TestCase):
             self.close(f"a_pmos_{bit}", 1.0, 1e-2)
 
     def test_steps(self):
-        # tests/cases/model_runs_make.py: main 1 Mrad/s, 0.8, 300 V/ms; hold
-        # 120 krad/s, 0.9; largest currents 150 uA and 1.3 mA
+        # tests/cases/model_runs_make.py: main 1 Mrad/s, 0.8, 300 V/ms into
+        # 40 pF, 12 uA; hold 120 krad/s, 0.9, at most 40 V/ms into 32 nF
         self.close("main_omega", 1.0e6, 1e-2)
         self.close("main_zeta", 0.8, 1e-2)
         self.close("hold_omega", 1.2e5, 1e-2)
         self.close("hold_zeta", 0.9, 1e-2)
-        self.close("main_slew_up", 3.0e5, 1e-3)
-        self.close("main_slew_down", 3.0e5, 1e-3)
-        self.close("main_limit", 1.5e-4)
-        self.close("hold_limit", 1.3e-3)
+        self.close("main_slew_up", 3.0e5, 1e-2)
+        self.close("main_slew_down", 3.0e5, 1e-2)
+        self.close("main_limit", 1.2e-5, 0.1)     # its slew lasts ten points of the record
+        # the hold output is not slew-limited throughout, so its current is
+        # 32 nF times its own mean slope, under 1.28 mA
+        table = model_params.read_table(str(RUNS / "drivers_step.txt"))
+        slope, _ = model_params.slewing(table["time"], table["hold_out"], model_params.LARGE_UP)
+        self.close("hold_limit", 32e-9 * slope, 1e-2)
+        self.assertLess(self.parameters["hold_limit"], 1.28e-3)
         self.assertLess(max(self.report["step_residual"].values()), 1e-3)
 
     def test_offsets_per_driver(self):

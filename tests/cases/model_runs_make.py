@@ -33,8 +33,8 @@ MAIN_WIDE = 120e-6
 
 
 # step responses: rad/s, damping, slew in V/s with the bench's load and with
-# the light load, largest current in A
-STEPS = {"main": (1.0e6, 0.8, 3.0e5, None, 1.5e-4), "hold": (1.2e5, 0.9, 4.0e4, 2.0e5, 1.3e-3)}
+# the light load, and the load's capacitance in F
+STEPS = {"main": (1.0e6, 0.8, 3.0e5, None, 40e-12), "hold": (1.2e5, 0.9, 4.0e4, 2.0e5, 32e-9)}
 
 
 def waveform(time):
@@ -107,7 +107,8 @@ def main():
             if name == "light_out" and stage == "main":
                 continue
             step_columns[name] = follower(time, omega, zeta, rate)
-        step_columns[f"{stage}_i"] = np.where((time > 600e-6) & (time < 601e-6), limit, 0.0)
+        # the current into the load's capacitance
+        step_columns[f"{stage}_i"] = limit * np.gradient(step_columns[f"{stage}_out"], time)
     order = ["main_in", "main_out", "hold_in", "hold_out", "light_out", "main_i", "hold_i"]
     table(HERE / "drivers_step.txt", ["time"] + order, [time] + [step_columns[name] for name in order])
 
