@@ -403,8 +403,12 @@ def inl_bench(env):
         raise BenchError("the transistors match an ideal DAC exactly, so the ratio is unknown")
     print_figure("ideal_ratio", worst / ideal_worst)
 
-    settle_comparison(env, parameter_file)
-    noise_comparison(env, parameters)
+    # the CPU time of the comparisons added to the INL bench, each apart
+    for name, compare in (("settle", lambda: settle_comparison(env, parameter_file)),
+                          ("noise", lambda: noise_comparison(env, parameters))):
+        before = cpu_seconds()
+        compare()
+        print_figure(f"{name}_cpu_s", cpu_seconds() - before, 4)
 
 
 # ------------------------------------------------------------------------------
@@ -740,10 +744,15 @@ def main(argv):
     except (BenchError, FitError, OSError) as problem:
         print(f"error: {problem}")
         return 1
+    print_figure("bench_cpu_s", cpu_seconds(), 4)
+    return 0
+
+
+def cpu_seconds():
+    """CPU time of this process and the runs it has waited for."""
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print_figure("bench_cpu_s", usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime, 4)
-    return 0
+    return usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
