@@ -142,11 +142,12 @@ system: all
 	  tail --pid=$$sim -F -n +1 $(SYSTEM_OUT)/spec/system/tt/run.log 2>/dev/null | grep --line-buffered '^system_seq:'; \
 	  wait $$sim
 
-# The model against the transistors (INL beside an ideal DAC's, step response,
-# sampled noise), and the triangle, sawtooth and single ramp through the
+# The model against the transistors (INL beside an ideal DAC's; step response
+# and sampled noise), and the triangle, sawtooth and single ramp through the
 # model, at the typical corner.
 model: all
 	signoff sim signoff/newsweep.toml model --corner tt
+	signoff sim signoff/newsweep.toml model_time --corner tt
 
 triangle: all
 	signoff sim signoff/newsweep.toml triangle --corner tt

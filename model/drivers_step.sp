@@ -10,12 +10,13 @@ drivers_step: step responses of the main driver and the hold driver
 Vvdda  vdda 0 {vdd}
 
 * One input waveform for every driver: a 16-LSB step up from mid-scale at
-* 10 us, then the full range, down to 0.4 V at 300 us, up to 1.4 V at 600 us
-* and down again at 900 us, each with a 2 ns edge.
+* 10 us and back down at 300 us, then the full range, down to 0.4 V at
+* 600 us, up to 1.4 V at 900 us and down again at 1200 us, each with a 2 ns
+* edge.
 .param mid = 0.9
 .param small = {1.0/32}
-Vstep  in 0 pwl(0 {mid} 10u {mid} 10.002u {mid+small} 300u {mid+small} 300.002u 0.4
-+ 600u 0.4 600.002u 1.4 900u 1.4 900.002u 0.4)
+Vstep  in 0 pwl(0 {mid} 10u {mid} 10.002u {mid+small} 300u {mid+small} 300.002u {mid}
++ 600u {mid} 600.002u 0.4 900u 0.4 900.002u 1.4 1200u 1.4 1200.002u 0.4)
 
 * ------------------------------------------------------------------------------
 * Main driver, loaded as in the analog top in track mode
@@ -81,7 +82,7 @@ Cll    we_l 0   500p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 1.2m 0 0.1u
+tran 0.1u 1.5m 0 0.1u
 linearize v(in) v(hold_a) v(we_h) v(we_l) i(vim) i(vih)
 let main_in  = v(in)
 let main_out = v(hold_a)

@@ -2,16 +2,18 @@
 # =============================================================================
 # model_bench.py: model benches, block runs to figures
 # =============================================================================
-"""The command of the sign-off benches model and triangle:
+"""The command of the sign-off benches model, model_time and triangle:
 
     model_bench.py inl        model INL against the transistors at every code,
-                              beside an ideal DAC's; the model's step response
-                              against bench/settle.sp and its sampled noise
-                              beside bench/noise.sp, on the transistors
+                              beside an ideal DAC's
+    model_bench.py time       the model's step responses against bench/settle.sp
+                              and its sampled noise beside bench/noise.sp, on
+                              the transistors
     model_bench.py triangle   current injected into 30 nF by the default
-                              triangle, the sawtooth and the single ramp
+                              triangle, the sawtooth and the single ramp, each
+                              made by the sequencer
 
-Both run from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+Each runs from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_CORNER set, make their own block runs at the corner,
 fit the model's parameters from them and print figures as 'name = value'.
 Any failed simulation, fit or check prints an error line and exits 1.
@@ -234,6 +236,7 @@ def icarus(folder, name, sources, plusargs, compile=True, run=True):
 def block_runs(env):
     folder = run_folder(env, "blocks", blocks_include(env))
     probed, units, switches = model_params.probed_ladder(env["SIGNOFF_NETLIST"])
+    model_params.write_wires(env["SIGNOFF_NETLIST"], os.path.join(folder, "ladder_wires.txt"))
     with open(os.path.join(folder, "ladder_probed.spice"), "w") as stream:
         stream.write(probed)
     ngspice(folder, "ladder_parts.sp", ["ladder_parts.raw"])
@@ -283,11 +286,11 @@ def print_parameters(parameters, report):
         print_figure(f"{driver}_band_uv", report["noise_in_band"][driver] * 1e6)
     print_figure("main_wide_uv", parameters["main_wide"] * 1e6)
     for stage in ("main", "hold"):
-        print_figure(f"{stage}_omega_krad_s", parameters[f"{stage}_omega"] / 1e3)
-        print_figure(f"{stage}_zeta", parameters[f"{stage}_zeta"])
-        print_figure(f"{stage}_slew_up_v_ms", parameters[f"{stage}_slew_up"] / 1e3)
-        print_figure(f"{stage}_slew_down_v_ms", parameters[f"{stage}_slew_down"] / 1e3)
-        print_figure(f"{stage}_limit_ua", parameters[f"{stage}_limit"] * 1e6)
+        for way in ("up", "down"):
+            print_figure(f"{stage}_omega_{way}_krad_s", parameters[f"{stage}_omega_{way}"] / 1e3)
+            print_figure(f"{stage}_zeta_{way}", parameters[f"{stage}_zeta_{way}"])
+            print_figure(f"{stage}_slew_{way}_v_ms", parameters[f"{stage}_slew_{way}"] / 1e3)
+            print_figure(f"{stage}_limit_{way}_ua", parameters[f"{stage}_limit_{way}"] * 1e6)
         print_figure(f"{stage}_step_fit_pct", report["step_residual"][stage] * 100)
     # what the noise sequences should give in sampled operation, for the
     # noise bench's vn_sampled_uv
@@ -403,7 +406,12 @@ def inl_bench(env):
         raise BenchError("the transistors match an ideal DAC exactly, so the ratio is unknown")
     print_figure("ideal_ratio", worst / ideal_worst)
 
-    # the CPU time of the comparisons added to the INL bench, each apart
+
+def time_bench(env):
+    """The model's step responses and sampled noise against the transistors',
+    each with the CPU time it took."""
+    parameters, report, parameter_file = fitted_parameters(env)
+    print_parameters(parameters, report)
     for name, compare in (("settle", lambda: settle_comparison(env, parameter_file)),
                           ("noise", lambda: noise_comparison(env, parameters))):
         before = cpu_seconds()
@@ -697,12 +705,11 @@ def triangle_bench(env):
         print_figure(name, value)
 
     # The sawtooth and the single ramp on A at the register map's reset slope
-    # and limits, from the same noise sequences, each printed with its prefix.
-    icarus(folder, "profiles", [os.path.join("model", "profiles_tb.sv"), os.path.join("model", "nw_dac_model.sv")],
-           [], run=False)
+    # and limits, written into the sequencer's MODE, from the same noise
+    # sequences, each printed with its prefix.
     for prefix, profile in (("saw", 1), ("single", 2)):
         record = os.path.join(folder, f"{prefix}.txt")
-        icarus(folder, "profiles", None,
+        icarus(folder, "triangle", None,
                [f"+nw_params={parameter_file}", f"+nw_noise={noise_file}", f"+out={record}",
                 f"+seconds={TRIANGLE_SECONDS:g}", f"+profile={profile}"], compile=False)
         figures = profile_figures(read_triangle(record))
@@ -733,9 +740,9 @@ def profile_figures(columns, rate=NOISE_RATE):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    benches = {"inl": inl_bench, "triangle": triangle_bench}
+    benches = {"inl": inl_bench, "time": time_bench, "triangle": triangle_bench}
     if len(argv) != 2 or argv[1] not in benches:
-        print("error: usage: model_bench.py inl|triangle")
+        print("error: usage: model_bench.py inl|time|triangle")
         return 1
     try:
         env = environment()

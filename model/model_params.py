@@ -7,8 +7,9 @@ model/nw_dac_model.sv reads with +nw_params=FILE:
 
     model_params.py RUN_DIR PARAMETER_FILE [--reference-ohm R] [--corner NAME]
 
-RUN_DIR holds what model/ladder_parts.sp, model/drivers_dc.sp and
-model/drivers_noise.sp wrote. A missing, garbled or unphysical run, or a fit
+RUN_DIR holds what model/ladder_parts.sp, model/drivers_dc.sp,
+model/drivers_noise.sp and model/drivers_step.sp wrote, and the ladder's
+wires (ladder_wires.txt, from write_wires). A missing, garbled or unphysical run, or a fit
 that does not follow its run, raises FitError and exits 1.
 """
 
@@ -342,6 +343,186 @@ def ladder_parameters(path):
 
 
 # ------------------------------------------------------------------------------
+# Wires of the ladder
+# ------------------------------------------------------------------------------
+
+# The model solves the ladder nodally with the wires of the sign-off
+# netlist's nw_ladder between the ends of the parts it holds: at each tap the
+# three ends of its leg and its two series units (at tap 0 the terminating
+# leg in place of the lower series unit, at VDAC the port), along each leg the
+# wire between its units and from its last unit to the drain of the switch
+# that is on, and along each rail the wires between the switches' sources and
+# the port. A net's wires, reduced to its ends, are a conductance between
+# each two of them; ends that are one node (a schematic without wires) are
+# joined by JOINED.
+JOINED = 1.0e3           # S, 1 mOhm
+RAIL_HIGH = [f"xmp{bit}" for bit in range(BITS)]
+RAIL_LOW = [f"xmn{bit}" for bit in range(BITS)] + ["xmnterm"]
+
+
+def wire_graph(lines):
+    """{node: {node: conductance}} of the plain resistors of a subcircuit."""
+    graph = {}
+    for line in lines:
+        fields = line.split()
+        if fields[0][0].lower() != "r" or len(fields) < 4:
+            continue
+        try:
+            ohm = float(fields[3])
+        except ValueError:
+            raise FitError(f"a wire is not of plain value: {line[:60]}") from None
+        if not ohm > 0:
+            raise FitError(f"a wire is not of positive resistance: {line[:60]}")
+        a, b = fields[1].lower(), fields[2].lower()
+        if a != b:
+            for one, other in ((a, b), (b, a)):
+                graph.setdefault(one, {})
+                graph[one][other] = graph[one].get(other, 0.0) + 1.0 / ohm
+    return graph
+
+
+def reduced_wires(graph, ends):
+    """Conductance between each two of the ends through the wires: the net's
+    nodal matrix with every other node eliminated (Kron reduction)."""
+    ends = [end.lower() for end in ends]
+    unique = list(dict.fromkeys(ends))
+    nodes, grown = set(unique), True
+    while grown:
+        reached = {other for node in nodes for other in graph.get(node, {})}
+        grown = not reached <= nodes
+        nodes |= reached
+    order = unique + sorted(nodes - set(unique))
+    index = {node: k for k, node in enumerate(order)}
+    matrix = np.zeros((len(order), len(order)))
+    for node in order:
+        for other, conductance in graph.get(node, {}).items():
+            matrix[index[node], index[other]] -= conductance
+            matrix[index[node], index[node]] += conductance
+    kept, inner = slice(0, len(unique)), slice(len(unique), len(order))
+    reduced = matrix[kept, kept]
+    if len(order) > len(unique):
+        reduced = reduced - matrix[kept, inner] @ np.linalg.solve(matrix[inner, inner], matrix[inner, kept])
+    conductance = np.zeros((len(ends), len(ends)))
+    for i, one in enumerate(ends):
+        for j, other in enumerate(ends):
+            if i != j:
+                conductance[i, j] = JOINED if one == other else max(-reduced[unique.index(one), unique.index(other)], 0.0)
+    return conductance
+
+
+def series_wire(graph, a, b):
+    """Resistance of the wires from node a to node b, 0 if they are one node."""
+    if a.lower() == b.lower():
+        return 0.0
+    conductance = reduced_wires(graph, [a, b])[0, 1]
+    if not conductance > 0:
+        raise FitError(f"no wire joins {a} and {b}")
+    return 1.0 / conductance
+
+
+def wire_parameters(netlist, name="nw_ladder"):
+    """The model's wire parameters from the netlist's nw_ladder: g_tapK_IJ
+    between ends I and J of tap K (0 leg, 1 down, 2 up), r_mid_K along leg K
+    between its units, r_wire_n_K and r_wire_p_K from its last unit to each
+    switch with the other open, g_high_I_J and g_low_I_J between the rails'
+    ends (the switches in bit order, the terminating switch, then the port)."""
+    ports, lines = read_subckt(netlist, name)
+    graph = wire_graph(lines)
+    terminals = {}
+    for line in lines:
+        part, nodes, model = device(line)
+        if model == "rppd":
+            terminals[part.lower()] = nodes[:2]
+        elif model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            terminals[part.lower()] = (nodes[0], nodes[2])
+
+    def part(part_name):
+        if part_name not in terminals:
+            raise FitError(f"{netlist}: {name} has no {part_name}")
+        return terminals[part_name]
+
+    parameters = {}
+    for tap in range(BITS):
+        leg = part(f"xrleg{tap}a")[0]
+        down = part("xrterma")[0] if tap == 0 else part(f"xrseries{tap - 1}")[0]
+        up = "VDAC" if tap == BITS - 1 else part(f"xrseries{tap}")[1]
+        conductance = reduced_wires(graph, [leg, down, up])
+        for i, j in ((0, 1), (0, 2), (1, 2)):
+            parameters[f"g_tap{tap}_{i}{j}"] = conductance[i, j]
+    for leg in LEGS:
+        prefix = "xrterm" if leg == "term" else f"xrleg{leg}"
+        units = [unit for unit in sorted(terminals) if re.fullmatch(re.escape(prefix) + r"[a-z]?", unit)]
+        if not units:
+            raise FitError(f"{netlist}: {name} has no unit of leg {leg}")
+        parameters[f"r_mid_{leg}"] = sum(series_wire(graph, one[1], other[0]) for one, other in
+                                          zip([part(u) for u in units[:-1]], [part(u) for u in units[1:]]))
+        bottom = part(units[-1])[1]
+        if leg == "term":
+            parameters["r_wire_term"] = series_wire(graph, bottom, part("xmnterm")[0])
+            continue
+        nmos, pmos = part(f"xmn{leg}")[0], part(f"xmp{leg}")[0]
+        conductance = reduced_wires(graph, [bottom, nmos, pmos])
+        for kind, on, off in (("n", 1, 2), ("p", 2, 1)):
+            if bottom.lower() == (nmos, pmos)[on - 1].lower():
+                parameters[f"r_wire_{kind}_{leg}"] = 0.0
+                continue
+            through_other = (1.0 / (1.0 / conductance[0, off] + 1.0 / conductance[off, on])
+                             if conductance[0, off] > 0 and conductance[off, on] > 0 else 0.0)
+            total = conductance[0, on] + through_other
+            if not total > 0:
+                raise FitError(f"{netlist}: no wire joins leg {leg} to its switch")
+            parameters[f"r_wire_{kind}_{leg}"] = 1.0 / total
+    for rail, switches, port in (("high", RAIL_HIGH, "VREFH"), ("low", RAIL_LOW, "VREFL")):
+        ends = [part(switch)[1] for switch in switches] + [port]
+        conductance = reduced_wires(graph, ends)
+        for i in range(len(ends)):
+            for j in range(i + 1, len(ends)):
+                parameters[f"g_{rail}_{i}_{j}"] = conductance[i, j]
+    return parameters
+
+
+def write_wires(netlist, path):
+    """The wire parameters of the netlist's nw_ladder, one 'name value' a line."""
+    with open(path, "w") as stream:
+        stream.write(f"# generated by model/model_params.py from the nw_ladder of {os.path.basename(netlist)}\n")
+        for name, value in wire_parameters(netlist).items():
+            stream.write(f"{name} {value:.10e}\n")
+
+
+def read_wires(path):
+    """{name: value} of a file of write_wires, every wire the model holds in it once."""
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: missing")
+    values = {}
+    with open(path) as stream:
+        for number, text in enumerate(stream, 1):
+            if not text.strip() or text.startswith("#"):
+                continue
+            fields = text.split()
+            try:
+                name, value = fields[0], float(fields[1])
+            except (IndexError, ValueError):
+                raise FitError(f"{path}:{number}: not a 'name value' line") from None
+            if len(fields) != 2 or not math.isfinite(value) or value < 0 or name in values:
+                raise FitError(f"{path}:{number}: {text.strip()[:60]}")
+            values[name] = value
+    wanted = set(wire_names())
+    if set(values) != wanted:
+        missing, extra = sorted(wanted - set(values)), sorted(set(values) - wanted)
+        raise FitError(f"{path}: wires missing {missing[:3]}, unknown {extra[:3]}")
+    return values
+
+
+def wire_names():
+    names = [f"g_tap{tap}_{i}{j}" for tap in range(BITS) for i, j in ((0, 1), (0, 2), (1, 2))]
+    for leg in LEGS:
+        names += [f"r_mid_{leg}"] + (["r_wire_term"] if leg == "term" else [f"r_wire_n_{leg}", f"r_wire_p_{leg}"])
+    for rail, count in (("high", len(RAIL_HIGH) + 1), ("low", len(RAIL_LOW) + 1)):
+        names += [f"g_{rail}_{i}_{j}" for i in range(count) for j in range(i + 1, count)]
+    return names
+
+
+# ------------------------------------------------------------------------------
 # Driver offsets
 # ------------------------------------------------------------------------------
 
@@ -371,11 +552,14 @@ def offset_parameters(path):
 # Driver steps
 # ------------------------------------------------------------------------------
 
-# The windows of model/drivers_step.sp, in s: the 16-LSB step, and the full
-# range up and down.
-SMALL_STEP = (10e-6, 300e-6)
-LARGE_UP = (600e-6, 900e-6)
-LARGE_DOWN = (900e-6, 1200e-6)
+# The windows of model/drivers_step.sp, in s: the 16-LSB step up and back
+# down, and the full range up and down.
+SMALL_UP = (10e-6, 300e-6)
+SMALL_DOWN = (300e-6, 600e-6)
+LARGE_UP = (900e-6, 1200e-6)
+LARGE_DOWN = (1200e-6, 1500e-6)
+LINE_LOAD = 32e-9        # F, the line and the electrode model on the hold driver's run
+MODEL_DT = 0.05e-6       # s, the model's step in time at most
 STEP_RESIDUAL = 0.1      # of the step, largest departure of the two-pole fit where it is fitted
 FIT_FROM = 0.3           # of the step, where the fit starts
 SETTLE_BAND = 1.0 / 32   # 0.5 LSB of the 16-LSB step
@@ -398,14 +582,14 @@ def settling(t, response, band=SETTLE_BAND):
     return t[outside[-1]] if outside.size else 0.0
 
 
-def fit_step(time, level):
-    """(omega, zeta, worst residual in parts of the step) of the 16-LSB step.
+def fit_step(time, level, window):
+    """(omega, zeta, worst residual in parts of the step) of a 16-LSB step.
 
     The drivers' responses start later than two poles do (their higher poles)
     and the model is judged on settling, so the fit takes the response from
     where it has covered 30 % of the step, and its time to settle within 0.5
     LSB of the step's 16 must be the run's within SETTLE_FIT."""
-    start, end = SMALL_STEP
+    start, end = window
     before = np.mean(level[(time > start - 5e-6) & (time <= start)])
     after = np.mean(level[(time > end - 20e-6) & (time <= end)])
     if not abs(after - before) > 0:
@@ -447,11 +631,71 @@ def slewing(time, level, window):
     return abs(v[-1] - v[0]) * (SLEW_SPAN[1] - SLEW_SPAN[0]) / (last - first), (first, last)
 
 
+def model_step(omega, zeta, slew, duration, dt=MODEL_DT):
+    """(time, response) of the model's slew-limited two-pole step from 0 to
+    1, as model/nw_dac_model.sv steps it: the rate w follows
+    w' = omega^2 (1 - v) - 2 zeta omega w, clamped to the slew in parts of
+    the step a second, and v' = w."""
+    steps = int(math.ceil(duration / dt))
+    v, w, out = 0.0, 0.0, np.empty(steps + 1)
+    out[0] = 0.0
+    for k in range(steps):
+        w = min(max(w + (omega * omega * (1.0 - v) - 2.0 * zeta * omega * w) * dt, -slew), slew)
+        v += w * dt
+        out[k + 1] = v
+    return np.arange(steps + 1) * dt, out
+
+
+LIMIT_SPAN = 3.0         # the current is sought from a third to three times the mean while slewing
+LIMIT_POINTS = 61
+LIMIT_WEIGHT = 0.05      # settling error worth a factor e of current away from the mean
+
+
+def fit_limit(time, level, window, omega, zeta, slew, load, mean_current):
+    """The output current into load while slewing with which the model's
+    full-scale step settles within 0.5 LSB when the run's does: the run's
+    recovery from its full-scale step is slower than two poles after it, and
+    the model takes the whole of it in its slewing. The settling time of a
+    slew-limited two-pole step does not fall evenly with the current (its
+    ringing crosses the band at steps), so the current is the one of a
+    logarithmic grid around the mean current while slewing whose settling
+    error, plus LIMIT_WEIGHT for each factor e away from the mean, is least.
+    Returns (current, the run's settling time, the model's)."""
+    inside = (time >= window[0]) & (time < window[1])
+    t, v = time[inside] - window[0], level[inside]
+    final = np.mean(v[t >= t[-1] - 20e-6])
+    span = abs(final - v[0])
+    if not span > 0:
+        raise FitError("a large step does not move")
+    response = (v - v[0]) / (final - v[0])
+    band = LSB / 2 / span
+    run = settling(t, response, band)
+    if not 0 < run < t[-1] - 50e-6:
+        raise FitError(f"a large step settles at {run * 1e6:.0f} us of its {t[-1] * 1e6:.0f} us")
+
+    def settle(limit):
+        rate = min(slew, limit / load) / span
+        t_model, model = model_step(omega, zeta, rate, t[-1])
+        return settling(t_model, model, band)
+
+    best = None
+    for factor in np.exp(np.linspace(-math.log(LIMIT_SPAN), math.log(LIMIT_SPAN), LIMIT_POINTS)):
+        model = settle(mean_current * factor)
+        cost = abs(model / run - 1) + LIMIT_WEIGHT * abs(math.log(factor))
+        if best is None or cost < best[0]:
+            best = (cost, mean_current * factor, model)
+    return best[1], run, best[2]
+
+
 def step_parameters(path):
-    """Natural frequency, damping, slew each way and output current while
-    slewing of the main driver and the hold driver, and each fit's worst
-    residual. The hold driver's slew is its own, into 500 pF; with 30 nF its
-    current holds it lower."""
+    """Natural frequency and damping of each driver each way, from its
+    16-LSB steps; its slew each way, from 20 % to 80 % of its full-scale
+    steps; and the hold driver's output current each way, from its
+    full-scale steps into the line. The main driver's current is its mean
+    from 20 % to 80 % of the step, which the model does not use, as the main
+    driver's load is in its run. The hold driver's slew is its own, into
+    500 pF; with 30 nF its current holds it lower. Returns the parameters and
+    each stage's worst residual of its small steps."""
     table = read_table(path)
     time = column(table, "time", path)
     if time[-1] < LARGE_DOWN[1] - 1e-6:
@@ -459,21 +703,24 @@ def step_parameters(path):
     parameters, residuals = {}, {}
     for stage, out, slew_out, current in (("main", "main_out", "main_out", "main_i"),
                                           ("hold", "hold_out", "light_out", "hold_i")):
-        try:
-            omega, zeta, residuals[stage] = fit_step(time, column(table, out, path))
-        except FitError as problem:
-            raise FitError(f"{path}: {stage}: {problem}") from None
-        level = column(table, slew_out, path)
-        up, _ = slewing(time, level, LARGE_UP)
-        down, _ = slewing(time, level, LARGE_DOWN)
-        # the largest current is the mean while the loaded output slews up
-        _, (first, last) = slewing(time, column(table, out, path), LARGE_UP)
-        during = (time >= first) & (time <= last)
-        limit = float(np.mean(np.abs(column(table, current, path)[during])))
-        if not (up > 0 and down > 0 and limit > 0):
-            raise FitError(f"{path}: {stage}: the large steps give no slew or current")
-        parameters.update({f"{stage}_omega": omega, f"{stage}_zeta": zeta, f"{stage}_slew_up": up,
-                           f"{stage}_slew_down": down, f"{stage}_limit": limit})
+        level = column(table, out, path)
+        residuals[stage] = 0.0
+        for way, small, large in (("up", SMALL_UP, LARGE_UP), ("down", SMALL_DOWN, LARGE_DOWN)):
+            try:
+                omega, zeta, residual = fit_step(time, level, small)
+                slew, _ = slewing(time, column(table, slew_out, path), large)
+                _, (first, last) = slewing(time, level, large)
+                during = (time >= first) & (time <= last)
+                limit = float(np.mean(np.abs(column(table, current, path)[during])))
+                if stage == "hold":
+                    limit, _, _ = fit_limit(time, level, large, omega, zeta, slew, LINE_LOAD, limit)
+            except FitError as problem:
+                raise FitError(f"{path}: {stage} {way}: {problem}") from None
+            if not (slew > 0 and limit > 0):
+                raise FitError(f"{path}: {stage} {way}: the large steps give no slew or current")
+            residuals[stage] = max(residuals[stage], residual)
+            parameters.update({f"{stage}_omega_{way}": omega, f"{stage}_zeta_{way}": zeta,
+                               f"{stage}_slew_{way}": slew, f"{stage}_limit_{way}": limit})
     return parameters, residuals
 
 
@@ -574,6 +821,7 @@ def fit_all(run_dir, reference_ohm, vrefh=1.4, vrefl=0.4):
         raise FitError("the reference source resistance is negative")
     parameters = {"vrefh": vrefh, "vrefl": vrefl, "r_reference": reference_ohm}
     parameters.update(ladder_parameters(os.path.join(run_dir, "ladder_parts.txt")))
+    parameters.update(read_wires(os.path.join(run_dir, "ladder_wires.txt")))
     offsets, residuals = offset_parameters(os.path.join(run_dir, "drivers_dc.txt"))
     parameters.update(offsets)
     noise, in_band = noise_parameters(run_dir)

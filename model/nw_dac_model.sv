@@ -30,6 +30,8 @@ module nw_dac_model #(
   localparam int  ORDER     = 3;     // offset polynomials, in (level - LEVEL_MID)
   localparam real LEVEL_MID = 0.9;
   localparam int  PASSES    = 4;     // ladder solutions, each with the last one's switch voltages
+  localparam int  HIGH_ENDS = 10;    // high rail: the nine PMOS sources, the port
+  localparam int  LOW_ENDS  = 11;    // low rail: the nine NMOS sources, the terminating NMOS, the port
 
   // references and ladder
   real vrefh       = 1.4;
@@ -44,6 +46,20 @@ module nw_dac_model #(
   real r_pmos [0:TERM-1];
   real a_pmos [0:TERM-1];
 
+  // Wires of the drawn ladder, which model/model_params.py reads from the
+  // sign-off netlist's nw_ladder: the conductance in S between the three
+  // ends of each tap (0 its leg, 1 the part below, 2 the part above; at tap 0
+  // the terminating leg is below, at tap 8, VDAC, the port is above), the
+  // resistance in Ohm along each leg between its two units and from its
+  // second unit to the switch that is on, and the conductance in S between
+  // each two ends of each rail.
+  real g_tap    [0:8][0:2][0:2];
+  real r_mid    [0:TERM];
+  real r_wire_n [0:TERM];
+  real r_wire_p [0:TERM-1];
+  real g_high   [0:HIGH_ENDS-1][0:HIGH_ENDS-1];
+  real g_low    [0:LOW_ENDS-1][0:LOW_ENDS-1];
+
   // Driver output minus input, a polynomial in the input level
   localparam int MAIN   = 0;
   localparam int HOLD_A = 1;
@@ -57,15 +73,17 @@ module nw_dac_model #(
   real corner [MAIN:HOLD_B];
   real main_wide = 0.0;
 
-  // Step response of each driver, from the block runs: natural frequency in
-  // rad/s and damping of a two-pole response, slew in V/s each way, and the
-  // largest output current in A. HOLD is both hold drivers, one cell.
+  // Step response of each driver each way, rising (UP) and falling (DOWN),
+  // from the block runs: natural frequency in rad/s and damping of a
+  // two-pole response, slew in V/s, and output current while slewing in A.
+  // HOLD is both hold drivers, one cell.
   localparam int HOLD = 1;
-  real omega     [MAIN:HOLD];
-  real zeta      [MAIN:HOLD];
-  real slew_up   [MAIN:HOLD];
-  real slew_down [MAIN:HOLD];
-  real limit     [MAIN:HOLD];
+  localparam int UP   = 0;
+  localparam int DOWN = 1;
+  real omega [MAIN:HOLD][UP:DOWN];
+  real zeta  [MAIN:HOLD][UP:DOWN];
+  real slew  [MAIN:HOLD][UP:DOWN];
+  real limit [MAIN:HOLD][UP:DOWN];
 
   // VDAC at each code, solved once when the parameters are read
   bit  measured = 1'b0;
@@ -84,13 +102,26 @@ module nw_dac_model #(
         a_pmos[k] = 0.0;
       end
     end
-    for (int d = MAIN; d <= HOLD; d++) begin
-      omega[d]     = 0.0;
-      zeta[d]      = 0.0;
-      slew_up[d]   = 0.0;
-      slew_down[d] = 0.0;
-      limit[d]     = 0.0;
+    for (int k = 0; k <= TERM; k++) begin
+      r_mid[k]    = 0.0;
+      r_wire_n[k] = 0.0;
+      if (k < TERM) r_wire_p[k] = 0.0;
     end
+    for (int k = 0; k <= 8; k++)
+      for (int i = 0; i < 3; i++)
+        for (int j = 0; j < 3; j++) g_tap[k][i][j] = 0.0;
+    for (int i = 0; i < LOW_ENDS; i++)
+      for (int j = 0; j < LOW_ENDS; j++) begin
+        g_low[i][j] = 0.0;
+        if (i < HIGH_ENDS && j < HIGH_ENDS) g_high[i][j] = 0.0;
+      end
+    for (int d = MAIN; d <= HOLD; d++)
+      for (int way = UP; way <= DOWN; way++) begin
+        omega[d][way] = 0.0;
+        zeta[d][way]  = 0.0;
+        slew[d][way]  = 0.0;
+        limit[d][way] = 0.0;
+      end
     for (int d = MAIN; d <= HOLD_B; d++) begin
       white[d]  = 0.0;
       corner[d] = 0.0;
@@ -103,12 +134,17 @@ module nw_dac_model #(
   // ---------------------------------------------------------------------------
 
   // One 'name value' a line, '#' comments. Every name is required once.
-  localparam int NAMES = 5 + 4 * TERM + 2 + 3 * (ORDER + 1) + 7 + 10;
+  localparam int WIRES = 9 * 3 + 3 * TERM + 2 + HIGH_ENDS * (HIGH_ENDS - 1) / 2 + LOW_ENDS * (LOW_ENDS - 1) / 2;
+  localparam int NAMES = 5 + 4 * TERM + 2 + 3 * (ORDER + 1) + 7 + 16 + WIRES;
 
   string names [0:NAMES-1];
 
   function automatic string stage(input int d);
     return (d == MAIN) ? "main" : "hold";
+  endfunction
+
+  function automatic string direction(input int way);
+    return (way == UP) ? "up" : "down";
   endfunction
 
   task automatic list_names();
@@ -127,6 +163,20 @@ module nw_dac_model #(
     end
     names[n++] = "r_nmos_term";
     names[n++] = "a_nmos_term";
+    for (int k = 0; k <= 8; k++)
+      for (int i = 0; i < 3; i++)
+        for (int j = i + 1; j < 3; j++) names[n++] = $sformatf("g_tap%0d_%0d%0d", k, i, j);
+    for (int k = 0; k < TERM; k++) begin
+      names[n++] = $sformatf("r_mid_%0d", k);
+      names[n++] = $sformatf("r_wire_n_%0d", k);
+      names[n++] = $sformatf("r_wire_p_%0d", k);
+    end
+    names[n++] = "r_mid_term";
+    names[n++] = "r_wire_term";
+    for (int i = 0; i < HIGH_ENDS; i++)
+      for (int j = i + 1; j < HIGH_ENDS; j++) names[n++] = $sformatf("g_high_%0d_%0d", i, j);
+    for (int i = 0; i < LOW_ENDS; i++)
+      for (int j = i + 1; j < LOW_ENDS; j++) names[n++] = $sformatf("g_low_%0d_%0d", i, j);
     for (int i = 0; i <= ORDER; i++) begin
       names[n++] = $sformatf("offset_main_%0d", i);
       names[n++] = $sformatf("offset_hold_a_%0d", i);
@@ -139,13 +189,13 @@ module nw_dac_model #(
     names[n++] = "hold_a_corner";
     names[n++] = "hold_b_white";
     names[n++] = "hold_b_corner";
-    for (int d = MAIN; d <= HOLD; d++) begin
-      names[n++] = {stage(d), "_omega"};
-      names[n++] = {stage(d), "_zeta"};
-      names[n++] = {stage(d), "_slew_up"};
-      names[n++] = {stage(d), "_slew_down"};
-      names[n++] = {stage(d), "_limit"};
-    end
+    for (int d = MAIN; d <= HOLD; d++)
+      for (int way = UP; way <= DOWN; way++) begin
+        names[n++] = {stage(d), "_omega_", direction(way)};
+        names[n++] = {stage(d), "_zeta_", direction(way)};
+        names[n++] = {stage(d), "_slew_", direction(way)};
+        names[n++] = {stage(d), "_limit_", direction(way)};
+      end
   endtask
 
   // Icarus 13 takes the first label of a case statement on a string whatever
@@ -158,6 +208,8 @@ module nw_dac_model #(
     if (name == "r_unit_long")   r_unit_long    = value;
     if (name == "r_nmos_term")   r_nmos[TERM]   = value;
     if (name == "a_nmos_term")   a_nmos[TERM]   = value;
+    if (name == "r_mid_term")    r_mid[TERM]    = value;
+    if (name == "r_wire_term")   r_wire_n[TERM] = value;
     if (name == "main_white")    white[MAIN]    = value;
     if (name == "main_corner")   corner[MAIN]   = value;
     if (name == "main_wide")     main_wide      = value;
@@ -170,14 +222,39 @@ module nw_dac_model #(
       if (name == $sformatf("a_nmos_%0d", k)) a_nmos[k] = value;
       if (name == $sformatf("r_pmos_%0d", k)) r_pmos[k] = value;
       if (name == $sformatf("a_pmos_%0d", k)) a_pmos[k] = value;
+      if (name == $sformatf("r_mid_%0d", k))    r_mid[k]    = value;
+      if (name == $sformatf("r_wire_n_%0d", k)) r_wire_n[k] = value;
+      if (name == $sformatf("r_wire_p_%0d", k)) r_wire_p[k] = value;
     end
-    for (int d = MAIN; d <= HOLD; d++) begin
-      if (name == {stage(d), "_omega"})     omega[d]     = value;
-      if (name == {stage(d), "_zeta"})      zeta[d]      = value;
-      if (name == {stage(d), "_slew_up"})   slew_up[d]   = value;
-      if (name == {stage(d), "_slew_down"}) slew_down[d] = value;
-      if (name == {stage(d), "_limit"})     limit[d]     = value;
-    end
+    if (name.substr(0, 4) == "g_tap")
+      for (int k = 0; k <= 8; k++)
+        for (int i = 0; i < 3; i++)
+          for (int j = i + 1; j < 3; j++)
+            if (name == $sformatf("g_tap%0d_%0d%0d", k, i, j)) begin
+              g_tap[k][i][j] = value;
+              g_tap[k][j][i] = value;
+            end
+    if (name.substr(0, 5) == "g_high")
+      for (int i = 0; i < HIGH_ENDS; i++)
+        for (int j = i + 1; j < HIGH_ENDS; j++)
+          if (name == $sformatf("g_high_%0d_%0d", i, j)) begin
+            g_high[i][j] = value;
+            g_high[j][i] = value;
+          end
+    if (name.substr(0, 4) == "g_low")
+      for (int i = 0; i < LOW_ENDS; i++)
+        for (int j = i + 1; j < LOW_ENDS; j++)
+          if (name == $sformatf("g_low_%0d_%0d", i, j)) begin
+            g_low[i][j] = value;
+            g_low[j][i] = value;
+          end
+    for (int d = MAIN; d <= HOLD; d++)
+      for (int way = UP; way <= DOWN; way++) begin
+        if (name == {stage(d), "_omega_", direction(way)}) omega[d][way] = value;
+        if (name == {stage(d), "_zeta_", direction(way)})  zeta[d][way]  = value;
+        if (name == {stage(d), "_slew_", direction(way)})  slew[d][way]  = value;
+        if (name == {stage(d), "_limit_", direction(way)}) limit[d][way] = value;
+      end
     for (int i = 0; i <= ORDER; i++) begin
       if (name == $sformatf("offset_main_%0d", i))   offset_term[MAIN][i]   = value;
       if (name == $sformatf("offset_hold_a_%0d", i)) offset_term[HOLD_A][i] = value;
@@ -295,7 +372,25 @@ module nw_dac_model #(
 
   // Taps 0 to 7 as drawn, and VDAC as tap 8. Each leg is two units and its
   // switch, the terminating leg hangs on tap 0 through an NMOS held on, and
-  // series unit k joins tap k to tap k + 1.
+  // series unit k joins tap k to tap k + 1. With the wires, each tap is three
+  // ends, each rail one end for each switch and one for the port, and each
+  // reference drives its port through r_reference.
+  //
+  // The ladder is solved by Kirchhoff's current law at every end: the sum of
+  // g (v_other - v) over the conductances at an end is zero, and a node held
+  // by a source has the row v = its value. The switches are the one part
+  // that is not linear: each pass takes each switch at the resistance of its
+  // voltage in the pass before, v from drain to source, r / (1 + a v).
+
+  localparam int HIGH_NODE   = 27;                       // after the taps' 27 ends
+  localparam int LOW_NODE    = HIGH_NODE + HIGH_ENDS;
+  localparam int SOURCE_HIGH = LOW_NODE + LOW_ENDS;      // the references behind r_reference
+  localparam int SOURCE_LOW  = SOURCE_HIGH + 1;
+  localparam int NODES       = SOURCE_LOW + 1;
+
+  // the nodal equations of one pass: conductances, and the sources' column
+  real nodal  [0:NODES-1][0:NODES];
+  real node_v [0:NODES-1];
 
   function automatic real ideal(input logic [8:0] value);
     return vrefl + (vrefh - vrefl) * real'(value) / 512.0;
@@ -310,54 +405,102 @@ module nw_dac_model #(
     else                      return r_nmos[k] / (1.0 + a_nmos[k] * v);
   endfunction
 
+  function automatic int tap_end(input int k, input int e);
+    return 3 * k + e;
+  endfunction
+
+  // the tap end at the top of leg k, and the rail end at its switch's source
+  function automatic int leg_top(input int k);
+    return (k == TERM) ? tap_end(0, 1) : tap_end(k, 0);
+  endfunction
+
+  function automatic int leg_rail(input logic [8:0] value, input int k);
+    return (k < TERM && value[k]) ? HIGH_NODE + k : LOW_NODE + k;
+  endfunction
+
+  // units and wires of leg k, without its switch
+  function automatic real leg_parts(input logic [8:0] value, input int k);
+    return 2.0 * r_unit + r_mid[k] + ((k < TERM && value[k]) ? r_wire_p[k] : r_wire_n[k]);
+  endfunction
+
+  task automatic conduct(input int a, input int b, input real g);
+    nodal[a][a] += g;
+    nodal[b][b] += g;
+    nodal[a][b] -= g;
+    nodal[b][a] -= g;
+  endtask
+
+  task automatic hold_node(input int a, input real v);
+    for (int c = 0; c < NODES; c++) nodal[a][c] = 0.0;
+    nodal[a][a]     = 1.0;
+    nodal[a][NODES] = v;
+  endtask
+
+  // Gaussian elimination in node order: every row that is not held keeps its
+  // diagonal the largest, so no row is exchanged. Most ends touch few others,
+  // so each pivot row's nonzero columns are listed once and only those are
+  // taken from the rows below.
+  task automatic solve_nodes();
+    real factor;
+    int  used [0:NODES];
+    int  count;
+    for (int p = 0; p < NODES; p++) begin
+      count = 0;
+      for (int c = p + 1; c <= NODES; c++)
+        if (nodal[p][c] != 0.0) used[count++] = c;
+      for (int r = p + 1; r < NODES; r++)
+        if (nodal[r][p] != 0.0) begin
+          factor      = nodal[r][p] / nodal[p][p];
+          nodal[r][p] = 0.0;
+          for (int n = 0; n < count; n++) nodal[r][used[n]] -= factor * nodal[p][used[n]];
+        end
+    end
+    for (int p = NODES - 1; p >= 0; p--) begin
+      node_v[p] = nodal[p][NODES];
+      for (int c = p + 1; c < NODES; c++) node_v[p] -= nodal[p][c] * node_v[c];
+      node_v[p] /= nodal[p][p];
+    end
+  endtask
+
   function automatic real ladder(input logic [8:0] value);
     real v_switch [0:TERM];
-    real r_leg    [0:TERM];
-    real v_leg    [0:TERM];
-    real v_th     [0:8];
-    real r_th     [0:8];
-    real v_tap    [0:8];
-    real v_high, v_low, i_high, i_low, i_leg, r_down;
+    real r_switch, i_leg;
 
     for (int k = 0; k <= TERM; k++) v_switch[k] = 0.0;
-    v_high = vrefh;
-    v_low  = vrefl;
-
     for (int pass = 0; pass < PASSES; pass++) begin
-      // legs
+      for (int a = 0; a < NODES; a++)
+        for (int b = 0; b <= NODES; b++) nodal[a][b] = 0.0;
+      for (int k = 0; k <= 8; k++)
+        for (int i = 0; i < 3; i++)
+          for (int j = i + 1; j < 3; j++) conduct(tap_end(k, i), tap_end(k, j), g_tap[k][i][j]);
+      for (int k = 0; k < 8; k++) conduct(tap_end(k, 2), tap_end(k + 1, 1), 1.0 / series(k));
+      for (int i = 0; i < LOW_ENDS; i++)
+        for (int j = i + 1; j < LOW_ENDS; j++) begin
+          conduct(LOW_NODE + i, LOW_NODE + j, g_low[i][j]);
+          if (j < HIGH_ENDS) conduct(HIGH_NODE + i, HIGH_NODE + j, g_high[i][j]);
+        end
+      for (int k = 0; k <= TERM; k++)
+        conduct(leg_top(k), leg_rail(value, k),
+                1.0 / (leg_parts(value, k) + switch_resistance(value, k, v_switch[k])));
+      if (r_reference > 0.0) begin
+        conduct(HIGH_NODE + HIGH_ENDS - 1, SOURCE_HIGH, 1.0 / r_reference);
+        conduct(LOW_NODE + LOW_ENDS - 1, SOURCE_LOW, 1.0 / r_reference);
+      end else begin
+        hold_node(HIGH_NODE + HIGH_ENDS - 1, vrefh);
+        hold_node(LOW_NODE + LOW_ENDS - 1, vrefl);
+      end
+      hold_node(SOURCE_HIGH, vrefh);
+      hold_node(SOURCE_LOW, vrefl);
+      solve_nodes();
+
       for (int k = 0; k <= TERM; k++) begin
-        r_leg[k] = 2.0 * r_unit + switch_resistance(value, k, v_switch[k]);
-        v_leg[k] = (k < TERM && value[k]) ? v_high : v_low;
+        r_switch    = switch_resistance(value, k, v_switch[k]);
+        i_leg       = (node_v[leg_top(k)] - node_v[leg_rail(value, k)]) / (leg_parts(value, k) + r_switch);
+        v_switch[k] = i_leg * r_switch;
       end
-
-      // Thevenin equivalent at each tap, from tap 0 up
-      r_th[0] = r_leg[0] * r_leg[TERM] / (r_leg[0] + r_leg[TERM]);
-      v_th[0] = (v_leg[0] * r_leg[TERM] + v_leg[TERM] * r_leg[0]) / (r_leg[0] + r_leg[TERM]);
-      for (int k = 1; k <= 8; k++) begin
-        r_down  = r_th[k-1] + series(k-1);
-        r_th[k] = r_down * r_leg[k] / (r_down + r_leg[k]);
-        v_th[k] = (v_th[k-1] * r_leg[k] + v_leg[k] * r_down) / (r_down + r_leg[k]);
-      end
-
-      // tap voltages, from VDAC down
-      v_tap[8] = v_th[8];
-      for (int k = 8; k >= 1; k--)
-        v_tap[k-1] = v_th[k-1] + (v_tap[k] - v_th[k-1]) * r_th[k-1] / (r_th[k-1] + series(k-1));
-
-      // switch voltages, and the references after their source resistance
-      i_high = 0.0;
-      i_low  = 0.0;
-      for (int k = 0; k <= TERM; k++) begin
-        i_leg       = (v_tap[(k == TERM) ? 0 : k] - v_leg[k]) / r_leg[k];
-        v_switch[k] = i_leg * (r_leg[k] - 2.0 * r_unit);
-        if (k < TERM && value[k]) i_high = i_high + i_leg;
-        else                      i_low  = i_low  + i_leg;
-      end
-      v_high = vrefh + r_reference * i_high;
-      v_low  = vrefl + r_reference * i_low;
     end
 
-    return v_tap[8];
+    return node_v[tap_end(8, 2)];
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -410,54 +553,65 @@ module nw_dac_model #(
   always @(hold_b or ready) we_b_target = hold_b + offset(HOLD_B, hold_b);
 
   // One step of the slew-limited two-pole response: (v, w) is the output and
-  // its rate in V/us.
-  task automatic advance(input int d, input real target, inout real v, inout real w, input real c_load);
-    real w0, up, down;
-    w0   = omega[d] * 1.0e-6;
-    up   = slew_up[d] * 1.0e-6;
-    down = slew_down[d] * 1.0e-6;
-    if (c_load > 0.0) begin
-      if (limit[d] / c_load * 1.0e-6 < up)   up   = limit[d] / c_load * 1.0e-6;
-      if (limit[d] / c_load * 1.0e-6 < down) down = limit[d] / c_load * 1.0e-6;
-    end
-    w = w + (w0 * w0 * (target - v) - 2.0 * zeta[d] * w0 * w) * dt;
-    if (w > up)    w = up;
-    if (w < -down) w = -down;
+  // its rate in V/us. The way is that of the target's last move, rising or
+  // falling, so that a step keeps its own response through its overshoot.
+  task automatic advance(input int d, input real target, inout real v, inout real w,
+                         inout real last, inout int way, input real c_load);
+    real w0, rate;
+    if (target != last) way = (target > last) ? UP : DOWN;
+    last = target;
+    w0   = omega[d][way] * 1.0e-6;
+    rate = slew[d][way] * 1.0e-6;
+    if (c_load > 0.0 && limit[d][way] / c_load * 1.0e-6 < rate) rate = limit[d][way] / c_load * 1.0e-6;
+    w = w + (w0 * w0 * (target - v) - 2.0 * zeta[d][way] * w0 * w) * dt;
+    if (w > rate)  w = rate;
+    if (w < -rate) w = -rate;
     v = v + w * dt;
   endtask
 
   initial begin
-    real v_main, w_main, v_a, w_a, v_b, w_b, fastest;
+    real v_main, w_main, v_a, w_a, v_b, w_b, last_main, last_a, last_b, fastest;
+    int  way_main, way_a, way_b;
     timed = $test$plusargs("nw_time");
     if ($value$plusargs("nw_cline=%f", c_line) && c_line < 0.0)
       $fatal(1, "nw_dac_model: +nw_cline is negative");
     wait (ready);
     if (timed) begin
       if (!measured) $fatal(1, "nw_dac_model: +nw_time needs +nw_params for the step responses");
+      fastest = 0.0;
       for (int d = MAIN; d <= HOLD; d++)
-        if (!(omega[d] > 0.0 && zeta[d] > 0.0 && slew_up[d] > 0.0 && slew_down[d] > 0.0 && limit[d] > 0.0))
-          $fatal(1, "nw_dac_model: the step response of the %s driver is not positive", stage(d));
-      fastest = (omega[MAIN] > omega[HOLD]) ? omega[MAIN] : omega[HOLD];
+        for (int way = UP; way <= DOWN; way++) begin
+          if (!(omega[d][way] > 0.0 && zeta[d][way] > 0.0 && slew[d][way] > 0.0 && limit[d][way] > 0.0))
+            $fatal(1, "nw_dac_model: the step response of the %s driver %s is not positive",
+                   stage(d), direction(way));
+          if (omega[d][way] > fastest) fastest = omega[d][way];
+        end
       if (dt > 0.05 / (fastest * 1.0e-6)) dt = 0.05 / (fastest * 1.0e-6);
       // From rest, 1 ns after the start: DAC_OUT at its target, and 1 ns
       // later each WE at its own, once the hold nodes have taken DAC_OUT.
       #0.001;
-      v_main  = main_target;
-      w_main  = 0.0;
+      v_main    = main_target;
+      w_main    = 0.0;
+      last_main = main_target;
+      way_main  = UP;
       dac_out = v_main;
       #0.001;
       v_a = we_a_target;
       v_b = we_b_target;
       w_a = 0.0;
       w_b = 0.0;
+      last_a = we_a_target;
+      last_b = we_b_target;
+      way_a  = UP;
+      way_b  = UP;
       forever begin
         dac_out = v_main;
         we_a    = v_a + noise_we_a;
         we_b    = v_b + noise_we_b;
         #(dt);
-        advance(MAIN, main_target, v_main, w_main, 0.0);
-        advance(HOLD, we_a_target, v_a, w_a, c_line + C_ELECTRODE);
-        advance(HOLD, we_b_target, v_b, w_b, c_line + C_ELECTRODE);
+        advance(MAIN, main_target, v_main, w_main, last_main, way_main, 0.0);
+        advance(HOLD, we_a_target, v_a, w_a, last_a, way_a, c_line + C_ELECTRODE);
+        advance(HOLD, we_b_target, v_b, w_b, last_b, way_b, c_line + C_ELECTRODE);
       end
     end
   end

@@ -1,5 +1,5 @@
 // =============================================================================
-// triangle_tb.sv: default triangle through the model, with and without noise
+// triangle_tb.sv: sequencer's profiles through the model, with and without noise
 // =============================================================================
 
 `timescale 1us/1ps
@@ -15,13 +15,24 @@ module triangle_tb;
 
   always #(CLOCK_US / 2.0) clk = ~clk;
 
-  // registers at their reset values
+  // Registers at their reset values: A runs the default triangle and B sits
+  // at its fixed level. +profile=N writes A's profile N into MODE (B's stays
+  // the fixed level) in the first frame, between two falling clock edges, and
+  // the sequencer takes it at the frame's end: 1 the sawtooth, 2 the single
+  // ramp, at A's reset slope and limits.
+  localparam logic [3:0] ADDR_MODE   = 4'd3;
+  localparam logic [2:0] B_FIXED     = 3'd3;
+
+  logic        wr_en   = 1'b0;
+  logic [20:0] wr_data = 21'd0;
+  int          profile = 0;
+
   nw_seq sequencer (
     .clk     (clk),
     .rst_n   (rst_n),
-    .wr_en   (1'b0),
-    .wr_addr (4'd0),
-    .wr_data (21'd0),
+    .wr_en   (wr_en),
+    .wr_addr (ADDR_MODE),
+    .wr_data (wr_data),
     .code    (code),
     .smp_a   (smp_a),
     .smp_b   (smp_b)
@@ -71,6 +82,8 @@ module triangle_tb;
     string path;
     if (!$value$plusargs("out=%s", path))         $fatal(1, "triangle_tb: no +out=FILE");
     if (!$value$plusargs("seconds=%f", seconds))  seconds = 100.0;
+    if ($value$plusargs("profile=%d", profile) && !(profile >= 0 && profile <= 3))
+      $fatal(1, "triangle_tb: A has no profile %0d", profile);
     rst_n = 1'b0;
     fd = $fopen(path, "w");
     if (fd == 0) $fatal(1, "triangle_tb: cannot write %s", path);
@@ -78,6 +91,17 @@ module triangle_tb;
 
     // released between a rising and a falling clock edge, which takes it
     #(9.75 * CLOCK_US) rst_n = 1'b1;
+    fork
+      if (profile != 0) begin
+        // the synchroniser's falling edge, then one clock of write
+        @(negedge clk);
+        @(negedge clk);
+        wr_data = {14'd0, 1'b0, B_FIXED, 3'(profile)};
+        wr_en   = 1'b1;
+        @(negedge clk);
+        wr_en   = 1'b0;
+      end
+    join_none
     #(seconds * 1.0e6);
     $fclose(fd);
     $finish;

@@ -38,57 +38,77 @@ for order, (main, hold_a, hold_b) in enumerate([(1e-5, 2.5e-3, -1e-3), (2e-6, 1e
 KNOWN.update({"main_white": 200e-9, "main_corner": 50.0, "main_wide": 100e-6,
               "hold_a_white": 400e-9, "hold_a_corner": 20.0,
               "hold_b_white": 300e-9, "hold_b_corner": 30.0})
-# step responses: rad/s, damping, V/s each way, A
-KNOWN.update({"main_omega": 1.0e6, "main_zeta": 0.8, "main_slew_up": 2.0e5, "main_slew_down": 2.0e5,
-              "main_limit": 1.0e-4, "hold_omega": 1.0e5, "hold_zeta": 0.9, "hold_slew_up": 1.0e5,
-              "hold_slew_down": 1.0e5, "hold_limit": 1.2e-3})
+# step responses each way: rad/s, damping, V/s, A
+for way in ("up", "down"):
+    KNOWN.update({f"main_omega_{way}": 1.0e6, f"main_zeta_{way}": 0.8, f"main_slew_{way}": 2.0e5,
+                  f"main_limit_{way}": 1.0e-4, f"hold_omega_{way}": 1.0e5, f"hold_zeta_{way}": 0.9,
+                  f"hold_slew_{way}": 1.0e5, f"hold_limit_{way}": 1.2e-3})
+# Wires of a drawn ladder: about 10 Ohm between the ends of each tap, 6 Ohm
+# between a leg's units and 4 to 7 Ohm to its switches, and rails that reach
+# each switch's source from the port through 5 to 14 Ohm, with 2 kOhm
+# across between two switches.
+for tap in range(9):
+    for pair, ohm in (("01", 9.0), ("02", 10.0), ("12", 11.0)):
+        KNOWN[f"g_tap{tap}_{pair}"] = 1.0 / (ohm + 0.1 * tap)
+for leg in [str(bit) for bit in range(9)] + ["term"]:
+    KNOWN[f"r_mid_{leg}"] = 6.0
+    if leg == "term":
+        KNOWN["r_wire_term"] = 7.0
+    else:
+        KNOWN[f"r_wire_n_{leg}"], KNOWN[f"r_wire_p_{leg}"] = 7.0 - 0.3 * int(leg), 6.5 - 0.3 * int(leg)
+for rail, ends in (("high", 10), ("low", 11)):
+    for i in range(ends):
+        for j in range(i + 1, ends):
+            KNOWN[f"g_{rail}_{i}_{j}"] = 1.0 / (5.0 + i) if j == ends - 1 else 1.0 / 2000.0
 
 
 def nodal(code, p):
-    """VDAC from Kirchhoff's current law at every node of the drawn ladder."""
-    refs = [1 if (code >> k) & 1 else 0 for k in range(9)] + [0]
+    """VDAC from Kirchhoff's current law at every node of the drawn ladder,
+    the ends of its taps and rails joined by their wires."""
+    high = [(code >> k) & 1 for k in range(9)] + [0]
     series = [p["r_unit_long"]] * 4 + [p["r_unit"]] * 4
-
-    def switch(k):
-        if k < 9 and refs[k]:
-            return p[f"r_pmos_{k}"], p[f"a_pmos_{k}"]
+    # unknown nodes: tap k end e at 3 k + e, high rail ends 27 to 36, low 37 to 47
+    wires = []
+    for tap in range(9):
+        for (i, j) in ((0, 1), (0, 2), (1, 2)):
+            wires.append((3 * tap + i, 3 * tap + j, p[f"g_tap{tap}_{i}{j}"]))
+    for k in range(8):
+        wires.append((3 * k + 2, 3 * (k + 1) + 1, 1.0 / series[k]))
+    for first, ends, rail in ((27, 10, "high"), (37, 11, "low")):
+        for i in range(ends):
+            for j in range(i + 1, ends):
+                wires.append((first + i, first + j, p[f"g_{rail}_{i}_{j}"]))
+    legs = []
+    for k in range(10):
         name = "term" if k == 9 else k
-        return p[f"r_nmos_{name}"], p[f"a_nmos_{name}"]
+        wire = p["r_wire_term"] if k == 9 else p[f"r_wire_{'p' if high[k] else 'n'}_{k}"]
+        r, a = (p[f"r_pmos_{k}"], p[f"a_pmos_{k}"]) if high[k] else (p[f"r_nmos_{name}"], p[f"a_nmos_{name}"])
+        legs.append((1 if k == 9 else 3 * k, (27 if high[k] else 37) + k, 2 * p["r_unit"] + p[f"r_mid_{name}"] + wire, r, a))
 
     def equations(x):
-        tap, leg, high, low = x[:9], x[9:19], x[19], x[20]
-        error = np.zeros(21)
-        into_high = into_low = 0.0
-        for k in range(10):
-            top = tap[0] if k == 9 else tap[k]
-            reference = high if refs[k] else low
-            r, a = switch(k)
-            v = leg[k] - reference
-            i_unit = (top - leg[k]) / (2 * p["r_unit"])
-            error[9 + k] = i_unit - v * (1 + a * v) / r
-            error[0 if k == 9 else k] -= i_unit
-            if refs[k]:
-                into_high += i_unit
-            else:
-                into_low += i_unit
-        for k in range(8):
-            i_series = (tap[k + 1] - tap[k]) / series[k]
-            error[k] += i_series
-            error[k + 1] -= i_series
-        error[19] = into_high - (high - p["vrefh"]) / p["r_reference"]
-        error[20] = into_low - (low - p["vrefl"]) / p["r_reference"]
+        v, drain = x[:48], x[48:]
+        error = np.zeros(58)
+        for a, b, g in wires:
+            error[a] += g * (v[b] - v[a])
+            error[b] += g * (v[a] - v[b])
+        error[36] += (p["vrefh"] - v[36]) / p["r_reference"]
+        error[47] += (p["vrefl"] - v[47]) / p["r_reference"]
+        for k, (top, rail, resistance, r, a) in enumerate(legs):
+            current = (v[top] - drain[k]) / resistance
+            vds = drain[k] - v[rail]
+            error[top] -= current
+            error[rail] += current
+            error[48 + k] = current - vds * (1 + a * vds) / r
         return error
 
-    # Each leg starts at its reference, on the branch of the switch law that
-    # passes through zero; taps start at the ideal level.
-    start = np.full(21, 0.4 + code / 512)
-    start[9:19] = [p["vrefh"] if high else p["vrefl"] for high in refs]
-    start[19], start[20] = p["vrefh"], p["vrefl"]
+    start = np.full(58, 0.4 + code / 512)
+    start[27:37], start[37:48] = p["vrefh"], p["vrefl"]
+    start[48:] = [p["vrefh"] if high[k] else p["vrefl"] for k in range(10)]
     solution = fsolve(equations, start, xtol=1e-13)
     residual = np.max(np.abs(equations(solution)))
     if residual > 1e-13:
         raise RuntimeError(f"no nodal solution at code {code}: {residual:.2g} A left")
-    return solution[8]
+    return solution[3 * 8 + 2]
 
 
 def offset(p, driver, level):
@@ -136,11 +156,14 @@ class Model(unittest.TestCase):
             self.assertEqual(np.max(np.abs(table[name] - ideal)), 0.0, name)
 
     def test_ideal_parts_give_ideal_levels(self):
-        values = {name: 0.0 for name in KNOWN}
+        # the wires as a schematic gives them: each tap's and each rail's
+        # ends joined through model_params.JOINED, 1 mOhm, whose drop at the
+        # ladder's tens of microamps is under 0.1 uV
+        values = {name: model_params.JOINED if name.startswith("g_") else 0.0 for name in KNOWN}
         values.update({"vrefh": 1.4, "vrefl": 0.4, "r_unit": 20e3, "r_unit_long": 20e3})
         result, table = self.codes(f"+nw_params={self.parameters(values)}")
         self.assertEqual(result.returncode, 0, result.stdout)
-        self.assertLess(np.max(np.abs(table["we_a"] - (0.4 + np.arange(512) / 512))), 1e-12)
+        self.assertLess(np.max(np.abs(table["we_a"] - (0.4 + np.arange(512) / 512))), 1e-7)
 
     def test_ladder_against_nodal_solution(self):
         result, table = self.codes(f"+nw_params={self.parameters(KNOWN)}")
@@ -202,7 +225,7 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(slope / 37.5e3, 1.0, delta=1e-3)
         # with 500 pF of line the driver's own slew holds, once the driver is
         # fast enough to reach it
-        fast = dict(KNOWN, hold_omega=1.0e6)
+        fast = dict(KNOWN, hold_omega_up=1.0e6)
         time, we_a = self.step("+nw_time", "+nw_cline=500e-12", "+start=0", "+step=511", "+tstep=20", "+tend=200",
                                values=fast)
         self.assertAlmostEqual(np.max(np.diff(we_a) / np.diff(time)) / 100e3, 1.0, delta=1e-3)

@@ -51,19 +51,25 @@ class KnownRuns(unittest.TestCase):
     def test_steps(self):
         # tests/cases/model_runs_make.py: main 1 Mrad/s, 0.8, 300 V/ms into
         # 40 pF, 12 uA; hold 120 krad/s, 0.9, at most 40 V/ms into 32 nF
-        self.close("main_omega", 1.0e6, 1e-2)
-        self.close("main_zeta", 0.8, 1e-2)
-        self.close("hold_omega", 1.2e5, 1e-2)
-        self.close("hold_zeta", 0.9, 1e-2)
-        self.close("main_slew_up", 3.0e5, 1e-2)
-        self.close("main_slew_down", 3.0e5, 1e-2)
-        self.close("main_limit", 1.2e-5, 0.1)     # its slew lasts ten points of the record
-        # the hold output is not slew-limited throughout, so its current is
-        # 32 nF times its own mean slope, under 1.28 mA
+        for way in ("up", "down"):
+            self.close(f"main_omega_{way}", 1.0e6, 1e-2)
+            self.close(f"main_zeta_{way}", 0.8, 1e-2)
+            self.close(f"hold_omega_{way}", 1.2e5, 1e-2)
+            self.close(f"hold_zeta_{way}", 0.9, 1e-2)
+            self.close(f"main_slew_{way}", 3.0e5, 1e-2)
+            self.close(f"main_limit_{way}", 1.2e-5, 0.1)     # its slew lasts ten points of the record
+        # The hold output is not slew-limited throughout, so its mean current
+        # from 20 % to 80 % of the step is 32 nF times its mean slope, under
+        # 1.28 mA; with it the model's full-scale step settles as the run's,
+        # so the fit keeps it.
         table = model_params.read_table(str(RUNS / "drivers_step.txt"))
         slope, _ = model_params.slewing(table["time"], table["hold_out"], model_params.LARGE_UP)
-        self.close("hold_limit", 32e-9 * slope, 1e-2)
-        self.assertLess(self.parameters["hold_limit"], 1.28e-3)
+        self.close("hold_limit_up", 32e-9 * slope, 0.05)     # a step of the fit's grid
+        self.assertLess(self.parameters["hold_limit_up"], 1.28e-3)
+        _, run, model = model_params.fit_limit(
+            table["time"], table["hold_out"], model_params.LARGE_UP, self.parameters["hold_omega_up"],
+            self.parameters["hold_zeta_up"], self.parameters["hold_slew_up"], 32e-9, 32e-9 * slope)
+        self.assertAlmostEqual(model / run, 1.0, delta=0.05)
         self.assertLess(max(self.report["step_residual"].values()), 1e-3)
 
     def test_offsets_per_driver(self):
@@ -106,8 +112,9 @@ class KnownRuns(unittest.TestCase):
             path = Path(folder) / "params.txt"
             model_params.write(self.parameters, str(path), "tt")
             lines = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
-        self.assertEqual(len(lines), 72)
-        self.assertEqual(len({name for name, _ in lines}), 72)
+        # 78 of parts, drivers and noise, and 156 of the ladder's wires
+        self.assertEqual(len(lines), 234)
+        self.assertEqual(len({name for name, _ in lines}), 234)
 
 
 class BadRuns(unittest.TestCase):
