@@ -233,28 +233,39 @@ def icarus(folder, name, sources, plusargs, compile=True, run=True):
         raise BenchError(f"{name} failed in Icarus; see {log}")
 
 
-def block_runs(env):
+# The parts of the model that each bench fits, each from its block runs. The
+# model asks for the drivers' steps only with +nw_time and for the noise
+# sizes only with +nw_noise.
+BENCH_PARTS = {"inl": ("ladder", "offsets"), "time": model_params.PARTS,
+               "triangle": ("ladder", "offsets", "noise")}
+
+
+def block_runs(env, parts):
     folder = run_folder(env, "blocks", blocks_include(env))
-    probed, units, switches = model_params.probed_ladder(env["SIGNOFF_NETLIST"])
-    model_params.write_wires(env["SIGNOFF_NETLIST"], os.path.join(folder, "ladder_wires.txt"))
-    with open(os.path.join(folder, "ladder_probed.spice"), "w") as stream:
-        stream.write(probed)
-    ngspice(folder, "ladder_parts.sp", ["ladder_parts.raw"])
-    model_params.ladder_table(os.path.join(folder, "ladder_parts.raw"), units, switches,
-                              os.path.join(folder, "ladder_parts.txt"))
-    os.remove(os.path.join(folder, "ladder_parts.raw"))
-    ngspice(folder, "drivers_dc.sp", ["drivers_dc.txt"])
-    ngspice(folder, "drivers_noise.sp", ["noise_main.txt", "noise_main_wide.txt",
-                                         "noise_hold_a.txt", "noise_hold_b.txt"])
-    ngspice(folder, "drivers_step.sp", ["drivers_step.txt"])
+    if "ladder" in parts:
+        probed, units, switches = model_params.probed_ladder(env["SIGNOFF_NETLIST"])
+        model_params.write_wires(env["SIGNOFF_NETLIST"], os.path.join(folder, "ladder_wires.txt"))
+        with open(os.path.join(folder, "ladder_probed.spice"), "w") as stream:
+            stream.write(probed)
+        ngspice(folder, "ladder_parts.sp", ["ladder_parts.raw"])
+        model_params.ladder_table(os.path.join(folder, "ladder_parts.raw"), units, switches,
+                                  os.path.join(folder, "ladder_parts.txt"))
+        os.remove(os.path.join(folder, "ladder_parts.raw"))
+    if "offsets" in parts:
+        ngspice(folder, "drivers_dc.sp", ["drivers_dc.txt"])
+    if "noise" in parts:
+        ngspice(folder, "drivers_noise.sp", ["noise_main.txt", "noise_main_wide.txt",
+                                             "noise_hold_a.txt", "noise_hold_b.txt"])
+    if "steps" in parts:
+        ngspice(folder, "drivers_step.sp", ["drivers_step.txt"])
     return folder
 
 
-def fitted_parameters(env):
+def fitted_parameters(env, parts):
     """Block runs, fit and parameter file: (parameters, report, path)."""
-    folder = block_runs(env)
+    folder = block_runs(env, parts)
     reference = reference_resistance(os.path.join(ROOT, "bench", "nw_fixture.spice"))
-    parameters, report = model_params.fit_all(folder, reference)
+    parameters, report = model_params.fit_all(folder, reference, parts=parts)
     path = os.path.join(env["SIGNOFF_DIR"], "nw_params.txt")
     model_params.write(parameters, path, env["SIGNOFF_CORNER"])
     return parameters, report, path
@@ -268,6 +279,14 @@ def print_figure(name, value, digits=6):
 
 def print_parameters(parameters, report):
     """The fitted values that say what the block runs found."""
+    print_ladder(parameters, report)
+    if "noise_in_band" in report:
+        print_noise(parameters, report)
+    if "step_residual" in report:
+        print_steps(parameters, report)
+
+
+def print_ladder(parameters, report):
     print_figure("r_unit_kohm", parameters["r_unit"] / 1e3)
     print_figure("r_unit_long_kohm", parameters["r_unit_long"] / 1e3)
     print_figure("r_nmos8_ohm", parameters["r_nmos_8"])
@@ -280,11 +299,23 @@ def print_parameters(parameters, report):
         print_figure(f"offset_{driver}_low_uv", at(0.4) * 1e6)
         print_figure(f"offset_{driver}_high_uv", at(1.4) * 1e6)
         print_figure(f"offset_{driver}_fit_uv", report["offset_residual"][driver] * 1e6)
+
+
+def print_noise(parameters, report):
     for driver in ("main", "hold_a", "hold_b"):
         print_figure(f"{driver}_white_nv", parameters[f"{driver}_white"] * 1e9)
         print_figure(f"{driver}_corner_hz", parameters[f"{driver}_corner"])
         print_figure(f"{driver}_band_uv", report["noise_in_band"][driver] * 1e6)
     print_figure("main_wide_uv", parameters["main_wide"] * 1e6)
+    # what the noise sequences should give in sampled operation, for the
+    # noise bench's vn_sampled_uv
+    print_figure("v_sampled_uv", model_params.sampled_band_noise(
+        parameters, "hold_a", BAND, FRAME_RATE, NOISE_RATE) * 1e6)
+    print_figure("v_sampled_b_uv", model_params.sampled_band_noise(
+        parameters, "hold_b", BAND, FRAME_RATE, NOISE_RATE) * 1e6)
+
+
+def print_steps(parameters, report):
     for stage in ("main", "hold"):
         for way in ("up", "down"):
             print_figure(f"{stage}_omega_{way}_krad_s", parameters[f"{stage}_omega_{way}"] / 1e3)
@@ -292,12 +323,6 @@ def print_parameters(parameters, report):
             print_figure(f"{stage}_slew_{way}_v_ms", parameters[f"{stage}_slew_{way}"] / 1e3)
             print_figure(f"{stage}_limit_{way}_ua", parameters[f"{stage}_limit_{way}"] * 1e6)
         print_figure(f"{stage}_step_fit_pct", report["step_residual"][stage] * 100)
-    # what the noise sequences should give in sampled operation, for the
-    # noise bench's vn_sampled_uv
-    print_figure("v_sampled_uv", model_params.sampled_band_noise(
-        parameters, "hold_a", BAND, FRAME_RATE, NOISE_RATE) * 1e6)
-    print_figure("v_sampled_b_uv", model_params.sampled_band_noise(
-        parameters, "hold_b", BAND, FRAME_RATE, NOISE_RATE) * 1e6)
 
 
 # ------------------------------------------------------------------------------
@@ -372,7 +397,7 @@ def compare_inl(model_outputs, transistor_outputs):
 
 
 def inl_bench(env):
-    parameters, report, parameter_file = fitted_parameters(env)
+    parameters, report, parameter_file = fitted_parameters(env, BENCH_PARTS["inl"])
     print_parameters(parameters, report)
 
     sweep = run_folder(env, "sweep", top_includes(env))
@@ -410,7 +435,7 @@ def inl_bench(env):
 def time_bench(env):
     """The model's step responses and sampled noise against the transistors',
     each with the CPU time it took."""
-    parameters, report, parameter_file = fitted_parameters(env)
+    parameters, report, parameter_file = fitted_parameters(env, BENCH_PARTS["time"])
     print_parameters(parameters, report)
     for name, compare in (("settle", lambda: settle_comparison(env, parameter_file)),
                           ("noise", lambda: noise_comparison(env, parameters))):
@@ -685,7 +710,7 @@ def write_current_plot(path, spectra, corner):
 
 
 def triangle_bench(env):
-    parameters, report, parameter_file = fitted_parameters(env)
+    parameters, report, parameter_file = fitted_parameters(env, BENCH_PARTS["triangle"])
     print_parameters(parameters, report)
 
     folder = env["SIGNOFF_DIR"]

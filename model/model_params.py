@@ -815,20 +815,29 @@ def noise_parameters(run_dir):
 # Parameter file
 # ------------------------------------------------------------------------------
 
-def fit_all(run_dir, reference_ohm, vrefh=1.4, vrefl=0.4):
-    """(parameters, report) from the block runs in run_dir."""
+PARTS = ("ladder", "offsets", "noise", "steps")
+
+
+def fit_all(run_dir, reference_ohm, vrefh=1.4, vrefl=0.4, parts=PARTS):
+    """(parameters, report) from the block runs in run_dir: the ladder's parts
+    and wires and the drivers' offsets, noise and steps, or those of parts."""
     if not reference_ohm >= 0:
         raise FitError("the reference source resistance is negative")
     parameters = {"vrefh": vrefh, "vrefl": vrefl, "r_reference": reference_ohm}
-    parameters.update(ladder_parameters(os.path.join(run_dir, "ladder_parts.txt")))
-    parameters.update(read_wires(os.path.join(run_dir, "ladder_wires.txt")))
-    offsets, residuals = offset_parameters(os.path.join(run_dir, "drivers_dc.txt"))
-    parameters.update(offsets)
-    noise, in_band = noise_parameters(run_dir)
-    parameters.update(noise)
-    steps, step_residuals = step_parameters(os.path.join(run_dir, "drivers_step.txt"))
-    parameters.update(steps)
-    return parameters, {"offset_residual": residuals, "noise_in_band": in_band, "step_residual": step_residuals}
+    report = {}
+    if "ladder" in parts:
+        parameters.update(ladder_parameters(os.path.join(run_dir, "ladder_parts.txt")))
+        parameters.update(read_wires(os.path.join(run_dir, "ladder_wires.txt")))
+    if "offsets" in parts:
+        offsets, report["offset_residual"] = offset_parameters(os.path.join(run_dir, "drivers_dc.txt"))
+        parameters.update(offsets)
+    if "noise" in parts:
+        noise, report["noise_in_band"] = noise_parameters(run_dir)
+        parameters.update(noise)
+    if "steps" in parts:
+        steps, report["step_residual"] = step_parameters(os.path.join(run_dir, "drivers_step.txt"))
+        parameters.update(steps)
+    return parameters, report
 
 
 def write(parameters, path, corner):

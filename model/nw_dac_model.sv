@@ -85,9 +85,10 @@ module nw_dac_model #(
   real slew  [MAIN:HOLD][UP:DOWN];
   real limit [MAIN:HOLD][UP:DOWN];
 
-  // VDAC at each code, solved once when the parameters are read
+  // VDAC at each code, solved the first time the code comes
   bit  measured = 1'b0;
-  real level [0:511];
+  bit  solved [0:511];
+  real level  [0:511];
 
   // Set once the files are read, so that every stage is evaluated at time 0
   // even when its inputs never change.
@@ -133,7 +134,9 @@ module nw_dac_model #(
   // Parameter file
   // ---------------------------------------------------------------------------
 
-  // One 'name value' a line, '#' comments. Every name is required once.
+  // One 'name value' a line, '#' comments. Each name at most once; every
+  // name is required, but the drivers' step responses only with +nw_time and
+  // the noise sizes only with +nw_noise (and not in a QUIET copy).
   localparam int WIRES = 9 * 3 + 3 * TERM + 2 + HIGH_ENDS * (HIGH_ENDS - 1) / 2 + LOW_ENDS * (LOW_ENDS - 1) / 2;
   localparam int NAMES = 5 + 4 * TERM + 2 + 3 * (ORDER + 1) + 7 + 16 + WIRES;
 
@@ -262,6 +265,18 @@ module nw_dac_model #(
     end
   endtask
 
+  function automatic bit needed(input string name);
+    if (name == "main_white" || name == "main_corner" || name == "main_wide" || name == "hold_a_white"
+        || name == "hold_a_corner" || name == "hold_b_white" || name == "hold_b_corner")
+      return !QUIET && $test$plusargs("nw_noise");
+    for (int d = MAIN; d <= HOLD; d++)
+      for (int way = UP; way <= DOWN; way++)
+        if (name == {stage(d), "_omega_", direction(way)} || name == {stage(d), "_zeta_", direction(way)}
+            || name == {stage(d), "_slew_", direction(way)} || name == {stage(d), "_limit_", direction(way)})
+          return $test$plusargs("nw_time");
+    return 1'b1;
+  endfunction
+
   task automatic read_parameters(input string path);
     int    fd, fields, n;
     bit    given [0:NAMES-1];
@@ -284,9 +299,9 @@ module nw_dac_model #(
     end
     $fclose(fd);
     for (n = 0; n < NAMES; n++)
-      if (!given[n]) $fatal(1, "nw_dac_model: %s: no value for %s", path, names[n]);
+      if (!given[n] && needed(names[n])) $fatal(1, "nw_dac_model: %s: no value for %s", path, names[n]);
 
-    for (int k = 0; k < 512; k++) level[k] = ladder(9'(k));
+    for (int k = 0; k < 512; k++) solved[k] = 1'b0;
     measured = 1'b1;
   endtask
 
@@ -520,7 +535,15 @@ module nw_dac_model #(
     return $bitstoreal(64'h7FF8_0000_0000_0000);
   endfunction
 
-  always @(code or ready) vdac = $isunknown(code) ? NAN() : measured ? level[code] : ideal(code);
+  function automatic real level_at(input logic [8:0] value);
+    if (!solved[value]) begin
+      level[value]  = ladder(value);
+      solved[value] = 1'b1;
+    end
+    return level[value];
+  endfunction
+
+  always @(code or ready) vdac = $isunknown(code) ? NAN() : measured ? level_at(code) : ideal(code);
 
   always @(code or ready)
     if ($isunknown(code)) begin

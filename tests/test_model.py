@@ -197,6 +197,20 @@ class Model(unittest.TestCase):
         result, _ = self.codes(f"+nw_params={self.folder / 'absent.txt'}")
         self.assertNotEqual(result.returncode, 0)
 
+    def test_steps_and_noise_needed_only_when_used(self):
+        static = {name: value for name, value in KNOWN.items()
+                  if not name.startswith(("main_omega", "main_zeta", "main_slew", "main_limit", "hold_omega",
+                                          "hold_zeta", "hold_slew", "hold_limit"))}
+        path = self.parameters(static, "static.txt")
+        result, table = self.codes(f"+nw_params={path}", "+out_unused")
+        self.assertEqual(result.returncode, 0, result.stdout)
+        out = self.folder / "step.txt"
+        result = subprocess.run(["vvp", "-n", str(self.folder / "step.vvp"), f"+out={out}", f"+nw_params={path}",
+                                 "+nw_time", "+start=0", "+step=16", "+tstep=20", "+tend=40"],
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no value for main_omega_up", result.stdout)
+
     def test_unknown_code_gives_nan_and_an_error(self):
         result = subprocess.run(["vvp", "-n", str(self.folder / "unknown.vvp")], capture_output=True, text=True)
         lines = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()
