@@ -266,15 +266,17 @@ module nw_dac_model #(
   endtask
 
   function automatic bit needed(input string name);
-    if (name == "main_white" || name == "main_corner" || name == "main_wide" || name == "hold_a_white"
-        || name == "hold_a_corner" || name == "hold_b_white" || name == "hold_b_corner")
-      return !QUIET && $test$plusargs("nw_noise");
+    bit step, noise;
+    noise = name == "main_white" || name == "main_corner" || name == "main_wide" || name == "hold_a_white"
+            || name == "hold_a_corner" || name == "hold_b_white" || name == "hold_b_corner";
+    step  = 1'b0;
     for (int d = MAIN; d <= HOLD; d++)
       for (int way = UP; way <= DOWN; way++)
-        if (name == {stage(d), "_omega_", direction(way)} || name == {stage(d), "_zeta_", direction(way)}
-            || name == {stage(d), "_slew_", direction(way)} || name == {stage(d), "_limit_", direction(way)})
-          return $test$plusargs("nw_time");
-    return 1'b1;
+        step |= name == {stage(d), "_omega_", direction(way)} || name == {stage(d), "_zeta_", direction(way)}
+                || name == {stage(d), "_slew_", direction(way)} || name == {stage(d), "_limit_", direction(way)};
+    if (noise)     needed = !QUIET && $test$plusargs("nw_noise");
+    else if (step) needed = $test$plusargs("nw_time");
+    else           needed = 1'b1;
   endfunction
 
   task automatic read_parameters(input string path);

@@ -202,7 +202,7 @@ class Model(unittest.TestCase):
                   if not name.startswith(("main_omega", "main_zeta", "main_slew", "main_limit", "hold_omega",
                                           "hold_zeta", "hold_slew", "hold_limit"))}
         path = self.parameters(static, "static.txt")
-        result, table = self.codes(f"+nw_params={path}", "+out_unused")
+        result, table = self.codes(f"+nw_params={path}")
         self.assertEqual(result.returncode, 0, result.stdout)
         out = self.folder / "step.txt"
         result = subprocess.run(["vvp", "-n", str(self.folder / "step.vvp"), f"+out={out}", f"+nw_params={path}",
