@@ -2,12 +2,18 @@
 # =============================================================================
 # model_bench.py: model benches, block runs to figures
 # =============================================================================
-"""The command of the sign-off benches model and triangle:
+"""The command of the sign-off benches model, model_time and triangle:
 
-    model_bench.py inl        model INL against the transistors at every code
-    model_bench.py triangle   current injected into 30 nF by the default triangle
+    model_bench.py inl        model INL against the transistors at every code,
+                              beside an ideal DAC's
+    model_bench.py time       the model's step responses against bench/settle.sp
+                              and its sampled noise beside bench/noise.sp, on
+                              the transistors
+    model_bench.py triangle   current injected into 30 nF by the default
+                              triangle, the sawtooth and the single ramp, each
+                              made by the sequencer
 
-Both run from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+Each runs from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_CORNER set, make their own block runs at the corner,
 fit the model's parameters from them and print figures as 'name = value'.
 Any failed simulation, fit or check prints an error line and exits 1.
@@ -34,7 +40,7 @@ MODEL = os.path.join(ROOT, "model")
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
-BLOCK_DECKS = ("ladder_parts.sp", "drivers_dc.sp", "drivers_noise.sp")
+BLOCK_DECKS = ("ladder_parts.sp", "drivers_dc.sp", "drivers_noise.sp", "drivers_step.sp")
 
 # transistor sweep checks, as in bench/dac_dc.sp
 REPEAT_LIMIT = 0.1 * LSB
@@ -126,6 +132,54 @@ def blocks_include(env):
     return {"blocks.spice": [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]}
 
 
+def top_includes(env):
+    """blocks.spice, stdcell.spice, and top.spice with the analog top and its
+    fixture without their own includes."""
+    includes = blocks_include(env)
+    includes["stdcell.spice"] = [f".include {os.path.join(os.environ['PDK_ROOT'], STDCELL)}"]
+    includes["top.spice"] = (without_includes(os.path.join(ROOT, "spice", "nw_analog.spice"))
+                             + without_includes(os.path.join(ROOT, "bench", "nw_fixture.spice")))
+    return includes
+
+
+def header_parameters(header_path):
+    """The names of the parameters that the corner's header sets."""
+    with open(header_path) as stream:
+        return {match[1].lower() for line in stream
+                for match in [re.match(r"^\.param\s+(\w+)\s*=", line, re.I)] if match}
+
+
+def bench_deck(path, header, overrides):
+    """A project bench's deck as signoff would run it: its .param lines that
+    the corner sets dropped, and the values of overrides put in."""
+    lines, given = [], set()
+    with open(path) as stream:
+        for line in stream:
+            match = re.match(r"^\.param\s+(\w+)\s*=", line, re.I)
+            if match and match[1].lower() in overrides:
+                line = f".param {match[1]} = {overrides[match[1].lower()]}\n"
+                given.add(match[1].lower())
+            elif match and match[1].lower() in header:
+                continue
+            lines.append(line)
+    missing = set(overrides) - given
+    if missing:
+        raise BenchError(f"{path}: no .param {', '.join(sorted(missing))}")
+    return "".join(lines)
+
+
+def logged_value(text, name, deck):
+    """The last 'name = number' line of a run's log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError(f"{deck} printed no {name}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{deck}: {name} is not finite")
+    return value
+
+
 # ------------------------------------------------------------------------------
 # Tools
 # ------------------------------------------------------------------------------
@@ -135,9 +189,14 @@ def blocks_include(env):
 LOG_ERROR = re.compile(r"^\s*error\b|aborted|doanalyses|timestep too small", re.I)
 
 
-def ngspice(folder, deck, outputs):
-    """Run one deck in its folder; every named output must appear."""
-    shutil.copy(os.path.join(MODEL, deck), folder)
+def ngspice(folder, deck, outputs, text=None):
+    """Run one deck in its folder, model/DECK or else the text given; every
+    named output must appear. Returns the log's text."""
+    if text is None:
+        shutil.copy(os.path.join(MODEL, deck), folder)
+    else:
+        with open(os.path.join(folder, deck), "w") as stream:
+            stream.write(text)
     log = os.path.join(folder, deck.replace(".sp", ".log"))
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream,
@@ -150,16 +209,22 @@ def ngspice(folder, deck, outputs):
     for output in outputs:
         if not os.path.isfile(os.path.join(folder, output)):
             raise BenchError(f"{deck} wrote no {output}; see {log}")
+    with open(log) as stream:
+        return stream.read()
 
 
-def icarus(folder, name, sources, plusargs):
+def icarus(folder, name, sources, plusargs, compile=True, run=True):
+    """Compile NAME from sources and run it with the plusargs, or only one of the two."""
     image = os.path.join(folder, f"{name}.vvp")
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as stream:
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", image] + sources, cwd=ROOT,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-        if compiled.returncode != 0:
-            raise BenchError(f"iverilog failed on {name}; see {log}")
+        if compile:
+            compiled = subprocess.run(["iverilog", "-g2012", "-o", image] + sources, cwd=ROOT,
+                                      stdout=stream, stderr=subprocess.STDOUT)
+            if compiled.returncode != 0:
+                raise BenchError(f"iverilog failed on {name}; see {log}")
+        if not run:
+            return
         result = subprocess.run(["vvp", "-n", image] + plusargs, cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT)
     with open(log) as stream:
@@ -168,20 +233,39 @@ def icarus(folder, name, sources, plusargs):
         raise BenchError(f"{name} failed in Icarus; see {log}")
 
 
-def block_runs(env):
+# The parts of the model that each bench fits, each from its block runs. The
+# model asks for the drivers' steps only with +nw_time and for the noise
+# sizes only with +nw_noise.
+BENCH_PARTS = {"inl": ("ladder", "offsets"), "time": model_params.PARTS,
+               "triangle": ("ladder", "offsets", "noise")}
+
+
+def block_runs(env, parts):
     folder = run_folder(env, "blocks", blocks_include(env))
-    ngspice(folder, "ladder_parts.sp", ["ladder_parts.txt"])
-    ngspice(folder, "drivers_dc.sp", ["drivers_dc.txt"])
-    ngspice(folder, "drivers_noise.sp", ["noise_main.txt", "noise_main_wide.txt",
-                                         "noise_hold_a.txt", "noise_hold_b.txt"])
+    if "ladder" in parts:
+        probed, units, switches = model_params.probed_ladder(env["SIGNOFF_NETLIST"])
+        model_params.write_wires(env["SIGNOFF_NETLIST"], os.path.join(folder, "ladder_wires.txt"))
+        with open(os.path.join(folder, "ladder_probed.spice"), "w") as stream:
+            stream.write(probed)
+        ngspice(folder, "ladder_parts.sp", ["ladder_parts.raw"])
+        model_params.ladder_table(os.path.join(folder, "ladder_parts.raw"), units, switches,
+                                  os.path.join(folder, "ladder_parts.txt"))
+        os.remove(os.path.join(folder, "ladder_parts.raw"))
+    if "offsets" in parts:
+        ngspice(folder, "drivers_dc.sp", ["drivers_dc.txt"])
+    if "noise" in parts:
+        ngspice(folder, "drivers_noise.sp", ["noise_main.txt", "noise_main_wide.txt",
+                                             "noise_hold_a.txt", "noise_hold_b.txt"])
+    if "steps" in parts:
+        ngspice(folder, "drivers_step.sp", ["drivers_step.txt"])
     return folder
 
 
-def fitted_parameters(env):
+def fitted_parameters(env, parts):
     """Block runs, fit and parameter file: (parameters, report, path)."""
-    folder = block_runs(env)
+    folder = block_runs(env, parts)
     reference = reference_resistance(os.path.join(ROOT, "bench", "nw_fixture.spice"))
-    parameters, report = model_params.fit_all(folder, reference)
+    parameters, report = model_params.fit_all(folder, reference, parts=parts)
     path = os.path.join(env["SIGNOFF_DIR"], "nw_params.txt")
     model_params.write(parameters, path, env["SIGNOFF_CORNER"])
     return parameters, report, path
@@ -195,6 +279,14 @@ def print_figure(name, value, digits=6):
 
 def print_parameters(parameters, report):
     """The fitted values that say what the block runs found."""
+    print_ladder(parameters, report)
+    if "noise_in_band" in report:
+        print_noise(parameters, report)
+    if "step_residual" in report:
+        print_steps(parameters, report)
+
+
+def print_ladder(parameters, report):
     print_figure("r_unit_kohm", parameters["r_unit"] / 1e3)
     print_figure("r_unit_long_kohm", parameters["r_unit_long"] / 1e3)
     print_figure("r_nmos8_ohm", parameters["r_nmos_8"])
@@ -207,6 +299,9 @@ def print_parameters(parameters, report):
         print_figure(f"offset_{driver}_low_uv", at(0.4) * 1e6)
         print_figure(f"offset_{driver}_high_uv", at(1.4) * 1e6)
         print_figure(f"offset_{driver}_fit_uv", report["offset_residual"][driver] * 1e6)
+
+
+def print_noise(parameters, report):
     for driver in ("main", "hold_a", "hold_b"):
         print_figure(f"{driver}_white_nv", parameters[f"{driver}_white"] * 1e9)
         print_figure(f"{driver}_corner_hz", parameters[f"{driver}_corner"])
@@ -218,6 +313,16 @@ def print_parameters(parameters, report):
         parameters, "hold_a", BAND, FRAME_RATE, NOISE_RATE) * 1e6)
     print_figure("v_sampled_b_uv", model_params.sampled_band_noise(
         parameters, "hold_b", BAND, FRAME_RATE, NOISE_RATE) * 1e6)
+
+
+def print_steps(parameters, report):
+    for stage in ("main", "hold"):
+        for way in ("up", "down"):
+            print_figure(f"{stage}_omega_{way}_krad_s", parameters[f"{stage}_omega_{way}"] / 1e3)
+            print_figure(f"{stage}_zeta_{way}", parameters[f"{stage}_zeta_{way}"])
+            print_figure(f"{stage}_slew_{way}_v_ms", parameters[f"{stage}_slew_{way}"] / 1e3)
+            print_figure(f"{stage}_limit_{way}_ua", parameters[f"{stage}_limit_{way}"] * 1e6)
+        print_figure(f"{stage}_step_fit_pct", report["step_residual"][stage] * 100)
 
 
 # ------------------------------------------------------------------------------
@@ -292,14 +397,10 @@ def compare_inl(model_outputs, transistor_outputs):
 
 
 def inl_bench(env):
-    parameters, report, parameter_file = fitted_parameters(env)
+    parameters, report, parameter_file = fitted_parameters(env, BENCH_PARTS["inl"])
     print_parameters(parameters, report)
 
-    includes = blocks_include(env)
-    includes["stdcell.spice"] = [f".include {os.path.join(os.environ['PDK_ROOT'], STDCELL)}"]
-    includes["top.spice"] = (without_includes(os.path.join(ROOT, "spice", "nw_analog.spice"))
-                             + without_includes(os.path.join(ROOT, "bench", "nw_fixture.spice")))
-    sweep = run_folder(env, "sweep", includes)
+    sweep = run_folder(env, "sweep", top_includes(env))
     ngspice(sweep, "inl_sweep.sp", ["inl_sweep.txt"])
     transistors, repeat, rest, channels = read_sweep(os.path.join(sweep, "inl_sweep.txt"))
 
@@ -311,6 +412,9 @@ def inl_bench(env):
 
     worst, code, model_inl, model_dnl, transistor_inl, transistor_dnl = compare_inl(model, transistors)
     offset = max(abs(m[0] - t[0]) for m, t in zip(model, transistors))
+    # An unparameterised ideal DAC, against which the model must do better
+    ideal = 0.4 + np.arange(512) / 512
+    ideal_worst, ideal_code, *_ = compare_inl([ideal, ideal], transistors)
     print_figure("sweep_repeat_uv", repeat * 1e6)
     print_figure("sweep_rest_uv", rest * 1e6)
     print_figure("sweep_channels_uv", channels * 1e6)
@@ -321,6 +425,92 @@ def inl_bench(env):
     print_figure("model_code0_err_uv", offset * 1e6)
     print_figure("inl_err_code", code)
     print_figure("inl_err_lsb", worst)
+    print_figure("ideal_err_code", ideal_code)
+    print_figure("ideal_err_lsb", ideal_worst)
+    if not ideal_worst > 0:
+        raise BenchError("the transistors match an ideal DAC exactly, so the ratio is unknown")
+    print_figure("ideal_ratio", worst / ideal_worst)
+
+
+def time_bench(env):
+    """The model's step responses and sampled noise against the transistors',
+    each with the CPU time it took."""
+    parameters, report, parameter_file = fitted_parameters(env, BENCH_PARTS["time"])
+    print_parameters(parameters, report)
+    for name, compare in (("settle", lambda: settle_comparison(env, parameter_file)),
+                          ("noise", lambda: noise_comparison(env, parameters))):
+        before = cpu_seconds()
+        compare()
+        print_figure(f"{name}_cpu_s", cpu_seconds() - before, 4)
+
+
+# ------------------------------------------------------------------------------
+# Step response against the transistors
+# ------------------------------------------------------------------------------
+
+# bench/settle.sp, both switches closed and 30 nF of line on WE_A: the 16-LSB
+# steps of the settle row, and the full range each way. (name, start code,
+# step in LSB, end of the run in s); each step is at 20 us.
+SETTLE_STEPS = (("up16", 256, 16, 420e-6), ("down16", 256, -16, 420e-6),
+                ("up511", 0, 511, 800e-6), ("down511", 511, -511, 800e-6))
+SETTLE_AT = 20e-6
+
+
+def settle_time(time, level, t_step, t_end):
+    """As bench/settle.sp: from the step to the last point more than 0.5 LSB
+    from the mean of the last 20 us."""
+    final = np.mean(level[(time >= t_end - 20e-6) & (time <= t_end)])
+    outside = np.nonzero((np.abs(level - final) > LSB / 2) & (time >= t_step))[0]
+    if outside.size == 0:
+        raise BenchError("the output never left the band after the step")
+    settle = time[outside[-1]] - t_step
+    if settle > t_end - t_step - 50e-6:
+        raise BenchError("the output had not settled 50 us before the end of the run")
+    return settle
+
+
+def settle_comparison(env, parameter_file):
+    """The model's settling time against the transistors' in the same bench."""
+    folder = run_folder(env, "settle", top_includes(env) | {"nw_fixture.spice": [
+        ".include blocks.spice", ".include stdcell.spice", ".include top.spice"]})
+    header = header_parameters(env["SIGNOFF_HEADER"])
+    deck = os.path.join(ROOT, "bench", "settle.sp")
+    icarus(folder, "step", [os.path.join("model", "step_tb.sv"), os.path.join("model", "nw_dac_model.sv")],
+           ["+help"], run=False)
+    worst = 0.0
+    for name, start, step, t_end in SETTLE_STEPS:
+        text = bench_deck(deck, header, {"start": start, "step": step, "tend": f"{t_end * 1e6:g}u",
+                                         "tstep": f"{SETTLE_AT * 1e6:g}u"})
+        log = ngspice(folder, f"settle_{name}.sp", [], text)
+        transistor = logged_value(log, "settle_us", f"settle_{name}.sp") * 1e-6
+        record = os.path.join(folder, f"model_{name}.txt")
+        icarus(folder, "step", None, [f"+nw_params={parameter_file}", "+nw_time", f"+start={start}",
+                                      f"+step={step}", f"+tstep={SETTLE_AT * 1e6:g}",
+                                      f"+tend={t_end * 1e6:g}", f"+out={record}"], compile=False)
+        try:
+            table = model_params.read_table(record)
+            model = settle_time(model_params.column(table, "time", record),
+                                model_params.column(table, "we_a", record), SETTLE_AT, t_end)
+        except FitError as problem:
+            raise BenchError(str(problem)) from None
+        print_figure(f"settle_{name}_us", transistor * 1e6)
+        print_figure(f"model_settle_{name}_us", model * 1e6)
+        worst = max(worst, abs(model / transistor - 1))
+    print_figure("settle_err_pct", worst * 100)
+
+
+def noise_comparison(env, parameters):
+    """The model's sampled noise estimate beside the noise bench's, code 256."""
+    folder = run_folder(env, "noise", top_includes(env) | {"nw_fixture.spice": [
+        ".include blocks.spice", ".include stdcell.spice", ".include top.spice"]})
+    text = bench_deck(os.path.join(ROOT, "bench", "noise.sp"), header_parameters(env["SIGNOFF_HEADER"]),
+                      {"code": 256})
+    log = ngspice(folder, "noise.sp", ["noise_contributors_wide.txt"], text)
+    bench = logged_value(log, "vn_sampled_uv", "noise.sp")
+    model = model_params.sampled_band_noise(parameters, "hold_a", BAND, FRAME_RATE, NOISE_RATE) * 1e6
+    print_figure("noise_bench_sampled_uv", bench)
+    print_figure("model_sampled_uv", model)
+    print_figure("noise_err_pct", (model / bench - 1) * 100)
 
 
 # ------------------------------------------------------------------------------
@@ -441,9 +631,39 @@ def read_triangle(path):
     return columns
 
 
+# A move of more than this between records ends a leg: the sawtooth's step back.
+LEG_BREAK = 4 * LSB
+LEG_SECONDS = 1.0        # shortest leg that is measured
+
+
+def leg_slopes(time, level):
+    """The least-squares slope of each leg of a profile's output, in V/s: a
+    leg is a run of code steps of one sign, each under LEG_BREAK, from its
+    first step to its last."""
+    steps = np.diff(level)
+    moving = np.nonzero(np.abs(steps) > 0.5 * LSB)[0]
+    legs, first = [], None
+    for k, index in enumerate(moving):
+        if first is None:
+            first = index
+        following = moving[k + 1] if k + 1 < moving.size else None
+        if (abs(steps[index]) > LEG_BREAK or following is None or abs(steps[following]) > LEG_BREAK
+                or np.sign(steps[following]) != np.sign(steps[index])):
+            if abs(steps[index]) <= LEG_BREAK and time[index + 1] - time[first] >= LEG_SECONDS:
+                inside = slice(first, index + 2)
+                legs.append(np.polyfit(time[inside], level[inside], 1)[0])
+            first = None
+    if not legs:
+        raise BenchError("the output has no leg of a second or more")
+    return np.array(legs)
+
+
 def triangle_figures(columns, rate=NOISE_RATE):
-    """The injected current of the run, and the spectra for the plot."""
+    """The injected current of the run, and the spectra for the plot. The ramp
+    current is C times the mean slope of WE_A's legs; the accumulator's is
+    kept beside it as a cross-check."""
     ideal = columns["ideal"]
+    slopes = leg_slopes(columns["time"], columns["we_a"])
     steps = np.diff(columns["we_a"])
     steps = np.abs(steps[np.abs(steps) > 0.5 * LSB])
     if steps.size == 0:
@@ -455,6 +675,8 @@ def triangle_figures(columns, rate=NOISE_RATE):
     noise_a = columns["we_a_noisy"] - columns["we_a"]
     noise_b = columns["we_b_noisy"] - columns["we_b"]
     figures = {
+        "i_ramp_na": LINE_FARAD * np.mean(np.abs(slopes)) * 1e9,
+        "ramp_legs": float(slopes.size),
         "i_ideal_na": LINE_FARAD * np.mean(np.abs(np.diff(ideal))) * rate * 1e9,
         "i_ideal_band_pa": band_current(ideal, rate) * 1e12,
         "i_stair_pa": band_current(staircase, rate) * 1e12,
@@ -480,7 +702,7 @@ def write_current_plot(path, spectra, corner):
         stream.write(f"# Current into 30 nF from the default triangle at channel A, corner {corner}:\n")
         stream.write("# mean density in tenth-decade bins, pA/rtHz, of the ideal ramp, of the\n")
         stream.write("# staircase (model without noise minus the ideal ramp) and of the noise\n")
-        stream.write("# (model with noise minus without). Written by scripts/model_bench.py triangle.\n")
+        stream.write("# (model with noise minus without). Written by model/model_bench.py triangle.\n")
         stream.write("frequency_hz ideal_pa staircase_pa noise_pa\n")
         for k, frequency in enumerate(centres):
             values = [math.sqrt(spectra[name][1][k]) * 1e12 for name in ("ideal", "staircase", "noise")]
@@ -488,7 +710,7 @@ def write_current_plot(path, spectra, corner):
 
 
 def triangle_bench(env):
-    parameters, report, parameter_file = fitted_parameters(env)
+    parameters, report, parameter_file = fitted_parameters(env, BENCH_PARTS["triangle"])
     print_parameters(parameters, report)
 
     folder = env["SIGNOFF_DIR"]
@@ -500,7 +722,6 @@ def triangle_bench(env):
             os.path.join("model", "nw_dac_model.sv")],
            [f"+nw_params={parameter_file}", f"+nw_noise={noise_file}", f"+out={record}",
             f"+seconds={TRIANGLE_SECONDS:g}"])
-    os.remove(noise_file)
 
     figures, spectra = triangle_figures(read_triangle(record))
     os.remove(record)
@@ -508,15 +729,45 @@ def triangle_bench(env):
     for name, value in figures.items():
         print_figure(name, value)
 
+    # The sawtooth and the single ramp on A at the register map's reset slope
+    # and limits, written into the sequencer's MODE, from the same noise
+    # sequences, each printed with its prefix.
+    for prefix, profile in (("saw", 1), ("single", 2)):
+        record = os.path.join(folder, f"{prefix}.txt")
+        icarus(folder, "triangle", None,
+               [f"+nw_params={parameter_file}", f"+nw_noise={noise_file}", f"+out={record}",
+                f"+seconds={TRIANGLE_SECONDS:g}", f"+profile={profile}"], compile=False)
+        figures = profile_figures(read_triangle(record))
+        os.remove(record)
+        for name, value in figures.items():
+            print_figure(f"{prefix}_{name}", value)
+    os.remove(noise_file)
+
+
+def profile_figures(columns, rate=NOISE_RATE):
+    """What a profile's noise injects into 30 nF, its ramp current from WE_A's
+    legs, and its largest step, the sawtooth's step back."""
+    noise_a = columns["we_a_noisy"] - columns["we_a"]
+    noise_b = columns["we_b_noisy"] - columns["we_b"]
+    slopes = leg_slopes(columns["time"], columns["we_a"])
+    return {
+        "i_ramp_na": LINE_FARAD * np.mean(np.abs(slopes)) * 1e9,
+        "ramp_legs": float(slopes.size),
+        "i_noise_pa": band_current(noise_a, rate) * 1e12,
+        "i_noise_b_pa": band_current(noise_b, rate) * 1e12,
+        "v_noise_uv": band_voltage(noise_a, rate) * 1e6,
+        "step_max_lsb": float(np.max(np.abs(np.diff(columns["we_a"])))) / LSB,
+    }
+
 
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    benches = {"inl": inl_bench, "triangle": triangle_bench}
+    benches = {"inl": inl_bench, "time": time_bench, "triangle": triangle_bench}
     if len(argv) != 2 or argv[1] not in benches:
-        print("error: usage: model_bench.py inl|triangle")
+        print("error: usage: model_bench.py inl|time|triangle")
         return 1
     try:
         env = environment()
@@ -525,10 +776,15 @@ def main(argv):
     except (BenchError, FitError, OSError) as problem:
         print(f"error: {problem}")
         return 1
+    print_figure("bench_cpu_s", cpu_seconds(), 4)
+    return 0
+
+
+def cpu_seconds():
+    """CPU time of this process and the runs it has waited for."""
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print_figure("bench_cpu_s", usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime, 4)
-    return 0
+    return usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
