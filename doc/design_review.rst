@@ -7,15 +7,13 @@ through it. The twelve findings R1 to R12 were folded into the plan. R13 to R15
 come from a second review of the plan, and R16 to R20 from a review of the
 first circuit, its sign-off run and its runs at crossed corners. R21 to R38
 come from a review of the first complete release and of the plan for the
-next; the lines below answer R21 to R26, R32 to R34 and R36 to R38 (R21 and
-R36 still open), and the rest (R27 to R31 and R35) go with the second
-profile. No limit was
-eased. Each line names the test or run that shows the fix. Unless a line says
+next; the lines below answer R21 to R38 (R21 and R36 still open). No limit
+was eased. Each line names the test or run that shows the fix. Unless a line says
 otherwise, figures up to R24 and those of R33, R34, R36 and R38 are from the
 previous release's sign-off run (`make test` on a clean clone), with the drawn
 ladder's compact wired netlist and the other blocks' schematic netlists; those
-of R25, R26, R32 and R37 are from this release's runs, with the hold channels
-and hold drivers extracted from their layouts. The README and the datasheet
+of R25 to R32, R35 and R37 are from this release's runs, with the hold
+channels and hold drivers extracted from their layouts. The README and the datasheet
 give every row's present figure.
 
 .. list-table::
@@ -294,6 +292,40 @@ give every row's present figure.
        1.0; all 165 budget stretches within 0.1 Ohm of Magic's two-point
        resistance (unit test). Note "Compact ladder netlist: the wire
        budget missed what Magic charges".
+   * - R27
+     - model_inl could not fail for a wrong model: an unparameterised ideal
+       DAC met it, and the ladder parts deck typed the ladder's devices
+       again.
+     - Medium
+     - The units and switches are measured inside an nw_ladder instance of
+       the sign-off netlist, all 512 codes stepped; the model solves the
+       ladder nodally with that netlist's wires; bench model prints the
+       ideal DAC's error beside the model's, and the row
+       model_ideal_ratio holds their ratio to at most 0.2; make crossings
+       judges the same at the two hot low-supply crossings; planted fault
+       model_switch_index.
+     - model at tt, slow and fast: ratio 0.0060, 0.0095 and 0.018 (model
+       0.00024 to 0.0018 LSB against the ideal DAC's 0.0405 to 0.100 LSB);
+       model_switch_index caught by the ratio (16.8 at tt on a patched
+       copy, and in the sign-off run's faults). The model without the
+       ladder's wires gave 0.275 at tt: notes "Model: the drawn ladder's
+       wires, and the ideal DAC's ratio" and "Model: the ladder's run at
+       the corner's tolerance". make crossings not run on this model yet.
+   * - R28
+     - The model's noise read 1.27 times the noise bench's.
+     - Low
+     - The main driver's noise deck loads it as the top level does; bench
+       model_time prints the model's sampled estimate beside the noise
+       bench's.
+     - model_time: -0.85 % (tt), -0.76 % (slow), -0.99 % (fast), within
+       5 %.
+   * - R29
+     - triangle_ramp read the sequencer's accumulator, not the waveform.
+     - Low
+     - The row's figure is 30 nF times the mean slope of WE_A's legs; the
+       accumulator's is printed beside it as a cross-check.
+     - triangle: 0.5999 nA at every corner against 0.6000 nA from the
+       accumulator.
    * - R30
      - The host interface had no hold margin, and rst_n's release had to be
        synchronous to clk.
@@ -306,6 +338,20 @@ give every row's present figure.
        requirement 0.11 ns at fast and 1.76 ns at slow (a separate OpenROAD
        timing of the routed layout, run before it); seq_bench's case reset_phases
        releases rst_n at 22 points across the clock period, met.
+   * - R31
+     - The model hid an unknown code and had no time.
+     - Medium
+     - An unknown or high-impedance code gives NaN at both outputs and an
+       error; with +nw_time each driver has a slew- and current-limited
+       two-pole step response, fitted each way from block runs at the
+       corner; bench model_time compares its settling with bench/settle.sp
+       on the transistors (16-LSB and full-scale steps up and down), row
+       model_settle at most 20 %.
+     - model_time: 7.6 % (tt), 3.1 % (slow), 13.8 % (fast); one response
+       for both directions gave 31.7 % at slow and 40.3 % at fast (note
+       "Model: one step response for both ways, and the full-scale
+       recovery"); the unknown code by the unit test
+       test_unknown_code_gives_nan_and_an_error.
    * - R32
      - Ladder ports had no pin shapes, and the reference entry points were
        not stated.

@@ -723,7 +723,9 @@ def triangle_bench(env):
            [f"+nw_params={parameter_file}", f"+nw_noise={noise_file}", f"+out={record}",
             f"+seconds={TRIANGLE_SECONDS:g}"])
 
-    figures, spectra = triangle_figures(read_triangle(record))
+    columns = read_triangle(record)
+    write_profile_curve(os.path.join(folder, "profile_triangle.txt"), columns)
+    figures, spectra = triangle_figures(columns)
     os.remove(record)
     write_current_plot(os.path.join(folder, "triangle_current.txt"), spectra, env["SIGNOFF_CORNER"])
     for name, value in figures.items():
@@ -737,11 +739,22 @@ def triangle_bench(env):
         icarus(folder, "triangle", None,
                [f"+nw_params={parameter_file}", f"+nw_noise={noise_file}", f"+out={record}",
                 f"+seconds={TRIANGLE_SECONDS:g}", f"+profile={profile}"], compile=False)
-        figures = profile_figures(read_triangle(record))
+        columns = read_triangle(record)
+        write_profile_curve(os.path.join(folder, f"profile_{prefix}.txt"), columns)
+        figures = profile_figures(columns)
         os.remove(record)
         for name, value in figures.items():
             print_figure(f"{prefix}_{name}", value)
     os.remove(noise_file)
+
+
+def write_profile_curve(path, columns, every=64):
+    """Every 64th line of a profile's record, without noise, for the
+    datasheet's curve of the profile (64 Hz, 6,400 lines in 100 s)."""
+    with open(path, "w") as stream:
+        stream.write("time we_a we_b\n")
+        for k in range(0, columns["time"].size, every):
+            stream.write(f"{columns['time'][k]:.6f} {columns['we_a'][k]:.9f} {columns['we_b'][k]:.9f}\n")
 
 
 def profile_figures(columns, rate=NOISE_RATE):

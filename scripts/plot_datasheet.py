@@ -83,7 +83,8 @@ class Plot:
         return path
 
     def save(self):
-        text = (f"scripts/plot_datasheet.py from signoff run {', '.join(sorted(set(self.sources)))}\n"
+        text = (f"scripts/plot_datasheet.py from build/signoff/{self.spec.parent.name}/spec: "
+                f"{', '.join(sorted(set(self.sources)))}\n"
                 f"({NETLISTS})")
         self.figure.text(0.01, 0.01, text, fontsize=6.5, color="0.4")
         self.figure.tight_layout(rect=(0, 0.08, 1, 1))
@@ -208,6 +209,48 @@ def sawtooth(spec, out):
     plot.save()
 
 
+def model_step(spec, out):
+    plot = Plot(spec, out, "model_step_tt.png", (7, 5))
+    small, large = plot.figure.subplots(2, 1)
+    for size, name in ((16, "up16"), (-16, "down16")):
+        time, (we_a,) = columns(plot.source("settle", f"tt_step_{size}", "settle_wave.txt"), 1)
+        line, = small.plot(time * 1e6, (we_a - we_a[0]) / LSB, label=f"{size:+d} LSB, transistors")
+        model = model_params.read_table(plot.source("model_time", "tt", "settle", f"model_{name}.txt"))
+        t_model = model_params.column(model, "time", name)
+        w_model = model_params.column(model, "we_a", name)
+        small.plot(t_model * 1e6, (w_model - w_model[0]) / LSB, linestyle=":", color=line.get_color(),
+                   label=f"{size:+d} LSB, model")
+    small.set_ylabel("WE_A change, LSB")
+    small.set_title("Steps at WE_A into 30 nF, transistors and the model's step response, tt")
+    small.legend(fontsize=7)
+    # the full-scale step down, the last run of model_time's settle comparison
+    time, (we_a,) = columns(plot.source("model_time", "tt", "settle", "settle_wave.txt"), 1)
+    large.plot(time * 1e6, we_a, label="511 to 0, transistors")
+    model = model_params.read_table(plot.source("model_time", "tt", "settle", "model_down511.txt"))
+    large.plot(model_params.column(model, "time", "down511") * 1e6, model_params.column(model, "we_a", "down511"),
+               linestyle=":", label="511 to 0, model")
+    large.set_xlabel("us")
+    large.set_ylabel("WE_A, V")
+    large.legend(fontsize=7)
+    plot.save()
+
+
+def profiles(spec, out):
+    plot = Plot(spec, out, "profiles_tt.png", (7, 6))
+    panels = plot.figure.subplots(3, 1, sharex=True)
+    for axes, (name, title) in zip(panels, (("triangle", "triangle (profile 0)"),
+                                            ("saw", "sawtooth (profile 1)"),
+                                            ("single", "single ramp (profile 2)"))):
+        table = model_params.read_table(plot.source("triangle", "tt", f"profile_{name}.txt"))
+        time = model_params.column(table, "time", name)
+        axes.plot(time, model_params.column(table, "we_a", name), label=f"WE_A, {title}")
+        axes.set_ylabel("V")
+        axes.legend(fontsize=7, loc="upper left")
+    panels[0].set_title("A's profiles at the reset slope and limits through the model, tt")
+    panels[-1].set_xlabel("s")
+    plot.save()
+
+
 def linearity(spec, out):
     plot = Plot(spec, out, "inl_dnl.png", (7, 5))
     top, bottom = plot.figure.subplots(2, 1, sharex=True)
@@ -250,7 +293,7 @@ def main(argv):
         sys.exit(__doc__)
     spec, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (linearity, tracking, noise_density, phase_margin, step, startup, sawtooth, triangle):
+    for draw in (linearity, tracking, noise_density, phase_margin, step, model_step, startup, sawtooth, profiles, triangle):
         draw(spec, out)
 
 

@@ -28,7 +28,7 @@ The figures below are those of the sign-off run (`make test` in .ci/run on a cle
 | Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.0 | | | transistors, sequencer co-simulated | current |
 | Whole circuit, A 50 codes up and 50 down, tracking error, typical corner | at most 1 LSB | 0.016 | | | transistors, sequencer co-simulated | system |
 | Whole circuit, the same at every corner | at most 1 LSB | 0.016 | 0.030 | 0.033 | transistors, sequencer co-simulated | system |
-| Model INL against the transistors, all codes, both outputs | at most 0.25 LSB | 0.011 | 0.011 | 0.011 | model against transistors without mismatch | model |
+| Model INL against the transistors, all codes, both outputs | at most 0.25 LSB | 0.00024 | 0.00039 | 0.0018 | model against transistors without mismatch | model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | | RTL and model in Icarus | seq_bench |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | RTL in Icarus | seq_bench |
 | Sequencer flow, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 997.2 | | | RTL through the stock OpenROAD flow | seq_flow |
@@ -55,7 +55,9 @@ The project adds rows of its own, in the second table.
 | Current out of WE_A shorted to VSS or VDDA through 100 Ohm, codes 0 and 511 | at most 1.6 mA | 1.15 | 0.98 | 1.41 | transistors | we_short |
 | Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 336 | 337 | 332 | transistors | we_short |
 | Change of hold A's pedestal with code, 32 codes, each sampled by a strobe through a kit buffer and the level shifter | at most 0.1 LSB | 0.069 | 0.060 | 0.081 | transistors | pedestal |
-| Ramp current of the 100 s default triangle | 0.594 nA to 0.606 nA | 0.600 | 0.600 | 0.600 | sequencer RTL and model | triangle |
+| Ramp current of the 100 s default triangle, 30 nF times the mean slope of WE_A's legs | 0.594 nA to 0.606 nA | 0.5999 | 0.5999 | 0.5999 | sequencer RTL and model | triangle |
+| Model's worst INL difference from the transistors over an ideal DAC's | at most 0.2 | 0.0060 | 0.0095 | 0.018 | model, ideal DAC and transistors without mismatch | model |
+| Model's settling time to 0.5 LSB against the transistors', 16-LSB and full-scale steps up and down | at most 20 % | 7.6 | 3.1 | 13.8 | model and transistors | model_time |
 | Compact ladder netlist, INL error against Magic's as a share of Magic's difference from the schematic | at most 0.3 | 0.106 | 0.106 | 0.106 | both extracted netlists and the schematic | ladder_dc (ladder configuration) |
 | Compact ladder netlist against Magic's, INL difference | at most 0.025 LSB | 0.0012 | 0.0011 | 0.0013 | both extracted netlists | ladder_dc (ladder configuration) |
 | Hold driver alone, offset without mismatch, 0.4 V and 1.4 V | at most 500 uV | 68 | 104 | 197 | Magic's extraction | hold_offset (hold_drv configuration) |
@@ -72,6 +74,7 @@ The table below lists the planted faults, each a patch that the sign-off applies
 | layout_dummy | ladder | a dummy unit drawn into the MSB leg | LVS |
 | compact_no_wires | ladder | the compact ladder netlist written without its wires | compact_inl |
 | leg_unit | newsweep | the 2R leg of bit 6 written with one unit, in the schematic and the layout | model_inl |
+| model_switch_index | newsweep | the model's parameter reader putting each bit's NMOS switch resistance into the next bit's place | model_ideal_ratio |
 | seq_order | newsweep | the sequencer's refresh-order bit decoded inverted | seq_bench |
 
 ## Tools

@@ -185,7 +185,7 @@ The table below gives each row of the specification with its limit. Typ is the w
 | Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 677 | 713 | 783 | us | at most 1000 | startup |
 | Supply current, VDDA and VDDD | sequencer running, typical corner | | 108.0 | | uA | at most 150 | current |
 | Tracking error | whole circuit, A 50 codes up and 50 down, both outputs | 0.016 | 0.016 | 0.033 | LSB | at most 1 | system |
-| Model INL against the transistors | all codes, both outputs, no mismatch | 0.0105 | 0.0111 | 0.0115 | LSB | at most 0.25 | model |
+| Model INL against the transistors | all codes, both outputs, no mismatch | 0.00024 | 0.00024 | 0.0018 | LSB | at most 0.25 | model |
 | Failed checks of the sequencer bench | RTL with the model | | 0 | | | 0 | seq_bench |
 | Unknown output bits after reset | RTL in Icarus | | 0 | | | 0 | seq_bench |
 | Setup slack | slow and fast library corners, 5 % derate | | 997.2 | | ns | at least 0 | seq_flow |
@@ -215,7 +215,9 @@ The project adds rows of its own to the specification's. The move back is the la
 | Compact ladder netlist, its INL error against Magic's as a share of Magic's difference from the schematic (section 5.3) | at most 0.3 | 0.106 | 0.106 | 0.106 | ladder_dc (ladder configuration) |
 | Compact ladder netlist against Magic's, INL difference at the worst code | at most 0.025 LSB | 0.0012 | 0.0011 | 0.0013 | ladder_dc (ladder configuration) |
 | Hold driver alone, offset without mismatch, at 0.4 V and 1.4 V, extracted | at most 500 uV | 68 | 104 | 197 | hold_offset (hold_drv configuration) |
-| Ramp current of the 100 s default triangle through the model | 0.594 nA to 0.606 nA | 0.600 | 0.600 | 0.600 | triangle |
+| Ramp current of the 100 s default triangle through the model, from WE_A's legs (section 6.6) | 0.594 nA to 0.606 nA | 0.5999 | 0.5999 | 0.5999 | triangle |
+| Model's worst INL difference from the transistors over an ideal DAC's (section 6.5) | at most 0.2 | 0.0060 | 0.0095 | 0.018 | model |
+| Model's settling time against the transistors', 16-LSB and full-scale steps up and down (section 6.5) | at most 20 % | 7.6 | 3.1 | 13.8 | model_time |
 
 The startup bench prints the same disturbance for each channel after its first refresh.
 
@@ -268,38 +270,52 @@ The INL with mismatch is largest at the hot low-supply crossings, where the NMOS
 
 ### 6.5 Real-number model
 
-The model (model/nw_dac_model.sv, real-number SystemVerilog run in Icarus) solves the ladder as drawn. A Thevenin recursion runs from the terminating leg up to VDAC, with each leg's two units in series with its NMOS or PMOS switch and 1 Ohm of source resistance on each reference. The main driver's offset is added to VDAC, each hold capacitor keeps that level from the moment its strobe falls, and the hold driver's offset is added at WE. The model bench measures the parameters on the blocks themselves at each corner: the resistance of a unit of each length, each bit's NMOS and PMOS switch resistance at the switch's own terminal voltages with its change against drain voltage, each driver's output less input over 0.4 V to 1.4 V as a follower with its load (a cubic fit), and each driver's output noise density (a white floor and a flicker corner fitted to .noise). The same bench sweeps all 512 codes on transistors without mismatch (the whole analog top with the compact ladder netlist, both outputs in track mode) and compares the endpoint INL of the two at every code. The table below gives the parameters and the agreement at each corner from the sign-off run.
+The model (model/nw_dac_model.sv, real-number SystemVerilog run in Icarus) solves the ladder as drawn: Kirchhoff's current law at every node of the ladder, with each leg's two units in series with its NMOS or PMOS switch, the wires of each tap, each leg and both rails as the sign-off netlist's nw_ladder gives them (the compact wired netlist of the drawn ladder), and 1 Ohm of source resistance on each reference; each code's level is solved the first time the code comes. The main driver's offset is added to VDAC, each hold capacitor keeps that level from the moment its strobe falls, and the hold driver's offset is added at WE. An unknown or high-impedance code bit drives both outputs to NaN and raises an error. With +nw_time each driver has a step response of its own for rising and for falling steps: a two-pole response (natural frequency and damping) whose rate is limited by a slew rate and an output current. The model's Python, its parameter reader (model/model_params.py) and its benches (model/model_bench.py), lies beside it in model/.
+
+The model benches measure the parameters on the blocks themselves at each corner: the resistance of each unit and each bit's NMOS and PMOS switch inside an nw_ladder instance of the sign-off netlist with all 512 codes stepped (so that an edit of the ladder reaches the model), each driver's output less input over 0.4 V to 1.4 V as a follower with its load (a cubic fit), each driver's 16-LSB steps up and down for the step response, and each driver's output noise density (a white floor and a flicker corner fitted to .noise, the main driver loaded as the top level loads it). Bench model sweeps all 512 codes on transistors without mismatch (the whole analog top, both outputs in track mode) and compares the endpoint INL of the model and of an unparameterised ideal DAC with it at every code: the ratio of the two worst differences is the project's row model_ideal_ratio (at most 0.2, review finding R27), so that a model no better than an ideal DAC fails. Bench model_time runs bench/settle.sp on the transistors and the model with its step responses, for 16-LSB and full-scale steps up and down with both switches closed and 30 nF of line, and compares the settling times to 0.5 LSB (row model_settle, at most 20 %, review finding R31); it also compares the model's sampled noise with the noise bench's (review finding R28). The table below gives the parameters and the agreement at each corner from the sign-off run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Unit resistance, 270 um and 280.8 um units | 20.01 kOhm, 20.81 kOhm | 21.85 kOhm, 22.73 kOhm | 18.21 kOhm, 18.94 kOhm |
+| Unit resistance, 270 um and 280.8 um units | 20.01 kOhm, 20.81 kOhm | 21.85 kOhm, 22.72 kOhm | 18.21 kOhm, 18.94 kOhm |
 | MSB switch, NMOS and PMOS | 99.1 Ohm, 96.9 Ohm | 95.5 Ohm, 98.6 Ohm | 106.0 Ohm, 97.7 Ohm |
 | Main driver offset at 0.4 V and 1.4 V | 4.3 uV, 0.2 uV | 2.4 uV, -0.8 uV | 8.2 uV, 1.9 uV |
 | Hold driver offset at 0.4 V and 1.4 V | 68 uV, 0.2 uV | -7 uV, -104 uV | 198 uV, 134 uV |
-| Main driver noise with its input filter, white floor and flicker corner | 190 nV/rtHz, 60 Hz | 184 nV/rtHz, 54 Hz | 196 nV/rtHz, 68 Hz |
-| Hold driver noise, white floor and flicker corner | 374 nV/rtHz, 28 Hz | 365 nV/rtHz, 27 Hz | 383 nV/rtHz, 31 Hz |
 | Transistor INL, both outputs | 0.0405 LSB | 0.0409 LSB | 0.1000 LSB |
-| Model INL, both outputs | 0.0298 LSB | 0.0398 LSB | 0.0955 LSB |
-| Worst difference at one code (row model_inl) | 0.0111 LSB | 0.0105 LSB | 0.0115 LSB |
+| Model INL, both outputs | 0.0405 LSB | 0.0410 LSB | 0.1009 LSB |
+| Worst difference at one code, model (row model_inl) | 0.00024 LSB | 0.00039 LSB | 0.0018 LSB |
+| Worst difference at one code, ideal DAC | 0.0405 LSB | 0.0409 LSB | 0.1000 LSB |
+| Ratio of the two (row model_ideal_ratio) | 0.0060 | 0.0095 | 0.018 |
+| Hold driver step up: natural frequency, damping, slew, current | 126 krad/s, 1.19, 18.5 V/ms, 393 uA | 214 krad/s, 2.43, 15.0 V/ms, 376 uA | 117 krad/s, 0.90, 22.8 V/ms, 359 uA |
+| Hold driver step down: natural frequency, damping, slew, current | 67.5 krad/s, 0.67, 20.4 V/ms, 660 uA | 62.7 krad/s, 0.75, 16.5 V/ms, 322 uA | 74.7 krad/s, 0.60, 25.6 V/ms, 818 uA |
+| Settling to 0.5 LSB, +16 and -16 LSB, transistors | 73.7 us, 86.8 us | 94.5 us, 73.8 us | 54.7 us, 82.7 us |
+| The same, model | 74.6 us, 92.3 us | 97.2 us, 74.6 us | 54.3 us, 86.1 us |
+| Settling, full scale up and down, transistors | 155.1 us, 161.0 us | 197.1 us, 191.7 us | 119.5 us, 135.0 us |
+| The same, model | 150.3 us, 173.2 us | 190.9 us, 189.3 us | 117.4 us, 153.6 us |
+| Largest difference of settling time (row model_settle) | 7.6 % | 3.1 % | 13.8 % |
+| Sampled noise 0.1 Hz to 10 Hz at WE_A, noise bench and model | 6.24 uV, 6.19 uV | 5.77 uV, 5.73 uV | 6.87 uV, 6.80 uV |
 
-The model has no hold pedestal or droop, no ladder noise and no wire resistance of the drawn ladder; the transistor sweep has them (the compact ladder netlist and the extracted hold blocks), which is most of the worst difference, 0.011 LSB. The DC comparison, in track mode, does not test the first two. The model's offsets are those of the drivers without mismatch, so it predicts the untrimmed offset of section 6.2 only at its nominal value.
+The settling times of model_time differ from the settle row's (section 6) only in that its full-scale steps are its own; its 16-LSB steps are the settle bench's. The model has no hold pedestal or droop and no ladder noise; the DC comparison, in track mode, does not test them. The model's offsets are those of the drivers without mismatch, so it predicts the untrimmed offset of section 6.2 only at its nominal value. The 100 s profile runs of section 6.6 leave the step response off, since microsecond dynamics do not move their figures in 0.1 Hz to 10 Hz.
 
-### 6.6 The default triangle through the model
+### 6.6 The profiles through the model
 
-The triangle bench runs the sequencer at its reset values (0.4 V to 1.4 V and back at 20.002 mV/s for 100 s, clock 32.768 kHz) into the model with the corner's parameters. A follows the triangle and B holds code 256. The drivers' noise enters as seeded sequences sized from the noise fit. The hold driver's noise is continuous at WE. The main driver's noise, with everything above the Nyquist frequency at HOLD (kT/C included), reaches an output only through the value that each sample keeps. The bench reports the current that WE_A drives into 30 nF of line, split into the ideal triangle, the staircase (the model without noise less the ideal ramp) and the noise (the model with noise less the model without), each as rms in 0.1 Hz to 10 Hz. The noise figures are estimates. The table below gives the figures at each corner from the sign-off run.
+The triangle bench runs the sequencer (rtl/nw_seq.sv) into the model with the corner's parameters for 100 s, clock 32.768 kHz, three times: A at its reset values (the triangle from 0.4 V to 1.4 V and back at 20.002 mV/s), then A's profile written to the sawtooth and to the single ramp at the same slope and limits. B holds code 256. The drivers' noise enters as seeded sequences sized from the noise fit. The hold driver's noise is continuous at WE. The main driver's noise, with everything above the Nyquist frequency at HOLD (kT/C included), reaches an output only through the value that each sample keeps. The bench reports the current that WE_A drives into 30 nF of line. The ramp current of the row triangle_ramp is 30 nF times the mean slope of WE_A's legs, read from the waveform (review finding R29); the accumulator's ideal figure is printed beside it as a cross-check. The ideal triangle, the staircase (the model without noise less the ideal ramp) and the noise (the model with noise less the model without) are each given as rms in 0.1 Hz to 10 Hz. The noise figures are estimates. The table below gives the figures at each corner from the sign-off run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Ramp current, 0.6 nA at 20 mV/s (row triangle_ramp) | 0.600 nA | 0.600 nA | 0.600 nA |
+| Ramp current from WE_A's legs, 0.6 nA at 20 mV/s (row triangle_ramp) | 0.5999 nA | 0.5999 nA | 0.5999 nA |
+| The same from the accumulator (cross-check) | 0.6000 nA | 0.6000 nA | 0.6000 nA |
 | Ideal triangle, rms in the band | 142.7 pA | 142.7 pA | 142.7 pA |
 | Staircase, rms in the band | 91.8 pA | 92.2 pA | 92.2 pA |
-| Noise at WE_A, rms in the band | 4.83 pA | 4.40 pA | 5.38 pA |
-| Noise at WE_B (code 256), rms in the band | 5.10 pA | 4.66 pA | 5.67 pA |
-| Noise voltage at WE_A, rms in the band | 6.05 uV | 5.60 uV | 6.65 uV |
-| Charge of one code step, mean and largest | 58.6 pC, 59.1 pC | 58.6 pC, 61.3 pC | 58.6 pC, 59.7 pC |
-| Code steps of A in the 100 s | 1022 | 1022 | 1022 |
+| Noise at WE_A, rms in the band: triangle | 4.81 pA | 4.39 pA | 5.36 pA |
+| The same: sawtooth | 4.81 pA | 4.39 pA | 5.36 pA |
+| The same: single ramp | 4.81 pA | 4.39 pA | 5.36 pA |
+| Noise at WE_B (code 256), rms in the band | 5.09 pA | 4.65 pA | 5.65 pA |
+| Noise voltage at WE_A, rms in the band, triangle | 6.04 uV | 5.59 uV | 6.65 uV |
+| Sawtooth's step back, largest step of WE_A | 510.0 LSB | 509.9 LSB | 509.9 LSB |
+| Charge of one code step, mean and largest | 58.6 pC, 59.2 pC | 58.6 pC, 61.3 pC | 58.6 pC, 59.9 pC |
+| Code steps of A in the 100 s triangle | 1022 | 1022 | 1022 |
 
-The code steps at 10.24 Hz, just above the band. Most of the staircase's share in the band comes from that step train changing sign at each turn-round, and the ideal triangle's own share comes from its turn-rounds. The noise voltage at WE_A in the band is an estimate for sampled operation, as is the noise bench's figure in section 6.3, and the two are made differently: 6.65 uV here against 6.91 uV from the noise bench at fast.
+The noise that each profile injects is the same to within 0.01 pA, because the noise does not depend on the level; the profiles differ in their deterministic current, C times their slope, and in the sawtooth's step back, which moves about 30 nC into the line in each period and must be blanked (section 4.3). The code steps at 10.24 Hz, just above the band. Most of the staircase's share in the band comes from that step train changing sign at each turn-round, and the ideal triangle's own share comes from its turn-rounds. The noise voltage at WE_A in the band is an estimate for sampled operation, as is the noise bench's figure in section 6.3, and the two are made differently: 6.65 uV here against 6.90 uV from the noise bench at fast.
 
 ### 6.7 Output current and supply current
 
@@ -367,4 +383,4 @@ The drawn hold driver (layout/nw_hold_drv.py), its two stacks of device rows bes
 
 ## 8. Verification status
 
-The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Four configurations are run side by side. The ladder's signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on it at every corner, the compact netlist's rows compact_inl and compact_err, and the planted faults layout_dummy (a dummy unit drawn into the MSB leg, caught by LVS) and compact_no_wires (the compact without its wires, caught by compact_inl). The hold configuration signs off the drawn hold channel: DRC, LVS, hold_droop on Magic's netlist, and the fault hold_dummy_full (the dummy drawn at full size, caught by LVS). The hold_drv configuration signs off the drawn hold driver: DRC, LVS, hold_pm and the offset without mismatch on Magic's netlist, and the fault cc_before_riso, which moves Cc to the amplifier side of Riso in the schematic and the layout script alike so that LVS matches and hold_pm catches it (36.3 degrees at fast, 30 nF, 0.4 V). The main configuration judges the transistor benches on the drawn blocks' netlists, the model against the transistors at every corner, the sequencer's self-checking bench and reset test, and its routed flow. It plants three faults: cc_before_riso again, on the netlist of `make pex-drv`, caught by hold_pm; leg_unit, the 2R leg of bit 6 written with one unit in the schematic and the layout, caught by model_inl at 30.8 LSB; and seq_order, the refresh-order bit decoded inverted, caught by seq_bench with 404,791 failed checks. signoff/pending, which CI prints, lists the logic-supply detector left out of this release. The README gives the run time of the last sign-off run.
+The sign-off command `signoff run` judges every row of the specification at the typical, slow and fast corners (ss, 3.0 V, -20 C and ff, 3.6 V, 85 C, with the passives at their matching corners), with ten fixed-seed mismatch samples for INL and DNL. Four configurations are run side by side. The ladder's signs off the drawn ladder: DRC, LVS, Magic's extraction with resistance, ladder_inl on it at every corner, the compact netlist's rows compact_inl and compact_err, and the planted faults layout_dummy (a dummy unit drawn into the MSB leg, caught by LVS) and compact_no_wires (the compact without its wires, caught by compact_inl). The hold configuration signs off the drawn hold channel: DRC, LVS, hold_droop on Magic's netlist, and the fault hold_dummy_full (the dummy drawn at full size, caught by LVS). The hold_drv configuration signs off the drawn hold driver: DRC, LVS, hold_pm and the offset without mismatch on Magic's netlist, and the fault cc_before_riso, which moves Cc to the amplifier side of Riso in the schematic and the layout script alike so that LVS matches and hold_pm catches it (36.3 degrees at fast, 30 nF, 0.4 V). The main configuration judges the transistor benches on the drawn blocks' netlists, the sawtooth bench, the model against the transistors and against an ideal DAC and its step response at every corner, the sequencer's self-checking bench and reset test (every profile on each channel, profile and limit writes at every phase of the frame, rst_n released at 22 points of the clock period), and its routed flow with the write port's hold requirement. It plants four faults: cc_before_riso again, on the netlist of `make pex-drv`, caught by hold_pm; leg_unit, the 2R leg of bit 6 written with one unit in the schematic and the layout, caught by model_inl; model_switch_index, each bit's NMOS switch resistance read into the next bit's place in the model's parameter reader, caught by model_ideal_ratio; and seq_order, the refresh-order bit decoded inverted, caught by seq_bench. signoff/pending, which CI prints, lists the logic-supply detector left out of this release. The README gives the run time of the last sign-off run.
