@@ -169,9 +169,12 @@ LOGS := build/logs
 signoff: all
 	@$(MAKE) --no-print-directory signoff-run
 
+# signoff and the makes that it calls (the flow's, the faults' builds) run as
+# from a shell, outside the job server of make test's own jobs (the note
+# "Sequencer flow stopped under a parallel make").
 signoff-run:
 	@mkdir -p $(LOGS) && rm -f $(LOGS)/signoff-*
-	@for config in $(CONFIGS); do \
+	@unset MAKEFLAGS MFLAGS MAKELEVEL; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  nice=""; [ "$$name" = newsweep ] || nice="nice -n 10"; \
 	  ( /usr/bin/time -f "$$config: %U s user, %S s system, %e s wall" $$nice signoff run $$config \

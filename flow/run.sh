@@ -17,6 +17,12 @@ mkdir -p "$1"
 work=$(cd "$1" && pwd)
 root=$(cd "$(dirname "$0")/.." && pwd)
 
+# The flow's make must not join a make that runs this script: with the job
+# server and -j of `make test`'s own jobs in MAKEFLAGS it ran its steps out of
+# order and stopped with no rule for 2_1_floorplan.sdc (the note "Sequencer
+# flow stopped under a parallel make").
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # The log stays in its file: its 'name = number' lines are no figures.
 if ! make -C "$FLOW_HOME" --no-print-directory \
        DESIGN_CONFIG="$root/flow/config.mk" \

@@ -112,7 +112,7 @@ module nw_seq_tb;
   // ---------------------------------------------------------------------------
 
   logic        clk     = 1'b0;
-  logic        rst_n   = 1'b0;
+  logic        rst_n;              // x until time 0, so that its fall resets the sequencer at once
   logic        wr_en   = 1'b0;
   logic [3:0]  wr_addr = 4'd0;
   logic [20:0] wr_data = 21'd0;
@@ -952,7 +952,9 @@ module nw_seq_tb;
     int a, b, previous, frame;
     real offsets [0:5];
 
-    // reset from time zero
+    // reset from time zero: the fall from x clears the registers at once, so
+    // that the model never sees an unknown code
+    rst_n = 1'b0;
     repeat (4) @(posedge clk);
     #(HALF_NS / 2.0);
     rst_n = 1'b1;

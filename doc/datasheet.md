@@ -351,6 +351,10 @@ A 16-LSB step of both signs at WE_A into the electrode model and 30 nF of line (
 
 ![16-LSB step](img/settle_tt.png)
 
+The model's step response beside the transistors' (bench model_time, tt): 16-LSB steps of both signs at WE_A, the transistors' from the settle bench and the model's dotted, and the full-scale step down, with both switches closed and 30 nF of line (section 6.5):
+
+![Model step response](img/model_step_tt.png)
+
 Start-up after a 200 us supply ramp, with A at code 0, B at code 511 and 30 nF of line on each output (bench startup, tt):
 
 ![Start-up](img/startup_tt.png)
@@ -358,6 +362,10 @@ Start-up after a 200 us supply ramp, with A at code 0, B at code 511 and 30 nF o
 B's sawtooth between codes 508 and 511 while A ramps one code a frame, then LOW_B written to 0 at the top, so that the next step back is full scale, with 30 nF of line on B (bench sawtooth, tt, the sequencer co-simulated; section 4.3):
 
 ![Sawtooth](img/sawtooth_tt.png)
+
+A's three ramped profiles through the model at the reset slope and limits, 100 s each, without noise (bench triangle, tt, run by `signoff sim signoff/newsweep.toml triangle --corner tt`; section 6.6). The triangle and the sawtooth on transistors are the whole-circuit run and the sawtooth bench above and below:
+
+![Profiles through the model](img/profiles_tt.png)
 
 The current that WE_A drives into 30 nF of line over the 100 s default triangle, as density in tenth-decade bins, with the band of 0.1 Hz to 10 Hz shaded (bench triangle, tt, model):
 
