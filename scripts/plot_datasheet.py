@@ -209,17 +209,22 @@ def sawtooth(spec, out):
     plot.save()
 
 
+def before(time, level, t_step=20e-6):
+    """The level just before the settle bench's step at 20 us."""
+    return level[np.searchsorted(time, t_step - 0.5e-6) - 1]
+
+
 def model_step(spec, out):
     plot = Plot(spec, out, "model_step_tt.png", (7, 5))
     small, large = plot.figure.subplots(2, 1)
     for size, name in ((16, "up16"), (-16, "down16")):
         time, (we_a,) = columns(plot.source("settle", f"tt_step_{size}", "settle_wave.txt"), 1)
-        line, = small.plot(time * 1e6, (we_a - we_a[0]) / LSB, label=f"{size:+d} LSB, transistors")
+        line, = small.plot(time * 1e6, (we_a - before(time, we_a)) / LSB, label=f"{size:+d} LSB, transistors")
         model = model_params.read_table(plot.source("model_time", "tt", "settle", f"model_{name}.txt"))
-        t_model = model_params.column(model, "time", name)
-        w_model = model_params.column(model, "we_a", name)
-        small.plot(t_model * 1e6, (w_model - w_model[0]) / LSB, linestyle=":", color=line.get_color(),
-                   label=f"{size:+d} LSB, model")
+        t_model = model_params.column(model, "time", name)[1:]
+        w_model = model_params.column(model, "we_a", name)[1:]
+        small.plot(t_model * 1e6, (w_model - before(t_model, w_model)) / LSB, linestyle=":",
+                   color=line.get_color(), label=f"{size:+d} LSB, model")
     small.set_ylabel("WE_A change, LSB")
     small.set_title("Steps at WE_A into 30 nF, transistors and the model's step response, tt")
     small.legend(fontsize=7)
@@ -227,8 +232,9 @@ def model_step(spec, out):
     time, (we_a,) = columns(plot.source("model_time", "tt", "settle", "settle_wave.txt"), 1)
     large.plot(time * 1e6, we_a, label="511 to 0, transistors")
     model = model_params.read_table(plot.source("model_time", "tt", "settle", "model_down511.txt"))
-    large.plot(model_params.column(model, "time", "down511") * 1e6, model_params.column(model, "we_a", "down511"),
-               linestyle=":", label="511 to 0, model")
+    # the model's first line is its value before time starts
+    large.plot(model_params.column(model, "time", "down511")[1:] * 1e6,
+               model_params.column(model, "we_a", "down511")[1:], linestyle=":", label="511 to 0, model")
     large.set_xlabel("us")
     large.set_ylabel("WE_A, V")
     large.legend(fontsize=7)

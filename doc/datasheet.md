@@ -333,7 +333,7 @@ The supply current of the whole IP, VDDA and VDDD with the sequencer running (be
 
 ## 7. Curves
 
-The plots are drawn by `make plots` (scripts/plot_datasheet.py) from the runs of a sign-off run of configuration newsweep. The curves below are drawn from the sign-off run of 9246082 (`make plots PLOT_RUN=build/signoff/newsweep/spec` on that run's folder), in which the ladder was the compact netlist of the drawn ladder and the hold channels and hold drivers Magic's extraction of their layouts (`make pex`), the other blocks schematic. Each plot names its bench and run folder in its footer.
+The plots are drawn by `make plots` (scripts/plot_datasheet.py) from the runs of a sign-off run of configuration newsweep. The curves below are drawn from the sign-off run of 7604926 (`make plots PLOT_RUN=build/signoff/newsweep/spec` on that run's folder), in which the ladder was the compact netlist of the drawn ladder and the hold channels and hold drivers Magic's extraction of their layouts (`make pex`), the other blocks schematic. Each plot names its bench and run folder in its footer.
 
 Endpoint INL and DNL at WE_A over all codes at the three corners, from the transistor sweep of bench model without mismatch, with the model's INL dotted beside each corner:
 
@@ -363,7 +363,7 @@ B's sawtooth between codes 508 and 511 while A ramps one code a frame, then LOW_
 
 ![Sawtooth](img/sawtooth_tt.png)
 
-A's three ramped profiles through the model at the reset slope and limits, 100 s each, without noise (bench triangle, tt, run by `signoff sim signoff/newsweep.toml triangle --corner tt`; section 6.6). The triangle and the sawtooth on transistors are the whole-circuit run and the sawtooth bench above and below:
+A's three ramped profiles through the model at the reset slope and limits, 100 s each, without noise (bench triangle, tt; section 6.6). The triangle and the sawtooth on transistors are the whole-circuit run and the sawtooth bench above and below:
 
 ![Profiles through the model](img/profiles_tt.png)
 
