@@ -63,7 +63,7 @@ The project adds rows of its own, in the second table.
 | Hold driver alone, offset without mismatch, 0.4 V and 1.4 V | at most 500 uV | 68 | 104 | 197 | Magic's extraction | hold_offset (hold_drv configuration) |
 | Hold driver alone, offset over ten mismatch samples at tt (printed, not gated) | at most 5000 uV | 794 | | | Magic's extraction | hold_offset (hold_drv configuration) |
 
-Four configurations are signed off: newsweep (the whole IP), ladder, hold and hold_drv (each drawn block alone: DRC, LVS, its rows on Magic's netlist). In the sign-off run all four end SIGNOFF PASS, with every row met on the drawn blocks and all 30 mismatch samples of dac_dc. signoff/pending lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.4). The offset at code 0 is untrimmed and lies between -0.54 mV and 2.07 mV over the 30 mismatch samples of dac_dc (section 6.2 of the datasheet). The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, the hold channel 327.1 um by 190.0 um and the hold driver 655 um by 414 um; the routed sequencer is 109,392 um^2 with 3,486 cells. The sign-off run (`make test` in .ci/run on a clean clone of 441ef8a, empty HOME) exited 0 after 25.4 minutes on 8 cores and 154 CPU-minutes: within the project's aim of 30 minutes, and over its aim of 150 CPU-minutes by 4. The run before it, on 9246082, took 30.9 minutes: its build drew one layout after another, and signoff, which starts runs in the order of the rows, started the whole-circuit system runs (11 to 13 minutes each) 9.1 minutes into newsweep's spec check; the build now draws and extracts the three blocks at once and the three block configurations run at lower priority (the note "Sign-off run over 30 minutes").
+Four configurations are signed off: newsweep (the whole IP), ladder, hold and hold_drv (each drawn block alone: DRC, LVS, its rows on Magic's netlist). In the sign-off run all four end SIGNOFF PASS, with every row met on the drawn blocks and all 30 mismatch samples of dac_dc. signoff/pending lists the logic-supply detector (review findings R21 and R36), which was designed but is not in this release: with it in the analog top ngspice found no operating point for several benches (the note "Logic-supply detector left out"). Until it is in, VDDD must be up before VDDA (the datasheet's section 4.4). The offset at code 0 is untrimmed and lies between -0.54 mV and 2.07 mV over the 30 mismatch samples of dac_dc (section 6.2 of the datasheet). The offsets at each corner, the noise estimated for sampled operation, the crossed corners, the model's parameters and the 100 s triangle are in the datasheet's section 6. The drawn ladder is 206.5 um by 408.4 um, the hold channel 327.1 um by 190.0 um and the hold driver 655 um by 414 um; the routed sequencer is 109,392 um^2 with 3,486 cells. The sign-off run (`make test` in .ci/run on a clean clone of 7604926, empty HOME), with the second release's sequencer, sawtooth bench and model, exited 0 after 29.1 minutes on 8 cores and 202 CPU-minutes: within the project's aim of 30 minutes, and over its aim of 150 CPU-minutes. The model's benches and the 100 s profile runs added about 15 CPU-minutes and the sawtooth bench about 6; the first release's circuits alone took 25.4 minutes and 154 CPU-minutes (clean clone of 441ef8a). The run before it, on 9246082, took 30.9 minutes: its build drew one layout after another, and signoff, which starts runs in the order of the rows, started the whole-circuit system runs (11 to 13 minutes each) 9.1 minutes into newsweep's spec check; the build now draws and extracts the three blocks at once and the three block configurations run at lower priority (the note "Sign-off run over 30 minutes").
 
 The table below lists the planted faults, each a patch that the sign-off applies to a copy of the project, and the check that catches it.
 

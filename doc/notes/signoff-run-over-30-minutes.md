@@ -7,3 +7,5 @@ Cause, read from the start and end of each run folder of that run: the build (`m
 Fix: `make all` builds the three blocks four jobs at a time (1.9 minutes on a loaded machine against 4.0; each block has its own PCell folder, so the race of the note "Layout scripts: a kit PCell that failed when another KLayout ran at once" cannot come back), and the Makefile runs the ladder, hold and hold_drv configurations at lower priority (nice 10), so that newsweep's runs, the system runs among them, start sooner and the smaller configurations fill the idle cores.
 
 The sign-off run on a clean clone of 441ef8a, with both changes and with the second release's sequencer and sawtooth bench in, ended SIGNOFF PASS in all four configurations after 25.4 minutes and 154 CPU-minutes: the build took 1.8 minutes, newsweep's spec check 19.2 and its faults about 5.
+
+With the second release's sequencer, the sawtooth bench and the model's benches (model, model_time and the 100 s triangle, sawtooth and single ramp), the sign-off run on a clean clone of 7604926 ended SIGNOFF PASS in all four configurations after 29.1 minutes and 202 CPU-minutes: within 30 minutes, with little to spare, and over the 150 CPU-minutes. Its spec check took 23.3 minutes.
