@@ -50,7 +50,8 @@ Celb  elb  0   2n
 * The operating point starts from the start code's level and the bias's
 * nodes: without it ngspice's gmin and source stepping failed on the hold
 * driver with joined fingers, and its transient start left WE_A at 0.30 V
-* (the note "Operating point of the whole circuit").
+* (the note "Whole-circuit benches still slow on the extracted hold driver:
+* its fingers", its section "Operating point of the whole circuit").
 .nodeset v(dac_out)={0.4 + start/512} v(we_a)={0.4 + start/512} v(we_b)={0.4 + start/512}
 + v(xf.xdut.vdac)={0.4 + start/512} v(xf.xdut.hold_a)={0.4 + start/512} v(xf.xdut.hold_b)={0.4 + start/512}
 + v(xf.xdut.xbias.vbn)=0.75 v(xf.xdut.xbias.vbp)={vdd-0.9}

@@ -17,27 +17,20 @@
 # kit then works its areas out from the width) keeps its own line, and so do
 # capacitors and resistors.
 #
-# On the hold driver, 104 fingers become 37 devices. hold_offset at tt, 0.4 V:
-# 68.297 uV on Magic's netlist, 68.299 uV joined. settle at tt, step -16:
-# 86.755 us either way, 14.4 s of CPU against 9.5 s (with the operating point
-# started from the bench's nodeset; see the note "Operating point of the
-# whole circuit").
+# On the hold driver, 102 of the 104 fingers become 37 devices, and two
+# dummies with no source area keep their lines. Measured when all 104 were
+# joined, before that rule: hold_offset at tt, 0.4 V: 68.297 uV on Magic's
+# netlist, 68.299 uV joined; settle at tt, step -16: 86.755 us either way,
+# 14.4 s of CPU against 9.5 s (with the operating point started from the
+# bench's nodeset; see the note "Whole-circuit benches still slow on the
+# extracted hold driver: its fingers").
 
 import sys
 
+from body_caps import logical_lines
+
 TRANSISTORS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
-
-
-def logical_lines(text):
-    """The netlist's lines with continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def number(text):

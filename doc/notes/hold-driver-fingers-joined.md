@@ -4,7 +4,7 @@ With the resistor bodies on VSS (the note "Whole-circuit benches three times slo
 
 Cause: Magic writes each finger of a drawn transistor as a device of its own. The extracted hold driver had 104 PSP instances, two drivers in every whole-circuit bench, where the schematic gives each transistor one instance with its finger count. Every instance is evaluated at every Newton step.
 
-Fix: make pex joins the fingers of one transistor (same kind, length, gate, bulk and pair of source and drain nets) into one device whose width, finger count, junction areas and perimeters are their sums (layout/fold_fingers.py); 104 fingers become 37 devices. hold_offset at tt and 0.4 V gave 68.297 uV on Magic's netlist and 68.299 uV joined. Bench runs at tt with the joined netlist (`signoff sim signoff/newsweep.toml BENCH --corner tt`, one ngspice thread a run, 8 runs at once): dac_dc's ten mismatch samples 856 CPU-seconds in all, about 85 s a sample, and sample 1 now runs (INL 0.0904 LSB, DNL 0.0982 LSB; a hand run of the unjoined netlist with `rshunt=1e12` had given 0.0910 and 0.0981); the system bench about 11 CPU-minutes. The figures at tt of the other benches moved by little: settle 86.755 us either way, step_full's disturbance 0.039 LSB against 0.043 LSB, droop 0.0019 LSB against 0.0021 LSB.
+Fix: make pex joins the fingers of one transistor (same kind, length, gate, bulk and pair of source and drain nets) into one device whose width, finger count, junction areas and perimeters are their sums (layout/fold_fingers.py); 102 of the 104 fingers become 37 devices, and two dummies that Magic gives no source area keep their lines (the kit then works their areas out from the width). The hand runs of hold_offset and settle below joined all 104, before that rule; the signoff sim runs had the rule. hold_offset at tt and 0.4 V gave 68.297 uV on Magic's netlist and 68.299 uV joined. Bench runs at tt with the joined netlist (`signoff sim signoff/newsweep.toml BENCH --corner tt`, one ngspice thread a run, 8 runs at once): dac_dc's ten mismatch samples 856 CPU-seconds in all, about 85 s a sample, and sample 1 now runs (INL 0.0904 LSB, DNL 0.0982 LSB; a hand run of the unjoined netlist with `rshunt=1e12` had given 0.0910 and 0.0981); the system bench about 11 CPU-minutes. The figures at tt of the other benches moved by little: settle 86.755 us either way, step_full's disturbance 0.039 LSB against 0.043 LSB, droop 0.0019 LSB against 0.0021 LSB.
 
 Before the fix, hand runs of sample 1's deck on the unjoined netlist also ran to the end with `rshunt=1e12` (1 pS from each node to ground, INL 0.0910 LSB), with 1 us code edges, or with gmin at 1e-10; none of these is in the bench.
 
