@@ -185,8 +185,8 @@ give every row's present figure.
        capacitance, which non-overlap would not remove.
      - ref_current: static current into VREFH at most 54.0 uA (tt), 49.6
        (slow), 59.2 (fast), a row of the project's own at 65 uA; peak at the
-       change 255 to 256 and back 3.7 mA (tt), 2.5 (slow), 4.7 (fast), with a
-       net charge under 0.13 pC an edge.
+       change 255 to 256 and back 3.7 mA (tt), 2.5 (slow), 4.7 (fast); each
+       change across the MSB and back passes charge from VREFH to VREFL.
    * - R18
      - The noise row is taken in track mode; in operation the hold capacitor
        samples the main driver and ladder over their whole bandwidth.
@@ -262,7 +262,8 @@ give every row's present figure.
        section 2.8, Rppd maximum current density).
      - we_short, WE_A shorted to VSS and to VDDA through 100 Ohm for 1 ms
        at codes 0 and 511: at most 1.15 mA (tt), 0.97 (slow), 1.41 (fast)
-       against the stated 1.6 mA; recovery to 0.5 LSB at most 331 us.
+       against the stated 1.6 mA; recovery to 0.5 LSB at most 331 us, with
+       the short released 81 us after A's switch opens.
    * - R25
      - Linearity in sampled operation was not measured: dac_dc runs with
        both switches closed.

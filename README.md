@@ -22,7 +22,7 @@ The figures below are those of the sign-off run (`make test` in .ci/run on a cle
 | The same, stretch goal (printed, not gated) | at most 8 uV rms | 5.56 | 5.22 | 6.02 | transistors, .noise | noise |
 | Hold driver phase margin, 500 pF to 30 nF, at 0.4 V and 1.4 V | at least 45 deg | 66.7 | 71.4 | 61.8 | transistors (driver extracted) | hold_pm |
 | Main driver phase margin, 0, 1 and 2 holds on, at 0.4 V and 1.4 V | at least 45 deg | 86.7 | 88.7 | 84.3 | transistors | main_pm |
-| 16-LSB step at WE_A into 30 nF, settling to 0.5 LSB, both signs | at most 200 us | 86.8 | 94.5 | 82.7 | transistors | settle |
+| 16-LSB step at WE_A into 30 nF from code 256, settling to 0.5 LSB, both signs | at most 200 us | 86.8 | 94.5 | 82.7 | transistors | settle |
 | Droop over a 1 ms hold at 85 C, at 0.4 V and 1.4 V | at most 0.25 LSB | 0.0019 | 0.0061 | 0.028 | transistors | droop |
 | Start-up to 0.5 LSB, ramps of 10 us and 200 us, line of 1 pF and 30 nF | at most 1000 us | 713 | 783 | 677 | transistors, sequencer co-simulated | startup |
 | Supply current, VDDA and VDDD, sequencer running | at most 150 uA at tt | 108.0 | | | transistors, sequencer co-simulated | current |
@@ -53,7 +53,7 @@ The project adds rows of its own, in the second table.
 | Noise 0.1 Hz to 10 Hz in sampled operation, A's switch closed and B's open, codes 0, 256, 511 | at most 15 uV rms | 6.28 | 5.81 | 6.90 | transistors, .noise | noise |
 | The same, stretch goal (printed, not gated) | at most 8 uV rms | 6.28 | 5.81 | 6.90 | transistors, .noise | noise |
 | Current out of WE_A shorted to VSS or VDDA through 100 Ohm, codes 0 and 511 | at most 1.6 mA | 1.15 | 0.98 | 1.41 | transistors | we_short |
-| Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 336 | 337 | 332 | transistors | we_short |
+| Recovery to 0.5 LSB after a 1 ms short, released 81 us after A's switch opens | at most 1000 us | 336 | 337 | 332 | transistors | we_short |
 | Change of hold A's pedestal with code, 32 codes, each sampled by a strobe through a kit buffer and the level shifter | at most 0.1 LSB | 0.069 | 0.060 | 0.081 | transistors | pedestal |
 | Ramp current of the 100 s default triangle, 30 nF times the mean slope of WE_A's legs | 0.594 nA to 0.606 nA | 0.5999 | 0.5999 | 0.5999 | sequencer RTL and model | triangle |
 | Model's worst INL difference from the transistors over an ideal DAC's | at most 0.2 | 0.0060 | 0.0095 | 0.018 | model, ideal DAC and transistors without mismatch | model |

@@ -39,7 +39,7 @@ The sequencer nw_seq has the following ports.
 |---|---|---|---|
 | clk | input | 1 | frame clock, nominally 32.768 kHz |
 | rst_n | input | 1 | asynchronous reset, active low |
-| wr_en, wr_addr, wr_data | input | 1, 3, 21 | register write port |
+| wr_en, wr_addr, wr_data | input | 1, 4, 21 | register write port |
 | code | output | 9 | DAC code |
 | smp_a, smp_b | output | 1 | sample strobes |
 
@@ -95,7 +95,7 @@ The analog part has no power-on detector, and nothing yet defines the level shif
 
 VREFH and VREFL carry the ladder current, which depends on the code. It is zero at code 0 and reaches 54.0 uA at tt, 49.6 uA at slow and 59.2 uA at fast (ref_current bench, sign-off run, all 512 codes). The references must come from sources of at most 1 Ohm at DC, and the benches feed them through 1 Ohm.
 
-A code change also draws a short spike from the references, because the switch gates swing between VSS and VDDA in a few nanoseconds and their channel and overlap capacitance couples that edge into the rails. At the change from code 255 to 256 and back, where every bit switches, the peak is 3.7 mA at tt, 2.5 mA at slow and 4.7 mA at fast into VREFH (2.4 mA, 1.9 mA and 2.7 mA out of VREFL), with a net charge under 0.13 pC an edge (ref_current). The spike ends within a few tens of nanoseconds, long before a hold switch closes three clocks later. The switch pairs share one gate and are not driven with non-overlapping edges: with the references 1 V apart, less than the sum of the two thresholds, both devices of the MSB pair conduct together at most 3.2 uA at any corner (a DC sweep of the shared gate, worst at ff and 85 C), so there is no crowbar current to remove. A source that other circuits share should be decoupled at the ladder.
+A code change also draws a short spike from the references, because the switch gates swing between VSS and VDDA in a few nanoseconds and their channel and overlap capacitance couples that edge into the rails. At the change from code 255 to 256 and back, where every bit switches, the peak is 3.7 mA at tt, 2.5 mA at slow and 4.7 mA at fast into VREFH (2.4 mA, 1.9 mA and 2.7 mA out of VREFL, ref_current), and each change across the MSB and back passes charge from VREFH to VREFL. The spike ends within a few tens of nanoseconds, long before a hold switch closes three clocks later. The switch pairs share one gate and are not driven with non-overlapping edges: with the references 1 V apart, less than the sum of the two thresholds, both devices of the MSB pair conduct together at most 3.2 uA at any corner (a DC sweep of the shared gate, worst at ff and 85 C), so there is no crowbar current to remove. A source that other circuits share should be decoupled at the ladder.
 
 ## 5. Blocks
 
@@ -180,7 +180,7 @@ The table below gives each row of the specification with its limit. Typ is the w
 | Output noise, 0.1 Hz to 10 Hz | WE_A in track mode, worst of codes 0, 256, 511 | 5.22 | 5.56 | 6.02 | uV rms | at most 15 (stretch 8) | noise |
 | Hold driver phase margin | 500 pF to 30 nF of line, at 0.4 V and 1.4 V, extracted driver | 61.8 | 66.7 | 71.4 | deg | at least 45 | hold_pm |
 | Main driver phase margin | 0, 1 and 2 holds on, at 0.4 V and 1.4 V | 84.3 | 86.7 | 88.7 | deg | at least 45 | main_pm |
-| Settling of a 16-LSB step to 0.5 LSB | WE_A into 30 nF, both signs | 82.7 | 86.8 | 94.5 | us | at most 200 | settle |
+| Settling of a 16-LSB step to 0.5 LSB | WE_A into 30 nF, both signs, from code 256 | 82.7 | 86.8 | 94.5 | us | at most 200 | settle |
 | Droop over a 1 ms hold | 85 C, at 0.4 V and 1.4 V | 0.0019 | 0.0019 | 0.028 | LSB | at most 0.25 | droop |
 | Start-up to 0.5 LSB | ramps of 10 us and 200 us, line of 1 pF and 30 nF | 677 | 713 | 783 | us | at most 1000 | startup |
 | Supply current, VDDA and VDDD | sequencer running, typical corner | | 108.0 | | uA | at most 150 | current |
@@ -208,7 +208,7 @@ The project adds rows of its own to the specification's. The move back is the la
 | B's sawtooth retrace, change of HOLD_A or WE_A between A's refreshes, A ramping one code a frame (section 4.3) | at most 0.25 LSB | 0.045 | 0.015 | 0.069 | sawtooth |
 | Noise in sampled operation, codes 0, 256, 511 (section 6.3) | at most 15 uV (stretch 8) | 6.28 | 5.81 | 6.90 | noise |
 | Current into WE_A shorted to VSS or VDDA through 100 Ohm (section 6.7) | at most 1.6 mA | 1.15 | 0.98 | 1.41 | we_short |
-| Recovery to 0.5 LSB after a 1 ms short | at most 1000 us | 336 | 337 | 332 | we_short |
+| Recovery to 0.5 LSB after a 1 ms short, released 81 us after A's switch opens | at most 1000 us | 336 | 337 | 332 | we_short |
 | Change of hold A's pedestal with code, 32 codes each sampled by a strobe through a kit buffer and the level shifter (R25) | at most 0.1 LSB | 0.069 | 0.060 | 0.081 | pedestal |
 | Bias within 10 %, margin to the release of rst_n, ramps of 10 us, 200 us and 10 ms | at least 0 us | 57.9 | 56.8 | 57.6 | bias_start |
 | Static current into VREFH, all codes | at most 65 uA | 54.0 | 49.6 | 59.2 | ref_current |
@@ -319,13 +319,13 @@ The noise that each profile injects is the same to within 0.01 pA, because the n
 
 ### 6.7 Output current and supply current
 
-Each hold driver limits its output current (section 5.6). The we_short bench shorts WE_A to VSS or to VDDA through 100 Ohm for 1 ms at codes 0 and 511 and then releases it, with the hold switches strobed as the sequencer strobes them. The maximum output current is 1.6 mA. The table below gives the current out of WE_A from 10 us after the short begins until its release, and the time from the release until WE_A stays within 0.5 LSB of its level before the short (we_short, schematic netlists).
+Each hold driver limits its output current (section 5.6). The we_short bench shorts WE_A to VSS or to VDDA through 100 Ohm for 1 ms at codes 0 and 511 and then releases it, with the hold switches strobed as the sequencer strobes them. The maximum output current is 1.6 mA. The table below gives the current out of WE_A from 10 us after the short begins until its release, and the time from the release until WE_A stays within 0.5 LSB of its level before the short (we_short, schematic netlists). The bench releases the short 81 us after A's switch opens, so that A's next refresh comes about 285 us after the release; a release just after the switch opens waits up to 81 us longer for that refresh.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Current into a short to VSS, codes 0 and 511 | 1.03 mA, 1.15 mA | 0.85 mA, 0.98 mA | 1.31 mA, 1.41 mA |
 | Current into a short to VDDA, codes 0 and 511 | 0.94 mA, 0.89 mA | 0.79 mA, 0.71 mA | 1.16 mA, 1.13 mA |
-| Recovery to 0.5 LSB after the release, worst case | 331 us | 330 us | 331 us |
+| Recovery to 0.5 LSB, released 81 us after A's switch opens | 331 us | 330 us | 331 us |
 
 Over ten mismatch samples at fast (code 511, short to VSS) the current lies between 1.35 mA and 1.49 mA. In the first 10 us of a short the current may peak at 1.7 mA while the limit takes hold. During a short the input pair of the driver is driven hard and its gate charge moves the held level by up to 3.6 LSB (fast, code 511); the next refresh restores it, and the recovery time includes the wait for it.
 
