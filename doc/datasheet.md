@@ -319,7 +319,7 @@ The noise that each profile injects is the same to within 0.01 pA, because the n
 
 ### 6.7 Output current and supply current
 
-Each hold driver limits its output current (section 5.6). The we_short bench shorts WE_A to VSS or to VDDA through 100 Ohm for 1 ms at codes 0 and 511 and then releases it, with the hold switches strobed as the sequencer strobes them. The maximum output current is 1.6 mA. The table below gives the current out of WE_A from 10 us after the short begins until its release, and the time from the release until WE_A stays within 0.5 LSB of its level before the short (we_short, schematic netlists). The bench releases the short 81 us after A's switch opens, so that A's next refresh comes about 285 us after the release; a release just after the switch opens waits up to 81 us longer for that refresh.
+Each hold driver limits its output current (section 5.6). The we_short bench shorts WE_A to VSS or to VDDA through 100 Ohm for 1 ms at codes 0 and 511 and then releases it, with the hold switches strobed as the sequencer strobes them. The maximum output current is 1.6 mA. The table below gives the current out of WE_A from 10 us after the short begins until its release, and the time from the release until WE_A stays within 0.5 LSB of its level before the short (we_short, schematic netlists). At the release phase of the table's last row, A's next refresh comes about 285 us after the release; a release just after A's switch opens waits up to 81 us longer for it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
